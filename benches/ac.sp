@@ -1,0 +1,113 @@
+gimgauge ac: closed-loop gain and loop gain at code 64, tap 4, 20 pF
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* BRIDGE
+* Four 1 kOhm arms from vexc put 0.15 V on both inputs through 500 Ohm.
+* The differential test signal rides on the lower arms, half on each.
+vexcite exc 0 {vexc}
+rinp_high exc inp 1k
+rinp_low inp inp_foot 1k
+vsig_p inp_foot 0 dc 0 ac 0
+rinn_high exc inn 1k
+rinn_low inn inn_foot 1k
+vsig_n inn_foot 0 dc 0 ac 0
+
+* STATIC PINS
+* Tap 4 (GT = 100), code 64 (D6 only), comparator clock low, each through 1 kOhm.
+rgt0 gt0 0 1k
+rgt1 gt1 0 1k
+rgt2 gt2 vdd 1k
+rd0 d0 0 1k
+rd1 d1 0 1k
+rd2 d2 0 1k
+rd3 d3 0 1k
+rd4 d4 0 1k
+rd5 d5 0 1k
+rd6 d6 vdd 1k
+rclk cmp_clk 0 1k
+
+* AMPLIFIER
+* The leaves are wired as in gg_analog, except for the injection source between the string's FB and the DDA's.
+xbias vdd 0 vbp gg_bias
+xdda vdd 0 inp inn fb_dda ref out vbp gg_dda
+xfb vdd 0 out fb_string gt0 gt1 gt2 gg_fbstring
+vinj fb_dda fb_string dc 0 ac 0
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+xcomp vdd 0 cmp_clk out mid cmp_q gg_comp
+cload out 0 20p
+
+.save v(out) v(inp) v(inn) v(fb_dda) v(fb_string) v(xdda.ss) v(xdda.sf) v(xdda.x) v(xdda.y) v(vdd)
+
+.control
+* HEADROOM
+op
+let vsd_tail_sense = v(vdd) - v(xdda.ss)
+let vsd_tail_feedback = v(vdd) - v(xdda.sf)
+let vsd_fb_x = v(xdda.sf) - v(xdda.x)
+let vsd_fb_y = v(xdda.sf) - v(xdda.y)
+let vsd_fb_min_mv = 1000*(vsd_fb_x + vsd_fb_y - abs(vsd_fb_x - vsd_fb_y))/2
+let vsd_tail_min_mv = 1000*(vsd_tail_sense + vsd_tail_feedback - abs(vsd_tail_sense - vsd_tail_feedback))/2
+echo "vout_op_v = $&v(out)"
+echo "vsd_fb_min_mv = $&vsd_fb_min_mv"
+echo "vsd_tail_min_mv = $&vsd_tail_min_mv"
+
+* LOOP GAIN
+* The DDA's FB input is a gate, so the voltage ratio across vinj is the loop gain.
+alter @vinj[acmag] = 1
+ac dec 20 1 100meg
+let loop = -v(fb_string)/v(fb_dda)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+let open_mag = mag(v(out)/v(fb_dda))
+let t0 = -1
+let a0 = -1
+let phase_low = 180
+let f_cross = -1
+let phase_cross = 1
+meas ac t0 find loop_mag at=1
+meas ac a0 find open_mag at=1
+meas ac phase_low find loop_phase at=1
+meas ac f_cross when loop_mag=1 fall=1
+meas ac phase_cross find loop_phase when loop_mag=1 fall=1
+
+* A loop that starts near 180 degrees is positive feedback: no figure then.
+if abs(phase_low) < 45
+  if t0 > 1
+    echo "t0 = $&t0"
+  end
+  if a0 > 1
+    let a0_db = 20*log10(a0)
+    echo "a0_db = $&a0_db"
+  end
+  if f_cross > 0
+    if phase_cross < 0
+      let pm_deg = 180 + phase_cross
+      let f_cross_khz = f_cross/1000
+      echo "f_cross_khz = $&f_cross_khz"
+      echo "pm_deg = $&pm_deg"
+    end
+  end
+end
+
+* CLOSED LOOP
+alter @vinj[acmag] = 0
+alter @vsig_p[acmag] = 0.5
+alter @vsig_n[acmag] = -0.5
+ac dec 20 10 10meg
+let gain = mag(v(out)/(v(inp) - v(inn)))
+let gain_1k = -1
+let f_3db = -1
+meas ac gain_1k find gain at=1k
+if gain_1k > 0
+  let gain_3db = gain_1k/sqrt(2)
+  meas ac f_3db when gain=gain_3db fall=1
+  echo "gain_1k = $&gain_1k"
+end
+if f_3db > 0
+  let bw_khz = f_3db/1000
+  echo "bw_khz = $&bw_khz"
+end
+.endc
+.end

@@ -1,0 +1,97 @@
+* OFFSET SEARCH
+* Needs a source vdiff in series with INP, nodes vdd, inp, inn and q, and a CLK rising edge at 200 ns.
+* Each trial is one decision from rest. The bracket ends must decide 0 and 1, and every decision must
+* land at a logic level, or no figure is printed.
+setplot const
+let search_ok = 1
+let lo = -40e-3
+let hi = 40e-3
+let d_lo = 0
+let d_hi = 0
+let trial = 0
+let d_trial = 0
+let q_trial = 0
+let v_trial = 0
+let step = 0
+
+repeat 14
+  if step = 0
+    let trial = lo
+  else
+    if step = 1
+      let trial = hi
+    else
+      let trial = (lo + hi) / 2
+    end
+  end
+  alter vdiff dc = $&trial
+  let d_trial = 1e3
+  let q_trial = -1e3
+  let v_trial = 0
+
+  tran 2n 600n
+  let before = time lt 190n
+  let n_pre = floor(mean(before) * length(before) + 0.5) - 1
+  let n_end = length(time) - 1
+  let const.d_trial = v(inp)[n_pre] - v(inn)[n_pre]
+  let const.q_trial = v(q)[n_end]
+  let const.v_trial = v(vdd)[n_pre]
+  setplot const
+  destroy all
+
+  * DECISION
+  * Values left unread by a failed step stay outside every window below.
+  let decision = -1
+  if abs(d_trial) < 0.2
+    if v_trial > 0.5
+      if abs(q_trial - v_trial) < 0.2 * v_trial
+        let decision = 1
+      end
+      if abs(q_trial) < 0.2 * v_trial
+        let decision = 0
+      end
+    end
+  end
+  if decision < 0
+    echo "offset search: no valid decision at trial $&trial V"
+    let search_ok = 0
+    break
+  end
+
+  * BRACKET
+  if step = 0
+    let d_lo = d_trial
+    if decision = 1
+      echo "offset search: Q is high at the low end of the bracket"
+      let search_ok = 0
+      break
+    end
+  else
+    if step = 1
+      let d_hi = d_trial
+      if decision = 0
+        echo "offset search: Q is low at the high end of the bracket"
+        let search_ok = 0
+        break
+      end
+    else
+      if decision = 1
+        let hi = trial
+        let d_hi = d_trial
+      else
+        let lo = trial
+        let d_lo = d_trial
+      end
+    end
+  end
+  let step = step + 1
+end
+
+if search_ok = 1
+  let vos_mv = (d_lo + d_hi) / 2 * 1e3
+  let window_mv = (d_hi - d_lo) * 1e3
+  echo "offset search: bracket $&window_mv mV wide"
+  echo "vos_mv = $&vos_mv"
+else
+  echo "offset search: failed, no figure"
+end

@@ -1,0 +1,72 @@
+gg_dac alone: REF at every code, MID tap
+
+* SUPPLY AND CODE
+vsup vdd 0 {vdd}
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+
+* REF sees the DDA's V-- gate only
+cgate ref 0 50f
+
+.save v(vdd) v(ref) v(mid)
+
+.control
+* Results live in the constants plot, since every op opens a plot of its own.
+setplot const
+let vsupply = 0
+let vmid = 0
+let vref = vector(128) * 0 - 1
+let code = 0
+op
+let const.vsupply = v(vdd)
+let const.vmid = v(mid)
+setplot const
+
+* SWEEP
+repeat 128
+  let rest = code
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd0 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd1 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd2 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd3 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd4 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd5 dc = $&level
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * vsupply
+  alter vd6 dc = $&level
+  op
+  let const.vref[const.code] = v(ref)
+  setplot const
+  destroy all
+  let code = code + 1
+end
+
+* FIGURES
+.include benches/dac_dnl.inc
+.endc
+.end

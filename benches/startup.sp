@@ -1,0 +1,94 @@
+gimgauge startup: bias start-up on slow and fast supply ramps, with its real loads
+
+* SUPPLY
+* Ramp time and start level (held) are parameters, so one deck runs every case.
+.param t_ramp = 1m
+.param held = 0
+vsupply vdd 0 pwl(0 {held*vdd} {t_ramp} {vdd})
+
+* ZERO STATE
+* The held case starts at full supply with VBP at VDD and VN at ground, where the core alone would stay.
+* On a ramp from zero the same condition is all nodes at ground.
+.ic v(vbp)={held*vdd} v(xbias.vn)=0 v(xbias.rs)=0
+
+* BRIDGE
+vexcite exc 0 {vexc}
+rinp_high exc inp 1k
+rinp_low inp 0 1k
+rinn_high exc inn 1k
+rinn_low inn 0 1k
+
+* STATIC PINS
+* Tap 4 and code 64, each through 1 kOhm from the ramping supply.
+rgt0 gt0 0 1k
+rgt1 gt1 0 1k
+rgt2 gt2 vdd 1k
+rd0 d0 0 1k
+rd1 d1 0 1k
+rd2 d2 0 1k
+rd3 d3 0 1k
+rd4 d4 0 1k
+rd5 d5 0 1k
+rd6 d6 vdd 1k
+
+* BIAS AND ITS LOADS
+* VBP drives both DDA tails and the output-stage load, closed loop as in gg_analog.
+xbias vdd 0 vbp gg_bias
+xdda vdd 0 inp inn fb ref out vbp gg_dda
+xfb vdd 0 out fb gt0 gt1 gt2 gg_fbstring
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+cload out 0 20p
+
+.save v(vdd) v(vbp) v(out) @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+* Results live in the constants plot, since every tran opens a plot of its own.
+setplot const
+let iref_slow = 0
+let iref_fast = 0
+let iref_held = 0
+
+* SLOW RAMP, 1 MS
+tran 5u 1.3m uic
+let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let const.iref_slow = iref[length(iref) - 1]
+
+* FAST RAMP, 1 US
+alterparam t_ramp = 1u
+reset
+tran 100n 300u uic
+let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let const.iref_fast = iref[length(iref) - 1]
+
+* HELD IN THE ZERO STATE
+alterparam held = 1
+reset
+tran 1u 300u uic
+let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let const.iref_held = iref[length(iref) - 1]
+
+setplot const
+let iref_slow_ua = 1e6*iref_slow
+let iref_fast_ua = 1e6*iref_fast
+echo "iref_slow_ua = $&iref_slow_ua"
+let iref_held_ua = 1e6*iref_held
+echo "iref_fast_ua = $&iref_fast_ua"
+echo "iref_held_ua = $&iref_held_ua"
+
+* the smallest of the three
+if iref_slow > 0
+  if iref_fast > 0
+    if iref_held > 0
+      let iref_ua = iref_slow_ua
+      if iref_fast_ua < iref_ua
+        let iref_ua = iref_fast_ua
+      end
+      if iref_held_ua < iref_ua
+        let iref_ua = iref_held_ua
+      end
+      echo "iref_ua = $&iref_ua"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,292 @@
+.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+
+* COMPLEMENTS
+xi0 VDD VSS D0 D0B gg_dac_inv
+xi1 VDD VSS D1 D1B gg_dac_inv
+xi2 VDD VSS D2 D2B gg_dac_inv
+xi3 VDD VSS D3 D3B gg_dac_inv
+xi4 VDD VSS D4 D4B gg_dac_inv
+xi5 VDD VSS D5 D5B gg_dac_inv
+xi6 VDD VSS D6 D6B gg_dac_inv
+
+* STRING, BOTTOM TO TOP
+* Every resistor is the same unit, so each tap is an exact unit-count ratio of VDD. A step is 16
+* units in parallel (1/4800 of the string), the bottom 16 steps one unit's worth. 2355 units are drawn.
+* unit 0.69 x 1 um: 1.0 kOhm; string 300 units end to end, 299 kOhm, 4.0 uA at 1.2 V
+* Code 0 rests on the bottom alone, so it is four strings of four units: a quarter of one unit's mismatch.
+xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb3 BA2 BA3 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb4 BA3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb5 T0 BB1 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb6 BB1 BB2 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb7 BB2 BB3 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb8 BB3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb9 T0 BC1 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb10 BC1 BC2 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb11 BC2 BC3 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb12 BC3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb13 T0 BD1 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb14 BD1 BD2 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb15 BD2 BD3 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb16 BD3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
+xo0 VSS T0 T7 D0 D0B D1 D1B D2 D2B Y0 gg_dac_oct
+xs7 T8 T7 VSS gg_dac_step
+xo1 VSS T8 T15 D0 D0B D1 D1B D2 D2B Y1 gg_dac_oct
+xs15 T16 T15 VSS gg_dac_step
+xo2 VSS T16 T23 D0 D0B D1 D1B D2 D2B Y2 gg_dac_oct
+xs23 T24 T23 VSS gg_dac_step
+xo3 VSS T24 T31 D0 D0B D1 D1B D2 D2B Y3 gg_dac_oct
+xs31 T32 T31 VSS gg_dac_step
+xo4 VSS T32 T39 D0 D0B D1 D1B D2 D2B Y4 gg_dac_oct
+xs39 T40 T39 VSS gg_dac_step
+xo5 VSS T40 T47 D0 D0B D1 D1B D2 D2B Y5 gg_dac_oct
+xs47 T48 T47 VSS gg_dac_step
+xo6 VSS T48 T55 D0 D0B D1 D1B D2 D2B Y6 gg_dac_oct
+xs55 T56 T55 VSS gg_dac_step
+xo7 VSS T56 T63 D0 D0B D1 D1B D2 D2B Y7 gg_dac_oct
+xs63 T64 T63 VSS gg_dac_step
+xo8 VSS T64 T71 D0 D0B D1 D1B D2 D2B Y8 gg_dac_oct
+xs71 T72 T71 VSS gg_dac_step
+xo9 VSS T72 T79 D0 D0B D1 D1B D2 D2B Y9 gg_dac_oct
+xs79 T80 T79 VSS gg_dac_step
+xo10 VSS T80 T87 D0 D0B D1 D1B D2 D2B Y10 gg_dac_oct
+xs87 T88 T87 VSS gg_dac_step
+xo11 VSS T88 T95 D0 D0B D1 D1B D2 D2B Y11 gg_dac_oct
+xs95 T96 T95 VSS gg_dac_step
+xo12 VSS T96 T103 D0 D0B D1 D1B D2 D2B Y12 gg_dac_oct
+xs103 T104 T103 VSS gg_dac_step
+xo13 VSS T104 T111 D0 D0B D1 D1B D2 D2B Y13 gg_dac_oct
+xs111 T112 T111 VSS gg_dac_step
+xo14 VSS T112 T119 D0 D0B D1 D1B D2 D2B Y14 gg_dac_oct
+xs119 T120 T119 VSS gg_dac_step
+xo15 VSS T120 T127 D0 D0B D1 D1B D2 D2B Y15 gg_dac_oct
+
+* 2272 steps from code 127 to MID: 142 units
+xl1 L1 T127 VSS gg_dac_chain
+xl2 L2 L1 VSS gg_dac_chain
+xl3 L3 L2 VSS gg_dac_chain
+xl4 L4 L3 VSS gg_dac_chain
+xl5 L5 L4 VSS gg_dac_chain
+xl6 L6 L5 VSS gg_dac_chain
+xl7 L7 L6 VSS gg_dac_chain
+xl8 L8 L7 VSS gg_dac_chain
+xl9 L9 L8 VSS gg_dac_chain
+xl10 L10 L9 VSS gg_dac_chain
+xl11 L11 L10 VSS gg_dac_chain
+xl12 L12 L11 VSS gg_dac_chain
+xl13 L13 L12 VSS gg_dac_chain
+xl14 L14 L13 VSS gg_dac_chain
+xl15 L15 L14 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xl16 MID L15 VSS sky130_fd_pr__res_high_po_0p69 l=1
+
+* 2385 steps from MID to VDD: 149 units and one step
+xu1 U1 MID VSS gg_dac_chain
+xu2 U2 U1 VSS gg_dac_chain
+xu3 U3 U2 VSS gg_dac_chain
+xu4 U4 U3 VSS gg_dac_chain
+xu5 U5 U4 VSS gg_dac_chain
+xu6 U6 U5 VSS gg_dac_chain
+xu7 U7 U6 VSS gg_dac_chain
+xu8 U8 U7 VSS gg_dac_chain
+xu9 U9 U8 VSS gg_dac_chain
+xu10 U10 U9 VSS gg_dac_chain
+xu11 U11 U10 VSS gg_dac_chain
+xu12 U12 U11 VSS gg_dac_chain
+xu13 U13 U12 VSS gg_dac_chain
+xu14 U14 U13 VSS gg_dac_chain
+xu15 U15 U14 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu16 U16 U15 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu17 U17 U16 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu18 U18 U17 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu19 U19 U18 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu24 VDD U23 VSS gg_dac_step
+
+* TREE, D3 TO D6
+xm30 VSS Y0 Y1 D3 D3B Z0 gg_dac_mux
+xm31 VSS Y2 Y3 D3 D3B Z1 gg_dac_mux
+xm32 VSS Y4 Y5 D3 D3B Z2 gg_dac_mux
+xm33 VSS Y6 Y7 D3 D3B Z3 gg_dac_mux
+xm34 VSS Y8 Y9 D3 D3B Z4 gg_dac_mux
+xm35 VSS Y10 Y11 D3 D3B Z5 gg_dac_mux
+xm36 VSS Y12 Y13 D3 D3B Z6 gg_dac_mux
+xm37 VSS Y14 Y15 D3 D3B Z7 gg_dac_mux
+xm40 VSS Z0 Z1 D4 D4B W0 gg_dac_mux
+xm41 VSS Z2 Z3 D4 D4B W1 gg_dac_mux
+xm42 VSS Z4 Z5 D4 D4B W2 gg_dac_mux
+xm43 VSS Z6 Z7 D4 D4B W3 gg_dac_mux
+xm50 VSS W0 W1 D5 D5B V0 gg_dac_mux
+xm51 VSS W2 W3 D5 D5B V1 gg_dac_mux
+xm60 VSS V0 V1 D6 D6B REF gg_dac_mux
+
+* MID DECOUPLING
+* Ten 32 x 32 um plates, 21 pF, placed over the string. MID then moves with the comparator's
+* kick-back as far as OUT does on its 20 pF load, so the kick-back adds little offset.
+xc1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc5 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc6 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc7 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc8 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc9 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xc10 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* estimated wire load
+cw_t8 T8 VSS 2f
+cw_t16 T16 VSS 2f
+cw_t24 T24 VSS 2f
+cw_t32 T32 VSS 2f
+cw_t40 T40 VSS 2f
+cw_t48 T48 VSS 2f
+cw_t56 T56 VSS 2f
+cw_t64 T64 VSS 2f
+cw_t72 T72 VSS 2f
+cw_t80 T80 VSS 2f
+cw_t88 T88 VSS 2f
+cw_t96 T96 VSS 2f
+cw_t104 T104 VSS 2f
+cw_t112 T112 VSS 2f
+cw_t120 T120 VSS 2f
+cw_t0 T0 VSS 2f
+cw_t7 T7 VSS 2f
+cw_t15 T15 VSS 2f
+cw_t23 T23 VSS 2f
+cw_t31 T31 VSS 2f
+cw_t39 T39 VSS 2f
+cw_t47 T47 VSS 2f
+cw_t55 T55 VSS 2f
+cw_t63 T63 VSS 2f
+cw_t71 T71 VSS 2f
+cw_t79 T79 VSS 2f
+cw_t87 T87 VSS 2f
+cw_t95 T95 VSS 2f
+cw_t103 T103 VSS 2f
+cw_t111 T111 VSS 2f
+cw_t119 T119 VSS 2f
+cw_t127 T127 VSS 2f
+cw_y0 Y0 VSS 2f
+cw_y1 Y1 VSS 2f
+cw_y2 Y2 VSS 2f
+cw_y3 Y3 VSS 2f
+cw_y4 Y4 VSS 2f
+cw_y5 Y5 VSS 2f
+cw_y6 Y6 VSS 2f
+cw_y7 Y7 VSS 2f
+cw_y8 Y8 VSS 2f
+cw_y9 Y9 VSS 2f
+cw_y10 Y10 VSS 2f
+cw_y11 Y11 VSS 2f
+cw_y12 Y12 VSS 2f
+cw_y13 Y13 VSS 2f
+cw_y14 Y14 VSS 2f
+cw_y15 Y15 VSS 2f
+cw_z0 Z0 VSS 2f
+cw_z1 Z1 VSS 2f
+cw_z2 Z2 VSS 2f
+cw_z3 Z3 VSS 2f
+cw_z4 Z4 VSS 2f
+cw_z5 Z5 VSS 2f
+cw_z6 Z6 VSS 2f
+cw_z7 Z7 VSS 2f
+cw_w0 W0 VSS 2f
+cw_w1 W1 VSS 2f
+cw_w2 W2 VSS 2f
+cw_w3 W3 VSS 2f
+cw_v0 V0 VSS 2f
+cw_v1 V1 VSS 2f
+cw_ref REF VSS 5f
+cw_mid MID VSS 5f
+cw_d0b D0B VSS 10f
+cw_d1b D1B VSS 10f
+cw_d2b D2B VSS 10f
+cw_d3b D3B VSS 10f
+cw_d4b D4B VSS 10f
+cw_d5b D5B VSS 10f
+cw_d6b D6B VSS 10f
+.ends gg_dac
+
+
+* OCTAVE: seven steps and an eight-way tree
+.subckt gg_dac_oct VSS T0 T7 D0 D0B D1 D1B D2 D2B Y
+xs1 T1 T0 VSS gg_dac_step
+xs2 T2 T1 VSS gg_dac_step
+xs3 T3 T2 VSS gg_dac_step
+xs4 T4 T3 VSS gg_dac_step
+xs5 T5 T4 VSS gg_dac_step
+xs6 T6 T5 VSS gg_dac_step
+xs7 T7 T6 VSS gg_dac_step
+xm00 VSS T0 T1 D0 D0B A0 gg_dac_mux
+xm01 VSS T2 T3 D0 D0B A1 gg_dac_mux
+xm02 VSS T4 T5 D0 D0B A2 gg_dac_mux
+xm03 VSS T6 T7 D0 D0B A3 gg_dac_mux
+xm10 VSS A0 A1 D1 D1B B0 gg_dac_mux
+xm11 VSS A2 A3 D1 D1B B1 gg_dac_mux
+xm20 VSS B0 B1 D2 D2B Y gg_dac_mux
+* estimated wire load
+cw1 T1 VSS 2f
+cw2 T2 VSS 2f
+cw3 T3 VSS 2f
+cw4 T4 VSS 2f
+cw5 T5 VSS 2f
+cw6 T6 VSS 2f
+cwa0 A0 VSS 2f
+cwa1 A1 VSS 2f
+cwa2 A2 VSS 2f
+cwa3 A3 VSS 2f
+cwb0 B0 VSS 2f
+cwb1 B1 VSS 2f
+.ends gg_dac_oct
+
+* TWO-WAY SWITCH: A when S is low, B when S is high
+* W/L 53: 150 Ohm each, seven in series stay near 1 kOhm of REF's Thevenin
+.subckt gg_dac_mux VSS A B S SB Y
+xma A SB Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb B S Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends gg_dac_mux
+
+* INVERTER
+* drives up to 64 switch gates, about 1 pF
+.subckt gg_dac_inv VDD VSS A Y
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends gg_dac_inv
+
+* STEP: 16 units in parallel, 62 Ohm
+.subckt gg_dac_step T B VSS
+xr1 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr2 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr3 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr4 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr5 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr6 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr7 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr8 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr9 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr10 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr11 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr12 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr13 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr14 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr15 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr16 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+.ends gg_dac_step
+
+* CHAIN: 10 units in series
+.subckt gg_dac_chain T B VSS
+xr1 T n1 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr2 n1 n2 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr3 n2 n3 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr4 n3 n4 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr5 n4 n5 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr6 n5 n6 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr7 n6 n7 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr8 n7 n8 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr9 n8 n9 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr10 n9 B VSS sky130_fd_pr__res_high_po_0p69 l=1
+.ends gg_dac_chain

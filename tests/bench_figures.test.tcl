@@ -1,0 +1,182 @@
+#!/usr/bin/env tclsh
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# KIT HEADER, TYPICAL CORNER
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 2
+}
+set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
+set header [list \
+    ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+    ".param process_mc_factor=1" ".param mismatch_factor=1"]
+foreach part {
+    continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom
+    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes
+    continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells
+    rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin
+} {
+    set path [file join $kit $part.spice]
+    if {![file exists $path]} {
+        puts stderr "missing kit file $path"
+        exit 2
+    }
+    lappend header ".include $path"
+}
+lappend header ".temp 27" ".param vdd=1.2"
+# A case with its own stand-in cells names the bench it feeds; the others use the real cells
+set real_cells {}
+foreach cell {gg_comp gg_dac} {
+    lappend real_cells ".include [file join $root cells $cell.spice]"
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# RUN ONE CASE
+# Returns a dict of the figures the deck printed.
+proc deck_body {lines} {
+    global root
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\s*\.include\s+(\S+)} $line -> include] && [file pathtype $include] eq "relative"} {
+            set line ".include [file join $root $include]"
+        }
+        lappend body $line
+    }
+    return $body
+}
+
+proc run_case {name path work} {
+    global root header real_cells
+    set lines [split [read_file $path] \n]
+    set body [deck_body $lines]
+    set bench [lsearch -inline -regexp $lines {^\*\s*bench\s+\w+\s*$}]
+    if {$bench ne ""} {
+        set bench_path [file join $root benches [lindex $bench 2].sp]
+        set body [concat $body [deck_body [split [read_file $bench_path] \n]]]
+        set cells {}
+    } else {
+        set cells $real_cells
+    }
+    set folder [file join $work $name]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $folder run.sp] "[lindex $lines 0]\n[join [concat $header $cells] \n]\n[join $body \n]\n"
+    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
+    set figures [dict create]
+    foreach line [split [read_file [file join $folder run.log]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && [string is double -strict $value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+# CASES
+if {[llength $argv]} {
+    set paths {}
+    foreach name $argv {
+        lappend paths [file join $root tests cases $name.sp]
+    }
+} else {
+    set paths [lsort [concat [glob -nocomplain [file join $root tests cases amp_*.sp]] \
+        [glob -nocomplain [file join $root tests cases comp_*.sp]] \
+        [glob -nocomplain [file join $root tests cases dac_*.sp]]]]
+}
+# A case measured against another runs after it.
+set first {}
+set later {}
+foreach path $paths {
+    if {[file exists $path] && [regexp {\n\*\s*expect\s+\S+\s+\S+\s+\S+\s+after\s} [read_file $path]]} {
+        lappend later $path
+    } else {
+        lappend first $path
+    }
+}
+set paths [concat $first $later]
+if {![llength $paths]} {
+    puts stderr "no test cases"
+    exit 2
+}
+
+set work [file join $root build tests bench_figures]
+file delete -force $work
+file mkdir $work
+
+set results [dict create]
+set passed 0
+set failed 0
+foreach path $paths {
+    set name [file rootname [file tail $path]]
+    if {![file exists $path]} {
+        puts "FAIL $name: no such case"
+        incr failed
+        continue
+    }
+    # Expectations: FIGURE VALUE TOLERANCE [after CASE], FIGURE any, or fail FIGURE.
+    set expects {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\*\s*expect\s+(.*)$} $line -> expect]} {
+            lappend expects [string trim $expect]
+        }
+    }
+    set started [clock milliseconds]
+    set figures [run_case $name $path $work]
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict set results $name $figures
+
+    set problems {}
+    if {![llength $expects]} {
+        lappend problems "no expectation in the case"
+    }
+    foreach expect $expects {
+        if {[regexp {^fail\s+(\w+)$} $expect -> figure]} {
+            if {[dict exists $figures $figure]} {
+                lappend problems "$figure = [dict get $figures $figure] printed, a failure expected"
+            }
+        } elseif {[regexp {^(\w+)\s+any$} $expect -> figure]} {
+            if {![dict exists $figures $figure]} {
+                lappend problems "$figure not printed"
+            }
+        } elseif {[regexp {^(\w+)\s+(\S+)\s+(\S+)(?:\s+after\s+(\w+))?$} $expect -> figure want tolerance base]} {
+            if {![dict exists $figures $figure]} {
+                lappend problems "$figure not printed"
+                continue
+            }
+            set got [dict get $figures $figure]
+            if {$base ne ""} {
+                if {![dict exists $results $base] || ![dict exists [dict get $results $base] $figure]} {
+                    lappend problems "$figure of $base not available"
+                    continue
+                }
+                set got [expr {$got - [dict get [dict get $results $base] $figure]}]
+            }
+            if {abs($got - $want) > $tolerance} {
+                lappend problems "$figure = $got, expected $want +- $tolerance"
+            }
+        } else {
+            lappend problems "unreadable expectation: $expect"
+        }
+    }
+    if {[llength $problems]} {
+        puts "FAIL $name ($seconds s): [join $problems {; }]"
+        incr failed
+    } else {
+        puts "pass $name ($seconds s)"
+        incr passed
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

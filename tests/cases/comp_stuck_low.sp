@@ -1,0 +1,15 @@
+offset search test: Q never rises
+
+vsup vdd 0 {vdd}
+vinn inn 0 0.6
+vcm cm 0 0.6
+vdiff src cm 0
+rout src inp 5k
+cload inp 0 20p
+* expect fail vos_mv
+rq q 0 1k
+
+.control
+.include benches/comp_search.inc
+.endc
+.end

@@ -1,0 +1,62 @@
+# Design failures
+
+Each failure met while building the first transistor-level macro, with its cause and the fix that stands.
+Figures are from `signoff sim signoff/gimgauge.toml BENCH` runs on the schematics.
+
+## Amplifier and bias
+
+- **Gain low at tap 4 (27.7, T0 10.7).** The mirror loads at W/L 400 and L = 1 um had a gds of 3.1 uS, and the
+  pairs at L = 2 um added their own, so the loop gain fell far below the value the tap was placed for. We moved
+  the pairs to L = 4 um and the loads to L = 2 um at the same W/L, then placed tap 4 from the tt closed-loop gain
+  (T0 14.6, gain 29.995 at tt).
+- **CMRR 74 dB at tt without mismatch.** The output stage, sized for 6 uA at the loads' density, pulled the
+  mirror's output node Y 17 mV below X, so the two halves of the input stage ran at different Vds. The common-source
+  device went from W = 600 to 340 um, which leaves Y within 2 mV of X at tt (129 dB nominal).
+- **CMRR 79.5 dB worst of 10 draws.** The sense pair's offset makes the two pair currents, and with them their
+  output conductances, unequal; the common-mode error came to about 0.07 x Vos per volt. Both pairs went from
+  W/L 160/4 to 320/4 (worst draw 86.2 dB). Outside tt the nominal CMRR is still 84 to 88 dB, because the sense
+  pair's Vsd follows the input common mode: see the pending list.
+- **Start-up leaker drew 124 nA at ff_hot.** Its gates were on VSS. With the gates on VN the leakers ease off once
+  the core runs (38 nA at ff_hot, 10 nA at tt).
+- **No pfet_01v8_lvt model at L = 40 um.** The kit's bins stop at L = 20 um, so the leaker is four L = 20 um
+  devices in series.
+- **The start-up bench could not see a missing start-up device.** A ramp from zero with `uic` starts every node at
+  ground, and the core then starts on its own. The bench now also starts at full supply with VBP held at VDD, the
+  state the core alone keeps; without the start-up device that case reads 0.0001 uA.
+- **Trim-switch resistance was underestimated.** The W = 4 um switches measured about 340 Ohm each, not 150 Ohm,
+  and FB's Thevenin came to 9.93 kOhm; W = 8 um switches give 9.42 kOhm at tt.
+
+## Offset DAC and comparator
+
+- **Comparator offset of -1.7 mV with no mismatch.** When the tail turned on, the input pair drew the same charge
+  from both inputs, and MID (6.3 pF then) dropped 3.4 mV while OUT (20 pF) dropped 1.0 mV. A shorter pair and a
+  weaker tail only reached -1.36 mV. MID now carries 21 pF of MIM, close to OUT's load (-0.07 mV at tt).
+- **Comparator threshold moved with its last decision.** The known-offset tests read -2.15 and +2.52 mV instead
+  of -2.00 and +3.00 mV. The NAND latch loaded the latch outputs directly, and its state changed that load. Two
+  inverters per side now buffer the latch outputs (-2.01 and +2.99 mV).
+- **Reset PMOS leakage.** With pfet_01v8_lvt reset devices at L = 0.35 um the comparator drew 0.59 uA at ff_hot
+  after deciding. At L = 1 um it draws 33 nA.
+- **Offset search misread with a coarse time step.** A 20 ns step returned -1.94 mV where the answer was
+  +0.09 mV. The search runs with a 2 ns step over 600 ns a decision, and a 1 ns check agreed.
+- **`mult` on res_high_po does not divide its resistance.** With `mult=16` the unit still read 997 Ohm and only
+  its mismatch scaled, so parallel units are separate instances.
+- **DAC figures printed from missing data.** A missing REF vector still printed `mid_err_pct = 0`. Every check
+  must now pass before any figure prints, and unread codes start at -1.
+- **`meas` results read as figures.** Helper values printed by `meas` reached the sign-off table; the comparator
+  and DAC benches read vectors by index instead. The calibration figures still print their `meas` values
+  (t_ready, out_mean, supply_mean and others), which no row reads.
+
+## Calibration harness
+
+- **Clock edges counted twice.** With adc_bridge thresholds at 0.3 and 0.7 of VDD, the bridge passes X between
+  them, and Verilog counts both 0 to X and X to 1 as rising edges: the search ran in 18 edges and ended at the
+  wrong code. The bridge now has one threshold at mid-supply.
+- **Code read as 0.** In an ngspice `let`, `>` is output redirection and wrote a stray file; the comparison uses
+  `gt`.
+
+## Benches
+
+- A vector kept across two `ac` analyses must live in the constants plot; otherwise the second analysis's plot
+  hides it (cmrr).
+- `alterparam x = {vdd}` fails under signoff with an undefined parameter; the start-up bench scales by a 0/1
+  parameter instead.
