@@ -15,18 +15,7 @@ rinn_high exc inn 1k
 rinn_low inn inn_foot 1k
 vsig_n inn_foot foot dc 0 ac 0
 
-* STATIC PINS
-rgt0 gt0 0 1k
-rgt1 gt1 0 1k
-rgt2 gt2 vdd 1k
-rd0 d0 0 1k
-rd1 d1 0 1k
-rd2 d2 0 1k
-rd3 d3 0 1k
-rd4 d4 0 1k
-rd5 d5 0 1k
-rd6 d6 vdd 1k
-rclk cmp_clk 0 1k
+.include benches/static_pins.inc
 
 * AMPLIFIER
 xdut vdd 0 inp inn out gt0 gt1 gt2 d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
