@@ -45,10 +45,10 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 
 ## Results
 
-Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics (kind
-models, no layout drawn yet), with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
-(1.1 V, 70 C) and ff_hot (1.3 V, 70 C). The calibration, tone and supply-current rows run the whole macro on
-transistors with the logic in ngspice's d_cosim.
+Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics (kind models,
+no layout drawn yet), with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C),
+ss_hot (1.1 V, 70 C) and ff_hot (1.3 V, 70 C). The calibration, tone and supply-current rows run the whole macro
+on transistors with the logic in ngspice's d_cosim.
 
 | figure | limit | result (schematic) | worst at |
 |---|---|---|---|

@@ -1,8 +1,9 @@
 # Review figures
 
-Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. The figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics, with estimated wire
-loads and no layout, at the four corners of the locked limits; draws are signoff's fixed-seed mismatch samples.
-Per-corner figures come from the same run's logs under `build/signoff/gimgauge/spec/`.
+Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. The
+figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics, with estimated
+wire loads and no layout, at the four corners of the locked limits; draws are signoff's fixed-seed mismatch
+samples. Per-corner figures come from the same run's logs under `build/signoff/gimgauge/spec/`.
 
 ## Findings and their runs
 
