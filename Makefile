@@ -1,7 +1,7 @@
 BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 
-.PHONY: all rtl test unit clean
+.PHONY: all rtl layout test unit clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone
@@ -15,6 +15,14 @@ rtl: $(BUILD)/gg_cal.vvp
 $(BUILD)/gg_cal.vvp: rtl/gg_cal.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# The drawn core, and its picture for the datasheet
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) layout/gg_dda.tcl < /dev/null
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/gg_dda.gds doc/gg_dda_layout.png
 
 # TESTS
 # The project's own measurements first, then the sign-off run and the open items

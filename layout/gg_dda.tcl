@@ -1,0 +1,453 @@
+# PARAMETERS
+# A device is units x nf fingers of w, at one l, as in the schematic.
+set pair_w 20;  set pair_l 4;  set pair_nf 4;  set pair_units 4
+set tail_w 25;  set tail_l 8;  set tail_nf 1;  set tail_units 4;  set load_out_units 4
+set load_w 20;  set load_l 4;  set load_nf 10; set load_units 8
+set cs_units 6
+set dummy_nf 2
+set cc_units 6;  set cc_side 29;  set cc_columns 3
+# MIM pitch leaves room for the OUT via2 between units (capm.8)
+set cc_pitch_x 32;  set cc_pitch_y 31
+
+set unit_gap 1.0
+set row_gap 2.4
+set strap_gap 0.8
+set stub_offset 2.0
+set gate_pitch 1.2
+set gate_track 0.5
+set spine_pitch 2.0
+set spine_width 0.8
+set ring_band 0.6
+set ring_margin 8.0
+set well_gap 3.0
+set pin_reach 2.0
+set gds_file build/layout/gg_dda.gds
+
+# NETS
+# device: source drain gate
+array set nets {
+    S1 {SS Y INP}   S2 {SS X INN}   F1 {SF X FB}    F2 {SF Y REF}
+    TS {VDD SS VBP} TF {VDD SF VBP} TO {VDD OUT VBP}
+    LX {VSS X X}    LY {VSS Y X}    MO {VSS OUT Y}
+    DP {VDD VDD VDD} DN {VSS VSS VSS}
+}
+# inner to outer
+set left_spines {X SS OUT}
+set right_spines {Y SF}
+set ports {VDD VSS INP INN FB REF OUT VBP}
+set edge_pins {INP INN FB REF VBP}
+
+# HELPERS
+snap internal
+proc i {um} { return [expr {round($um * 200)}] }
+proc u {internal} { return [expr {$internal / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Each metal reaches 0.06 past the cut's box in one direction (via.5a and its like).
+proc via {layer x y w h} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
+    rect $lower [expr {$x - $w/2.0}] [expr {$y - $h/2.0 - 0.06}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0 + 0.06}]
+    rect $upper [expr {$x - $w/2.0 - 0.06}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0 + 0.06}] [expr {$y + $h/2.0}]
+    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+}
+
+proc pin {name layer x y} {
+    box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+    label $name center $layer
+    set index [lsearch $::ports $name]
+    if {$index >= 0} { port make [expr {$index + 1}] }
+}
+
+# One generated device in a cell of its own, centred in its bounding box; returns the box size.
+# guard 0: one ring goes around each array instead.
+proc unit {name device w l nf} {
+    set p [sky130::${device}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    dict set p guard 0
+    load $name
+    box values 0 0 0 0
+    magic::gencell sky130::$device device {*}$p
+    select cell device
+    set b [select bbox]
+    select clear
+    return [list [u [expr {[lindex $b 2] - [lindex $b 0]}]] [u [expr {[lindex $b 3] - [lindex $b 1]}]]]
+}
+
+proc place {cell x y} {
+    global size
+    lassign $size($cell) w h
+    box values [i [expr {$x - $w/2.0}]] [i [expr {$y - $h/2.0}]] [i [expr {$x - $w/2.0}]] [i [expr {$y - $h/2.0}]]
+    getcell $cell
+    select clear
+}
+
+# Symmetric row: half of each device's units on each side, an odd one in the middle.
+proc mirror_row {counts} {
+    set half {}
+    set middle {}
+    while {1} {
+        set added 0
+        dict for {name count} $counts {
+            if {$count >= 2} {
+                lappend half $name
+                dict incr counts $name -2
+                set added 1
+            }
+        }
+        if {!$added} break
+    }
+    dict for {name count} $counts {
+        if {$count == 1} { lappend middle $name }
+    }
+    if {[llength $middle] > 1} { error "no common centroid for $counts" }
+    return [concat $half $middle [lreverse $half]]
+}
+
+proc swap_row {row pairs} {
+    return [lmap name $row { expr {[dict exists $pairs $name] ? [dict get $pairs $name] : $name} }]
+}
+
+# UNITS
+# cell: device w l nf
+array set kinds [list \
+    pair_unit  [list sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $pair_nf] \
+    pair_dummy [list sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $dummy_nf] \
+    tail_unit  [list sky130_fd_pr__pfet_01v8_lvt $tail_w $tail_l $tail_nf] \
+    load_unit  [list sky130_fd_pr__nfet_01v8_lvt $load_w $load_l $load_nf] \
+    load_dummy [list sky130_fd_pr__nfet_01v8_lvt $load_w $load_l $dummy_nf] \
+]
+foreach cell [array names kinds] {
+    set size($cell) [unit $cell {*}$kinds($cell)]
+}
+set capacitor [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set capacitor w $cc_side
+dict set capacitor l $cc_side
+load cc_unit
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 device {*}$capacitor
+select cell device
+set b [select bbox]
+select clear
+set size(cc_unit) [list [u [expr {[lindex $b 2] - [lindex $b 0]}]] [u [expr {[lindex $b 3] - [lindex $b 1]}]]]
+
+load gg_dda
+box values 0 0 0 0
+
+# ROWS
+# Common centroid: each device has as many units in each row of a pair of rows,
+# placed mirror-wise about the row's middle, and the second row swaps the partners.
+set quarter [join [lrepeat [expr {$pair_units / 4}] {S1 F1 F2 S2}]]
+set pair_a [concat $quarter [lreverse $quarter]]
+set pair_b [swap_row $pair_a {S1 S2 S2 S1 F1 F2 F2 F1}]
+set eighth [join [lrepeat [expr {$load_units / 8}] {LX LY}]]
+set load_a [concat $eighth [lreverse $eighth]]
+set load_b [swap_row $load_a {LX LY LY LX}]
+set tail_row [mirror_row [list TS $tail_units TF $tail_units TO $load_out_units]]
+set cs_a [lrepeat [expr {($cs_units + 1) / 2}] MO]
+set cs_b [lrepeat [expr {$cs_units / 2}] MO]
+
+# row: name {cell dummy units gate_side tracks}; tracks run over the row, bottom to top
+set rows [dict create \
+    cs_a   [list load_unit load_dummy $cs_a   1 {OUT VSS}] \
+    cs_b   [list load_unit load_dummy $cs_b  -1 {VSS OUT}] \
+    load_1 [list load_unit load_dummy $load_a  1 {X VSS Y}] \
+    load_2 [list load_unit load_dummy $load_b -1 {X VSS Y}] \
+    load_3 [list load_unit load_dummy $load_b  1 {X VSS Y}] \
+    load_4 [list load_unit load_dummy $load_a -1 {X VSS Y}] \
+    pair_a [list pair_unit pair_dummy $pair_a  1 {SS X VDD Y SF}] \
+    pair_b [list pair_unit pair_dummy $pair_b -1 {SS X VDD Y SF}] \
+    tail   [list tail_unit tail_unit  $tail_row 1 {SS OUT VDD SF}] \
+]
+# channel: the rows below and above it, and its gate tracks bottom to top
+set channels {
+    cs_a cs_b {Y}
+    load_1 load_2 {X}
+    load_3 load_4 {X}
+    pair_a pair_b {INP FB REF INN}
+    tail {} {VBP}
+}
+
+proc row_width {row} {
+    global size unit_gap
+    lassign $row cell dummy units
+    set width [expr {2 * [lindex $size($dummy) 0] + [llength $units] * [lindex $size($cell) 0] + ([llength $units] + 1) * $unit_gap}]
+    return $width
+}
+
+set half_width 0
+dict for {name row} $rows {
+    set half_width [expr {max($half_width, [row_width $row] / 2.0)}]
+}
+set xc 0.0
+set inner [expr {$half_width + $ring_margin}]
+set ring_left [expr {$xc - $inner - $ring_band}]
+set ring_right [expr {$xc + $inner + $ring_band}]
+set track_left [expr {$xc - $inner + 1.0}]
+set track_right [expr {$xc + $inner - 1.0}]
+set edge_left [expr {$ring_left - $pin_reach}]
+set edge_right [expr {$ring_right + $pin_reach}]
+set spine_x {}
+foreach net $left_spines k {1 2 3 4 5} {
+    if {$net ne ""} { dict set spine_x $net [expr {$xc - $half_width - $k * $spine_pitch}] }
+}
+foreach net $right_spines k {1 2 3 4 5} {
+    if {$net ne ""} { dict set spine_x $net [expr {$xc + $half_width + $k * $spine_pitch}] }
+}
+
+# STACK
+# Bottom to top: output stage, loads, then the PMOS well with the pairs and tails.
+proc channel_height {gates} {
+    global strap_gap gate_pitch
+    return [expr {2 * $strap_gap + [llength $gates] * $gate_pitch}]
+}
+proc row_height {name} {
+    global rows size
+    return [lindex $size([lindex [dict get $rows $name] 0]) 1]
+}
+proc device_w {name} {
+    global rows kinds
+    return [lindex $kinds([lindex [dict get $rows $name] 0]) 1]
+}
+
+set nmos_bottom 0.0
+set pmos_bottom [expr {$nmos_bottom + 0}]
+set y $nmos_bottom
+set row_y [dict create]
+set gate_y [dict create]
+# taps: well type and height of each tap stripe, so that no diffusion is 15 um from a tap (LU.2, LU.3)
+set taps {}
+set type psd
+foreach {below above gates} $channels {
+    if {$below eq "pair_a"} {
+        set nmos_top [expr {$y - $row_gap + 1.0}]
+        set pmos_bottom [expr {$nmos_top + 1.0 + 2 * $ring_band + $well_gap}]
+        set y [expr {$pmos_bottom + 1.0}]
+        set type nsd
+    } elseif {$y > $nmos_bottom} {
+        lappend taps [list $type [expr {$y - $row_gap / 2.0}]]
+    }
+    set yb [expr {$y + [row_height $below] / 2.0}]
+    dict set row_y $below $yb
+    set bottom [expr {$yb + [device_w $below] / 2.0 + 0.435}]
+    set k 0
+    foreach net $gates {
+        dict lappend gate_y $below [list $net [expr {$bottom + $strap_gap + ($k + 0.5) * $gate_pitch}]]
+        incr k
+    }
+    set top [expr {$bottom + [channel_height $gates]}]
+    lappend taps [list $type [expr {($bottom + $top) / 2.0}]]
+    if {$above ne ""} {
+        set ya [expr {$top + [device_w $above] / 2.0 + 0.435}]
+        dict set row_y $above $ya
+        dict set gate_y $above [dict get $gate_y $below]
+        set y [expr {$ya + [row_height $above] / 2.0 + $row_gap}]
+    } else {
+        set y [expr {$top + $row_gap}]
+    }
+}
+set pmos_top [expr {$y - $row_gap + 1.0}]
+
+# DEVICES
+# A unit's fingers alternate source and drain stripes on metal 1, sources at both ends.
+# Each stripe drops a via1 onto its net's metal 2 track over the row; the gate contacts
+# are strapped on metal 1 on the channel side and reach their track by a metal 1 stub.
+set tracks {}
+proc track_y {name net} {
+    global rows row_y
+    lassign [dict get $rows $name] cell dummy units side order
+    set w [device_w $name]
+    set pitch [expr {($w - 1.0) / [llength $order]}]
+    set k [lsearch $order $net]
+    return [expr {[dict get $row_y $name] - $w / 2.0 + 0.5 + ($k + 0.5) * $pitch}]
+}
+proc track_width {name} {
+    global rows
+    set w [device_w $name]
+    set order [lindex [dict get $rows $name] 4]
+    return [expr {min(1.5, ($w - 1.0) / [llength $order] - 0.6)}]
+}
+
+proc draw_row {name} {
+    global rows row_y gate_y kinds size nets unit_gap stub_offset gate_track
+    lassign [dict get $rows $name] cell dummy units side order
+    set y [dict get $row_y $name]
+    set dummy_device [expr {[string match *pfet* [lindex $kinds($cell) 0]] ? "DP" : "DN"}]
+    set members [concat [list $dummy_device] $units [list $dummy_device]]
+    set x [expr {-[row_width [dict get $rows $name]] / 2.0 + $unit_gap}]
+    set tw [track_width $name]
+    foreach device $members {
+        set unit_cell [expr {$device in {DP DN} ? $dummy : $cell}]
+        lassign $kinds($unit_cell) model w l nf
+        set width [lindex $size($unit_cell) 0]
+        set ux [expr {$x + $width / 2.0}]
+        place $unit_cell $ux $y
+        lassign $nets($device) source drain gate
+        set pitch [expr {$l + 0.29}]
+        set first [expr {$ux - $nf / 2.0 * $pitch}]
+        set last [expr {$ux + $nf / 2.0 * $pitch}]
+        set strap_in [expr {$y + $side * ($w / 2.0 + 0.16)}]
+        set strap_out [expr {$y + $side * ($w / 2.0 + 0.435)}]
+        rect metal1 [expr {$first + 0.165}] $strap_in [expr {$last - 0.165}] $strap_out
+        if {$device in {DP DN}} {
+            # dummy: gate and every stripe tied to the rail
+            rect metal1 [expr {$first - 0.115}] [expr {$y + $side * ($w / 2.0 - 1.5)}] [expr {$last + 0.115}] $strap_out
+        } else {
+            set gy [lindex [lsearch -inline -index 0 [dict get $gate_y $name] $gate] 1]
+            set sx [expr {$ux - $side * $stub_offset}]
+            rect metal1 [expr {$sx - 0.2}] $strap_in [expr {$sx + 0.2}] [expr {$gy + 0.2 * $side}]
+            via via1 $sx $gy 0.4 0.4
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $drain : $source}]
+            via via1 [expr {$first + $k * $pitch}] [track_y $name $net] 0.26 [expr {$tw - 0.1}]
+        }
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    foreach net $order {
+        lappend ::tracks [list $net [track_y $name $net] $tw]
+    }
+}
+
+dict for {name row} $rows {
+    draw_row $name
+}
+dict for {name list} $gate_y {
+    foreach item $list { if {[lsearch -exact $::tracks [list {*}$item $gate_track]] < 0} { lappend tracks [list {*}$item $gate_track] } }
+}
+set tracks [lsort -unique $tracks]
+
+# TRACKS AND SPINES
+# Metal 2 tracks span the ring's inside; rails reach the ring, ports reach the edge.
+set spans [dict create]
+foreach track $tracks {
+    lassign $track net y w
+    if {$net in {VDD VSS}} {
+        set x1 [expr {$ring_left + $ring_band / 2.0}]
+        set x2 [expr {$ring_right - $ring_band / 2.0}]
+        via via1 $x1 $y 0.4 [expr {$w - 0.1}]
+        via via1 $x2 $y 0.4 [expr {$w - 0.1}]
+        rect metal2 [expr {$x1 - 0.3}] [expr {$y - $w / 2.0}] [expr {$x2 + 0.3}] [expr {$y + $w / 2.0}]
+    } elseif {$net in $edge_pins} {
+        rect metal2 $edge_left [expr {$y - $w / 2.0}] $edge_right [expr {$y + $w / 2.0}]
+        if {$net in {INP FB VBP}} { pin $net metal2 [expr {$edge_left + 0.3}] $y } else { pin $net metal2 [expr {$edge_right - 0.3}] $y }
+    } else {
+        rect metal2 $track_left [expr {$y - $w / 2.0}] $track_right [expr {$y + $w / 2.0}]
+    }
+    if {[dict exists $spine_x $net]} {
+        via via2 [dict get $spine_x $net] $y 0.4 0.4
+        dict lappend spans $net $y
+    }
+}
+
+# COMPENSATION
+# Cc over the output stage. Bottom plates (OUT) are joined on metal 3 between the units
+# and meet the output stage's OUT tracks by via2 there; top plates (Y) are joined on
+# metal 4 and leave over a bus above the array, so no via2 or foreign metal 3 comes near capm.
+set cc_rows [expr {($cc_units + $cc_columns - 1) / $cc_columns}]
+lassign $size(cc_unit) cc_bw cc_bh
+set cc_left [expr {$xc - ($cc_columns - 1) / 2.0 * $cc_pitch_x - $cc_bw / 2.0}]
+set cc_right [expr {$xc + ($cc_columns - 1) / 2.0 * $cc_pitch_x + $cc_bw / 2.0}]
+set cc_bottom $nmos_bottom
+set cc_top [expr {$cc_bottom + ($cc_rows - 1) * $cc_pitch_y + $cc_bh}]
+set placed 0
+for {set r 0} {$r < $cc_rows} {incr r} {
+    for {set c 0} {$c < $cc_columns && $placed < $cc_units} {incr c; incr placed} {
+        set cx [expr {$xc + ($c - ($cc_columns - 1) / 2.0) * $cc_pitch_x}]
+        set cy [expr {$cc_bottom + $cc_bh / 2.0 + $r * $cc_pitch_y}]
+        place cc_unit $cx $cy
+        set top_left [expr {$cx - $cc_bw / 2.0 + 0.395}]
+        set top_right [expr {$cx + $cc_bw / 2.0 - 1.855}]
+        set reach [expr {$r < $cc_rows - 1 ? $cy + $cc_pitch_y : $cc_top + 1.5}]
+        rect metal4 $top_left $cy $top_right $reach
+    }
+}
+for {set c 0} {$c < $cc_columns - 1} {incr c} {
+    set gx [expr {$xc + ($c + 0.5 - ($cc_columns - 1) / 2.0) * $cc_pitch_x}]
+    rect metal3 [expr {$gx - $cc_pitch_x / 2.0 + $cc_bw / 2.0 - 0.05}] $cc_bottom [expr {$gx + $cc_pitch_x / 2.0 - $cc_bw / 2.0 + 0.05}] $cc_top
+    foreach track $tracks {
+        lassign $track net y
+        if {$net eq "OUT" && $y > $cc_bottom + 1.0 && $y < $cc_top - 1.0} { via via2 $gx $y 0.4 0.4 }
+    }
+}
+for {set r 0} {$r < $cc_rows - 1} {incr r} {
+    set gy [expr {$cc_bottom + $cc_bh + $r * $cc_pitch_y}]
+    rect metal3 $cc_left [expr {$gy - 0.05}] $cc_right [expr {$gy + $cc_pitch_y - $cc_bh + 0.05}]
+}
+set bus_y [expr {$cc_top + 1.0}]
+set y_spine [dict get $spine_x Y]
+rect metal4 [expr {$cc_left + 0.395}] [expr {$bus_y - 0.5}] [expr {$y_spine + 0.3}] [expr {$bus_y + 0.5}]
+via via3 $y_spine $bus_y 0.4 0.4
+dict lappend spans Y $bus_y
+
+dict for {net list} $spans {
+    set x [dict get $spine_x $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$list] - 0.4}]
+    set y2 [expr {[tcl::mathfunc::max {*}$list] + 0.4}]
+    rect metal3 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
+    pin $net metal3 $x [expr {($y1 + $y2) / 2.0}]
+}
+
+# RINGS
+# Tap band, contact and mcon stripes kept clear of the corners, metal 1 all round.
+proc ring {tap contact x1 y1 x2 y2} {
+    global ring_band
+    set b $ring_band
+    set c [expr {$b / 2.0}]
+    set sides [list \
+        [list [expr {$x1 - $b}] [expr {$y1 - $b}] [expr {$x2 + $b}] $y1] \
+        [list [expr {$x1 - $b}] $y2 [expr {$x2 + $b}] [expr {$y2 + $b}]] \
+        [list [expr {$x1 - $b}] [expr {$y1 - $b}] $x1 [expr {$y2 + $b}]] \
+        [list $x2 [expr {$y1 - $b}] [expr {$x2 + $b}] [expr {$y2 + $b}]]]
+    foreach side $sides {
+        lassign $side a1 b1 a2 b2
+        rect $tap $a1 $b1 $a2 $b2
+        if {$a2 - $a1 > $b2 - $b1} {
+            set ym [expr {($b1 + $b2) / 2.0}]
+            rect locali $a1 [expr {$ym - 0.085}] $a2 [expr {$ym + 0.085}]
+            rect $contact [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
+            rect viali [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
+        } else {
+            set xm [expr {($a1 + $a2) / 2.0}]
+            rect locali [expr {$xm - 0.085}] $b1 [expr {$xm + 0.085}] $b2
+            rect $contact [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
+            rect viali [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
+        }
+        rect metal1 $a1 $b1 $a2 $b2
+    }
+}
+proc tap_stripe {tap contact x1 x2 y} {
+    global ring_band
+    rect $tap $x1 [expr {$y - $ring_band / 2.0}] $x2 [expr {$y + $ring_band / 2.0}]
+    rect locali [expr {$x1 - $ring_band / 2.0}] [expr {$y - 0.085}] [expr {$x2 + $ring_band / 2.0}] [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 1.0}] [expr {$y - 0.085}] [expr {$x2 - 1.0}] [expr {$y + 0.085}]
+}
+set ring_inner_left [expr {$ring_left + $ring_band}]
+set ring_inner_right [expr {$ring_right - $ring_band}]
+ring psd psc $ring_inner_left [expr {$nmos_bottom - 1.0}] $ring_inner_right $nmos_top
+ring nsd nsc $ring_inner_left $pmos_bottom $ring_inner_right $pmos_top
+foreach tap $taps {
+    lassign $tap type y
+    tap_stripe $type [expr {$type eq "psd" ? "psc" : "nsc"}] $ring_inner_left $ring_inner_right $y
+}
+rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
+pin VDD metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]
+pin VSS metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($nmos_bottom + $nmos_top) / 2.0}]
+
+# OUTPUT
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "magic drc: [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
+puts "size: [box width] x [box height]"
+file mkdir [file dirname $gds_file]
+gds write $gds_file
+quit -noprompt
