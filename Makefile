@@ -18,6 +18,7 @@ $(BUILD)/gg_cal.vvp: rtl/gg_cal.sv
 
 # LAYOUT
 # The drawn core, and its picture for the datasheet
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

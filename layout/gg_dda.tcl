@@ -141,6 +141,7 @@ load gg_dda
 box values 0 0 0 0
 
 # ROWS
+if {$pair_units % 4 || $load_units % 8} { error "pair units come in fours and load units in eights" }
 # Common centroid: each device has as many units in each row of a pair of rows,
 # placed mirror-wise about the row's middle, and the second row swaps the partners.
 set quarter [join [lrepeat [expr {$pair_units / 4}] {S1 F1 F2 S2}]]
