@@ -3,7 +3,7 @@
 set pair_w 20;  set pair_l 4;  set pair_nf 4;  set pair_units 4
 set tail_w 25;  set tail_l 8;  set tail_nf 1;  set tail_units 4;  set load_out_units 4
 set load_w 20;  set load_l 4;  set load_nf 10; set load_units 8
-set cs_units 6
+set cs_w $load_w;  set cs_l $load_l;  set cs_nf 10;  set cs_units 6
 set dummy_nf 2
 set cc_units 6;  set cc_side 29;  set cc_columns 3
 # MIM pitch leaves room for the OUT via2 between units (capm.8)
@@ -21,6 +21,18 @@ set ring_band 0.6
 set ring_margin 8.0
 set well_gap 3.0
 set pin_reach 2.0
+
+# GENERATOR GEOMETRY
+# Measured on the kit's generators: the finger pitch is l plus one source-drain stripe,
+# the gate contacts' metal 1 sits just beyond the diffusion, and the MIM's top plate
+# (metal 4) lies inside the unit's box, clear of the bottom plate's own metal 4 strip.
+set stripe_pitch 0.29
+set stripe_half 0.115
+set strap_from 0.16
+set strap_to 0.435
+set gate_metal_inset 0.165
+set plate_left 0.395
+set plate_right 1.855
 set gds_file build/layout/gg_dda.gds
 
 # NETS
@@ -39,11 +51,11 @@ set edge_pins {INP INN FB REF VBP}
 
 # HELPERS
 snap internal
-proc i {um} { return [expr {round($um * 200)}] }
-proc u {internal} { return [expr {$internal / 200.0}] }
+proc grid {um} { return [expr {round($um * 200)}] }
+proc microns {internal} { return [expr {$internal / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
     paint $layer
 }
 
@@ -57,33 +69,37 @@ proc via {layer x y w h} {
 }
 
 proc pin {name layer x y} {
-    box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $name center $layer
     set index [lsearch $::ports $name]
     if {$index >= 0} { port make [expr {$index + 1}] }
 }
 
 # One generated device in a cell of its own, centred in its bounding box; returns the box size.
-# guard 0: one ring goes around each array instead.
-proc unit {name device w l nf} {
-    set p [sky130::${device}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
+proc generate {name device parameters} {
     load $name
     box values 0 0 0 0
-    magic::gencell sky130::$device device {*}$p
+    magic::gencell sky130::$device device {*}$parameters
     select cell device
-    set b [select bbox]
+    set bounds [select bbox]
     select clear
-    return [list [u [expr {[lindex $b 2] - [lindex $b 0]}]] [u [expr {[lindex $b 3] - [lindex $b 1]}]]]
+    return [list [microns [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] [microns [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]]
+}
+
+# guard 0: one ring goes around each array instead
+proc unit {name device w l nf} {
+    set parameters [sky130::${device}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters nf $nf
+    dict set parameters guard 0
+    return [generate $name $device $parameters]
 }
 
 proc place {cell x y} {
     global size
     lassign $size($cell) w h
-    box values [i [expr {$x - $w/2.0}]] [i [expr {$y - $h/2.0}]] [i [expr {$x - $w/2.0}]] [i [expr {$y - $h/2.0}]]
+    box values [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]] [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]]
     getcell $cell
     select clear
 }
@@ -122,6 +138,8 @@ array set kinds [list \
     tail_unit  [list sky130_fd_pr__pfet_01v8_lvt $tail_w $tail_l $tail_nf] \
     load_unit  [list sky130_fd_pr__nfet_01v8_lvt $load_w $load_l $load_nf] \
     load_dummy [list sky130_fd_pr__nfet_01v8_lvt $load_w $load_l $dummy_nf] \
+    cs_unit    [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $cs_nf] \
+    cs_dummy   [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $dummy_nf] \
 ]
 foreach cell [array names kinds] {
     set size($cell) [unit $cell {*}$kinds($cell)]
@@ -129,13 +147,7 @@ foreach cell [array names kinds] {
 set capacitor [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set capacitor w $cc_side
 dict set capacitor l $cc_side
-load cc_unit
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 device {*}$capacitor
-select cell device
-set b [select bbox]
-select clear
-set size(cc_unit) [list [u [expr {[lindex $b 2] - [lindex $b 0]}]] [u [expr {[lindex $b 3] - [lindex $b 1]}]]]
+set size(cc_unit) [generate cc_unit sky130_fd_pr__cap_mim_m3_1 $capacitor]
 
 load gg_dda
 box values 0 0 0 0
@@ -156,8 +168,8 @@ set cs_b [lrepeat [expr {$cs_units / 2}] MO]
 
 # row: name {cell dummy units gate_side tracks}; tracks run over the row, bottom to top
 set rows [dict create \
-    cs_a   [list load_unit load_dummy $cs_a   1 {OUT VSS}] \
-    cs_b   [list load_unit load_dummy $cs_b  -1 {VSS OUT}] \
+    cs_a   [list cs_unit cs_dummy $cs_a   1 {OUT VSS}] \
+    cs_b   [list cs_unit cs_dummy $cs_b  -1 {VSS OUT}] \
     load_1 [list load_unit load_dummy $load_a  1 {X VSS Y}] \
     load_2 [list load_unit load_dummy $load_b -1 {X VSS Y}] \
     load_3 [list load_unit load_dummy $load_b  1 {X VSS Y}] \
@@ -195,11 +207,13 @@ set track_right [expr {$xc + $inner - 1.0}]
 set edge_left [expr {$ring_left - $pin_reach}]
 set edge_right [expr {$ring_right + $pin_reach}]
 set spine_x {}
-foreach net $left_spines k {1 2 3 4 5} {
-    if {$net ne ""} { dict set spine_x $net [expr {$xc - $half_width - $k * $spine_pitch}] }
+set k 0
+foreach net $left_spines {
+    dict set spine_x $net [expr {$xc - $half_width - [incr k] * $spine_pitch}]
 }
-foreach net $right_spines k {1 2 3 4 5} {
-    if {$net ne ""} { dict set spine_x $net [expr {$xc + $half_width + $k * $spine_pitch}] }
+set k 0
+foreach net $right_spines {
+    dict set spine_x $net [expr {$xc + $half_width + [incr k] * $spine_pitch}]
 }
 
 # STACK
@@ -218,7 +232,6 @@ proc device_w {name} {
 }
 
 set nmos_bottom 0.0
-set pmos_bottom [expr {$nmos_bottom + 0}]
 set y $nmos_bottom
 set row_y [dict create]
 set gate_y [dict create]
@@ -236,7 +249,7 @@ foreach {below above gates} $channels {
     }
     set yb [expr {$y + [row_height $below] / 2.0}]
     dict set row_y $below $yb
-    set bottom [expr {$yb + [device_w $below] / 2.0 + 0.435}]
+    set bottom [expr {$yb + [device_w $below] / 2.0 + $strap_to}]
     set k 0
     foreach net $gates {
         dict lappend gate_y $below [list $net [expr {$bottom + $strap_gap + ($k + 0.5) * $gate_pitch}]]
@@ -245,7 +258,7 @@ foreach {below above gates} $channels {
     set top [expr {$bottom + [channel_height $gates]}]
     lappend taps [list $type [expr {($bottom + $top) / 2.0}]]
     if {$above ne ""} {
-        set ya [expr {$top + [device_w $above] / 2.0 + 0.435}]
+        set ya [expr {$top + [device_w $above] / 2.0 + $strap_to}]
         dict set row_y $above $ya
         dict set gate_y $above [dict get $gate_y $below]
         set y [expr {$ya + [row_height $above] / 2.0 + $row_gap}]
@@ -276,13 +289,14 @@ proc track_width {name} {
 }
 
 proc draw_row {name} {
-    global rows row_y gate_y kinds size nets unit_gap stub_offset gate_track
+    global rows row_y gate_y kinds size nets unit_gap stub_offset
+    global stripe_pitch stripe_half strap_from strap_to gate_metal_inset
     lassign [dict get $rows $name] cell dummy units side order
     set y [dict get $row_y $name]
     set dummy_device [expr {[string match *pfet* [lindex $kinds($cell) 0]] ? "DP" : "DN"}]
     set members [concat [list $dummy_device] $units [list $dummy_device]]
     set x [expr {-[row_width [dict get $rows $name]] / 2.0 + $unit_gap}]
-    set tw [track_width $name]
+    set track_w [track_width $name]
     foreach device $members {
         set unit_cell [expr {$device in {DP DN} ? $dummy : $cell}]
         lassign $kinds($unit_cell) model w l nf
@@ -290,15 +304,15 @@ proc draw_row {name} {
         set ux [expr {$x + $width / 2.0}]
         place $unit_cell $ux $y
         lassign $nets($device) source drain gate
-        set pitch [expr {$l + 0.29}]
+        set pitch [expr {$l + $stripe_pitch}]
         set first [expr {$ux - $nf / 2.0 * $pitch}]
         set last [expr {$ux + $nf / 2.0 * $pitch}]
-        set strap_in [expr {$y + $side * ($w / 2.0 + 0.16)}]
-        set strap_out [expr {$y + $side * ($w / 2.0 + 0.435)}]
-        rect metal1 [expr {$first + 0.165}] $strap_in [expr {$last - 0.165}] $strap_out
+        set strap_in [expr {$y + $side * ($w / 2.0 + $strap_from)}]
+        set strap_out [expr {$y + $side * ($w / 2.0 + $strap_to)}]
+        rect metal1 [expr {$first + $gate_metal_inset}] $strap_in [expr {$last - $gate_metal_inset}] $strap_out
         if {$device in {DP DN}} {
             # dummy: gate and every stripe tied to the rail
-            rect metal1 [expr {$first - 0.115}] [expr {$y + $side * ($w / 2.0 - 1.5)}] [expr {$last + 0.115}] $strap_out
+            rect metal1 [expr {$first - $stripe_half}] [expr {$y + $side * ($w / 2.0 - 1.5)}] [expr {$last + $stripe_half}] $strap_out
         } else {
             set gy [lindex [lsearch -inline -index 0 [dict get $gate_y $name] $gate] 1]
             set sx [expr {$ux - $side * $stub_offset}]
@@ -307,21 +321,22 @@ proc draw_row {name} {
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $drain : $source}]
-            via via1 [expr {$first + $k * $pitch}] [track_y $name $net] 0.26 [expr {$tw - 0.1}]
+            via via1 [expr {$first + $k * $pitch}] [track_y $name $net] 0.26 [expr {$track_w - 0.1}]
         }
         set x [expr {$x + $width + $unit_gap}]
     }
     foreach net $order {
-        lappend ::tracks [list $net [track_y $name $net] $tw]
+        lappend ::tracks [list $net [track_y $name $net] $track_w]
     }
 }
 
 dict for {name row} $rows {
     draw_row $name
 }
-dict for {name list} $gate_y {
-    foreach item $list { if {[lsearch -exact $::tracks [list {*}$item $gate_track]] < 0} { lappend tracks [list {*}$item $gate_track] } }
+dict for {name gates} $gate_y {
+    foreach gate $gates { lappend tracks [list {*}$gate $gate_track] }
 }
+# a channel's tracks are listed by both of its rows
 set tracks [lsort -unique $tracks]
 
 # TRACKS AND SPINES
@@ -363,8 +378,8 @@ for {set r 0} {$r < $cc_rows} {incr r} {
         set cx [expr {$xc + ($c - ($cc_columns - 1) / 2.0) * $cc_pitch_x}]
         set cy [expr {$cc_bottom + $cc_bh / 2.0 + $r * $cc_pitch_y}]
         place cc_unit $cx $cy
-        set top_left [expr {$cx - $cc_bw / 2.0 + 0.395}]
-        set top_right [expr {$cx + $cc_bw / 2.0 - 1.855}]
+        set top_left [expr {$cx - $cc_bw / 2.0 + $plate_left}]
+        set top_right [expr {$cx + $cc_bw / 2.0 - $plate_right}]
         set reach [expr {$r < $cc_rows - 1 ? $cy + $cc_pitch_y : $cc_top + 1.5}]
         rect metal4 $top_left $cy $top_right $reach
     }
@@ -383,7 +398,7 @@ for {set r 0} {$r < $cc_rows - 1} {incr r} {
 }
 set bus_y [expr {$cc_top + 1.0}]
 set y_spine [dict get $spine_x Y]
-rect metal4 [expr {$cc_left + 0.395}] [expr {$bus_y - 0.5}] [expr {$y_spine + 0.3}] [expr {$bus_y + 0.5}]
+rect metal4 [expr {$cc_left + $plate_left}] [expr {$bus_y - 0.5}] [expr {$y_spine + 0.3}] [expr {$bus_y + 0.5}]
 via via3 $y_spine $bus_y 0.4 0.4
 dict lappend spans Y $bus_y
 
@@ -400,7 +415,6 @@ dict for {net list} $spans {
 proc ring {tap contact x1 y1 x2 y2} {
     global ring_band
     set b $ring_band
-    set c [expr {$b / 2.0}]
     set sides [list \
         [list [expr {$x1 - $b}] [expr {$y1 - $b}] [expr {$x2 + $b}] $y1] \
         [list [expr {$x1 - $b}] $y2 [expr {$x2 + $b}] [expr {$y2 + $b}]] \
