@@ -6,30 +6,36 @@ xts SS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd
 xtf SF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 
 * SENSE PAIR
-* W/L 320/4: Vsg low enough for the tail at ss_cold, high enough for the fb pair at ff.
-* 1280 um^2 keeps the offset, and with it the 50 Hz common-mode error, small.
-xs1 Y INP SS VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4 as=46.4 pd=324.64 ps=324.64
-xs2 X INN SS VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4 as=46.4 pd=324.64 ps=324.64
+* W/L 480/6: Vsg low enough for the tail at ss_cold, high enough for the fb pair at ff and 1.1 V.
+* L = 6 keeps the pairs' output conductance, which turns Y - X into common-mode error, small.
+xs1 Y INP SS VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 ad=69.6 as=69.6 pd=487 ps=487
+xs2 X INN SS VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 ad=69.6 as=69.6 pd=487 ps=487
 
 * FEEDBACK PAIR
-xf1 X FB SF VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4 as=46.4 pd=324.64 ps=324.64
-xf2 Y REF SF VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=16 ad=46.4 as=46.4 pd=324.64 ps=324.64
+xf1 X FB SF VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 ad=69.6 as=69.6 pd=487 ps=487
+xf2 Y REF SF VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=6 nf=24 ad=69.6 as=69.6 pd=487 ps=487
 
 * MIRROR LOADS
-* W/L 800/2: weak inversion at 8 uA, low Vgs for the fb pair's headroom
-xlx X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=116 pd=811.6 ps=811.6
-xly Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=40 ad=116 as=116 pd=811.6 ps=811.6
+* W/L 1600/4: weak inversion at 8 uA for the fb pair's headroom, L = 4 for the loop gain
+xlx X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=1623.2 ps=1623.2
+xly Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=1623.2 ps=1623.2
 
 * OUTPUT STAGE
-* W/L 340/2: Y rests within 2 mV of X at tt, so the sense pair's drains match.
-* A few mV between them turns the 50 Hz common mode into offset.
-xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=340 l=2 nf=17 ad=52.2 as=52.2 pd=365.22 ps=365.22
-* W/L 75/8: three quarters of a tail, 6 uA
-xpo OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=8 nf=3 ad=14.5 as=14.5 pd=101.16 ps=101.16
+* The load's 8 uA less the string's 2.5 uA leaves about 5.8 uA, 0.69 of a mirror load's
+* current at tt and 0.75 at 70 C, 1.1 V. W = 1100 is the loads' density at the middle of that
+* range less the DIBL of its higher Vds, so Y stays within about 2 mV of X at every corner.
+xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1100 l=4 nf=55 ad=159.5 as=159.5 pd=1116 ps=1116
+* one tail's size, 8 uA
+xpo OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 
 * COMPENSATION
-* 70 x 70 um: 10 pF, bottom plate on OUT
-xcc Y OUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* six 29 x 29 um units, 10 pF, bottom plates on OUT
+xcc1 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc2 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc3 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc4 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc5 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc6 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * estimated wire load
 cw1 SS VSS 10f
