@@ -104,4 +104,4 @@ stand in `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
 | `scripts/` | the tone bench's gain and THD from its waveform |
 | `signoff/` | the configuration, the specification's locked limits and the pending list |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/` |
-| `doc/`, `docs/` | design review, review figures, design failures |
+| `doc/` | design review, review figures, design failures |
