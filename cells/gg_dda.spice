@@ -36,10 +36,4 @@ xcc3 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc4 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc5 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcc6 Y OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-
-* estimated wire load
-cw1 SS VSS 10f
-cw2 SF VSS 10f
-cw3 X VSS 10f
-cw4 Y VSS 10f
 .ends gg_dda

@@ -14,10 +14,11 @@ hidden = {"nsdm", "psdm", "lvtn", "npc", "hvtp", "areaid", "cfom", "cp1m"}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
-    name = properties.name.split(".")[0].split(" ")[0].lower()
     if any(word in properties.name.lower() for word in hidden):
         properties.visible = False
         view.set_layer_properties(layer, properties)
     layer.next()
 view.set_config("background-color", "#ffffff")
-view.save_image(png, 900, 940)
+bounds = view.cellview(0).layout().top_cell().dbbox()
+width = 1000
+view.save_image(png, width, round(width * bounds.height() / bounds.width()) + 40)
