@@ -1,7 +1,8 @@
 BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test unit clean
+.PHONY: all rtl gds layout test unit clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone
@@ -21,19 +22,22 @@ $(BUILD)/gg_cal.vvp: rtl/gg_cal.sv
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+gds:
 	$(MAGIC) layout/gg_dda.tcl < /dev/null
+
+layout: gds
 	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/gg_dda.gds doc/gg_dda_layout.png
 
 # TESTS
-# The project's own measurements first, then the sign-off run and the open items
+# The project's own measurements first, then a sign-off run of every configuration and the open items
 unit: rtl
 	tclsh tests/tone_figures.test.tcl
 	ngspice -b tests/cal_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
 
-test: unit
-	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+test: unit gds
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 clean:
