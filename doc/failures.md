@@ -1,7 +1,8 @@
 # Design failures
 
-Each failure met while building the first transistor-level macro, with its cause and the fix that stands.
-Figures are from `signoff sim signoff/gimgauge.toml BENCH` runs on the schematics.
+Each failure met while building the macro, with its cause and the fix that stands. Figures are from
+`signoff sim` runs on the schematics unless a line says extracted. The corner work and the drawn core
+come after the first circuit and have their own sections at the end.
 
 ## Amplifier and bias
 
@@ -60,3 +61,47 @@ Figures are from `signoff sim signoff/gimgauge.toml BENCH` runs on the schematic
   hides it (cmrr).
 - `alterparam x = {vdd}` fails under signoff with an undefined parameter; the start-up bench scales by a 0/1
   parameter instead.
+
+## Corners and the common-mode balance
+
+The figures in this section come from a scratch deck that ran the same search of the calibrated code as the
+`ac` and `cmrr` benches, at the five locked corners on the schematics.
+
+- **CMRR 67 dB at ff, 70 C, 1.1 V at the calibrated code.** The common-source device carried 4.1 uA, not the
+  6 uA it was sized for, because the feedback string takes 2.2 uA of the output-stage load's 6.2 uA. Y sat
+  7.9 mV above X. We moved the loads to 1600/4, gave the output-stage load one tail's 8 uA and sized the
+  common-source device from its measured current at the loads' density. Y - X fell to 0.9 mV and the CMRR rose
+  to 96 dB there, and T0 rose from 9.2 to 22.
+- **Y - X of -4 mV after the feedback string was shortened.** FB's Thevenin resistance was 11.1 kOhm with
+  the passives high, so the string went from 298 to 241 kOhm with lvt trim switches (9.0 kOhm). The string then
+  took 2.5 uA and the common-source device, still 1200/4, ran below the loads' density (CMRR 78.8 dB at
+  ff_hot). At 1100/4 Y - X stays between -0.9 and +2.2 mV at the five corners.
+- **Y - X moves with supply and temperature.** The string's current follows VDD/R while the bias follows
+  Ut/R, so the common-source device's share of the load current runs from 0.69 (ss_cold) to 0.75 (ff, 70 C,
+  1.1 V) and Y - X spreads over about 3 mV. A fifth tail unit for the output stage (10 uA) narrowed the spread
+  only from 3.05 to 2.8 mV for 2 uA more, so we kept 8 uA and centred the device on the spread.
+- **Worst of 10 draws 79.9 dB at tt.** With 320/4 pairs the draws' own Y - X and pair offset still reached the
+  limit. Pairs of 480/6 (2880 um^2 each) gave 83 to 84 dB worst draws at tt, ss_hot and ff, 70 C, 1.1 V, more
+  headroom for the feedback pair (+5 mV) and T0 24.7 at ff, 70 C, 1.1 V. Tails at L = 16 were tried first and
+  changed the CMRR by less than 4 dB either way, so the tails stay at 100/8.
+- **The noise bench stopped with an error after the trim switches became lvt.** Its split by device group named
+  the switches as nfet_01v8 instances, and ngspice refuses a vector that does not exist, so noise_1khz went
+  unmeasured. The split now runs only where its names exist and the figures print apart from it.
+
+## Drawn core
+
+Figures from `signoff extract signoff/gg_dda.toml gg_dda` and `signoff run signoff/gg_dda.toml` while drawing.
+
+- **3,384 via.5a errors on the generated source and drain stripes.** The generators' metal 1 stripes are
+  0.23 um wide, narrower than a 0.26 um via1, so the stripe did not cover the via's corners past its ends.
+  Every via the script places now has its lower metal 0.06 um past the cut in one direction and its upper
+  metal in the other.
+- **382 latch-up spacing errors (LU.2, LU.3).** Arrays about 200 um wide had taps only in the outer rings. A
+  tap stripe now runs in every gate channel and every gap between rows, tied to the ring on local
+  interconnect. The resized 30 um wide pair units failed again (86 errors), because half their width plus the
+  channel is over 15 um, so the pair units are 24 um wide.
+- **licon.2 and mcon.2 at a trial ring's corners.** The contact stripes of two sides met at the corners; they
+  now stop 1 um short of each corner.
+- **The resized schematic failed LVS before any comparison.** The estimated wire loads in the core's schematic
+  are ideal capacitors, which the LVS refuses. They were removed, as a drawn block's schematic should be, and
+  the macro's benches simulate the core's extraction instead.
