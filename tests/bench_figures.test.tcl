@@ -45,10 +45,12 @@ proc write_file {path text} {
 
 # RUN ONE CASE
 # Returns a dict of the figures the deck printed.
+# $ROOT is the project's root, as signoff reads a deck.
 proc deck_body {lines} {
     global root
     set body {}
     foreach line [lrange $lines 1 end] {
+        set line [string map [list {${ROOT}} $root {$ROOT} $root] $line]
         if {[regexp {^\s*\.include\s+(\S+)} $line -> include] && [file pathtype $include] eq "relative"} {
             set line ".include [file join $root $include]"
         }

@@ -1,0 +1,41 @@
+amp ac figures test: no operating point
+* bench ac
+* Two sources fight over OUT, so every operating point fails and no figure may print.
+* expect fail code
+* expect fail vout_op_v
+* expect fail vsd_fb_min_mv
+* expect fail fb_thevenin_kohm
+* expect fail gain_1k
+.param vexc=0.3
+
+.subckt gg_bias VDD VSS VBP
+rload VBP VSS 1meg
+.ends gg_bias
+
+.subckt gg_dda VDD VSS INP INN FB REF OUT VBP
+vss SS VSS 0.8
+vsf SF VSS 0.7
+vx X VSS 0.45
+vy Y VSS 0.5
+vlow OUT VSS 0.5
+vhigh OUT VSS 0.7
+bgain N0 VSS v = 3000*(v(INP) - v(INN) + v(REF) - v(FB))
+rfirst N0 N1 1meg
+cfirst N1 VSS 1.5915494n
+ebuffer N2 VSS N1 VSS 1
+rsecond N2 OUT 1k
+csecond OUT VSS 5.2851648n
+.ends gg_dda
+
+.subckt gg_fbstring VDD VSS OUT FB GT0 GT1 GT2
+etap FB VSS OUT VSS {1/30}
+.ends gg_fbstring
+
+.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+eref REF VSS VDD VSS {1/60}
+emid MID VSS VDD VSS 0.5
+.ends gg_dac
+
+.subckt gg_comp VDD VSS CLK INP INN Q
+rq Q VSS 1meg
+.ends gg_comp
