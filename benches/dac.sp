@@ -1,4 +1,4 @@
-gg_dac alone: REF at every code, MID tap
+gg_dac alone: REF and its Thevenin at every code, MID tap
 
 * SUPPLY AND CODE
 vsup vdd 0 {vdd}
@@ -15,6 +15,10 @@ xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 * REF sees the DDA's V-- gate only
 cgate ref 0 50f
 
+* REF PROBE
+* AC current into REF, whose voltage is then REF's Thevenin impedance
+iprobe 0 ref dc 0 ac 1
+
 .save v(vdd) v(ref) v(mid)
 
 .control
@@ -23,6 +27,7 @@ setplot const
 let vsupply = 0
 let vmid = 0
 let vref = vector(128) * 0 - 1
+let zref = vector(128) * 0 - 1
 let code = 0
 op
 let const.vsupply = v(vdd)
@@ -63,10 +68,15 @@ repeat 128
   let const.vref[const.code] = v(ref)
   setplot const
   destroy all
+  ac lin 1 1k 1k
+  let const.zref[const.code] = mag(v(ref))
+  setplot const
+  destroy all
   let code = code + 1
 end
 
 * FIGURES
 .include benches/dac_dnl.inc
+.include benches/dac_thevenin.inc
 .endc
 .end

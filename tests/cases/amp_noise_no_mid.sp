@@ -1,0 +1,33 @@
+amp noise figures test: no MID tap
+* bench noise
+* The DAC drives REF only, so the search has nothing to compare OUT with and no figure may print.
+* expect fail code
+* expect fail vn_1k_nv
+* expect fail vn_int_uv
+.param vexc=0.3
+
+.subckt gg_bias VDD VSS VBP
+rload VBP VSS 1meg
+.ends gg_bias
+
+.subckt gg_dda VDD VSS INP INN FB REF OUT VBP
+bgain N0 VSS v = 3000*(v(INP) - v(INN) + v(REF) - v(FB) - 8.7987m)
+rfirst N0 N1 1meg noisy=0
+cfirst N1 VSS 1.5915494n
+ebuffer N2 VSS N1 VSS 1
+rsecond N2 OUT 1k noisy=0
+csecond OUT VSS 5.2851648n
+.ends gg_dda
+
+.subckt gg_fbstring VDD VSS OUT FB GT0 GT1 GT2
+rtop OUT FB 290k
+rbottom FB VSS 10k
+.ends gg_fbstring
+
+.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+eref REF VSS VDD VSS {1/60}
+.ends gg_dac
+
+.subckt gg_comp VDD VSS CLK INP INN Q
+rq Q VSS 1meg
+.ends gg_comp

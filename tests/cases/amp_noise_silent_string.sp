@@ -1,0 +1,36 @@
+amp noise figures test: a string whose resistors make no noise
+* bench noise
+* The same circuit with noiseless string resistors, as a resistor model that lost its noise would give.
+* expect code 100 0.1
+* expect fail vn_1k_nv
+* expect fail vn_int_uv
+.param vexc=0.3
+
+.subckt gg_bias VDD VSS VBP
+rload VBP VSS 1meg
+.ends gg_bias
+
+.subckt gg_dda VDD VSS INP INN FB REF OUT VBP
+bgain N0 VSS v = 3000*(v(INP) - v(INN) + v(REF) - v(FB) - 8.7987m)
+rfirst N0 N1 1meg noisy=0
+cfirst N1 VSS 1.5915494n
+ebuffer N2 VSS N1 VSS 1
+rsecond N2 OUT 1k noisy=0
+csecond OUT VSS 5.2851648n
+.ends gg_dda
+
+.subckt gg_fbstring VDD VSS OUT FB GT0 GT1 GT2
+rtop OUT FB 290k noisy=0
+rbottom FB VSS 10k noisy=0
+.ends gg_fbstring
+
+.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+* REF = VDD (16 + code)/4800 as in the real string, each pin read at half the supply
+bref REF VSS v = v(VDD)*(16 + u(v(D0) - v(VDD)/2) + 2*u(v(D1) - v(VDD)/2) + 4*u(v(D2) - v(VDD)/2)
++ + 8*u(v(D3) - v(VDD)/2) + 16*u(v(D4) - v(VDD)/2) + 32*u(v(D5) - v(VDD)/2) + 64*u(v(D6) - v(VDD)/2))/4800
+emid MID VSS VDD VSS {0.5 + 1/320}
+.ends gg_dac
+
+.subckt gg_comp VDD VSS CLK INP INN Q
+rq Q VSS 1meg
+.ends gg_comp
