@@ -85,12 +85,32 @@ proc run_case {name path work} {
     return $figures
 }
 
+# NOISE SPLIT CASES
+# The noise bench's script on raw files: its string figure in nV/rtHz (-1 when unreadable), and a line
+# that its split must print
+set split_cases {
+    split_known 5 {DDA devices not named as in the schematic 8 (1 devices)}
+    split_garbled -1 {no split}
+    split_no_string -1 {feedback string and switches, none in this netlist}
+    split_missing -1 {no split}
+}
+set split_names {}
+foreach {name want line} $split_cases {
+    lappend split_names $name
+}
+
 # CASES
 if {[llength $argv]} {
     set paths {}
+    set chosen {}
     foreach name $argv {
-        lappend paths [file join $root tests cases $name.sp]
+        if {$name in $split_names} {
+            lappend chosen $name
+        } else {
+            lappend paths [file join $root tests cases $name.sp]
+        }
     }
+    set split_names $chosen
 } else {
     set paths [lsort [concat [glob -nocomplain [file join $root tests cases amp_*.sp]] \
         [glob -nocomplain [file join $root tests cases comp_*.sp]] \
@@ -107,7 +127,7 @@ foreach path $paths {
     }
 }
 set paths [concat $first $later]
-if {![llength $paths]} {
+if {![llength $paths] && ![llength $split_names]} {
     puts stderr "no test cases"
     exit 2
 }
@@ -176,6 +196,28 @@ foreach path $paths {
         incr failed
     } else {
         puts "pass $name ($seconds s)"
+        incr passed
+    }
+}
+
+foreach {name want line} $split_cases {
+    if {$name ni $split_names} { continue }
+    set raw [file join $root tests cases $name.raw]
+    set script [file join $root scripts noise_split.tcl]
+    set problems {}
+    if {[catch {exec tclsh $script string $raw} got] || ![string is double -strict $got]} {
+        lappend problems "string figure unreadable: $got"
+    } elseif {abs($got - $want) > 1e-3} {
+        lappend problems "string figure $got, expected $want"
+    }
+    if {[catch {exec tclsh $script groups $raw} split] || [string first $line $split] < 0} {
+        lappend problems "split lacks \"$line\""
+    }
+    if {[llength $problems]} {
+        puts "FAIL $name: [join $problems {; }]"
+        incr failed
+    } else {
+        puts "pass $name"
         incr passed
     }
 }
