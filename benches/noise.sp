@@ -56,7 +56,9 @@ if trim_ok = 1
   shell tclsh $ROOT/scripts/noise_split.tcl groups noise_1k.raw
 
   if string_ok = 1
-    echo "vn_1k_nv = $&vn_1k_nv"
+    if vn_1k_nv > 0
+      echo "vn_1k_nv = $&vn_1k_nv"
+    end
   end
 
   * INTEGRATED, 1 HZ TO 2 KHZ
