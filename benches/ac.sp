@@ -6,12 +6,14 @@ vsupply vdd 0 {vdd}
 * BRIDGE
 * Four 1 kOhm arms from vexc put 0.15 V on both inputs through 500 Ohm.
 * The differential test signal rides on the lower arms, half on each, and so does the DC strain.
+* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
+.param arm_mismatch = 1.5m
 vexcite exc 0 {vexc}
-rinp_high exc inp 1k
-rinp_low inp inp_foot 1k
+rinp_high exc inp {1k*(1 - arm_mismatch)}
+rinp_low inp inp_foot {1k*(1 + arm_mismatch)}
 vsig_p inp_foot 0 dc 0 ac 0
-rinn_high exc inn 1k
-rinn_low inn inn_foot 1k
+rinn_high exc inn {1k*(1 + arm_mismatch)}
+rinn_low inn inn_foot {1k*(1 - arm_mismatch)}
 vsig_n inn_foot 0 dc 0 ac 0
 
 .include benches/static_pins.inc

@@ -7,12 +7,14 @@ vsupply vdd 0 {vdd}
 * The whole bridge rides on vcm, so both inputs move together through their 500 Ohm.
 * The differential run and the DC strain use the lower arms instead, half on each.
 vcm foot 0 dc 0 ac 0
+* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
+.param arm_mismatch = 1.5m
 vexcite exc foot {vexc}
-rinp_high exc inp 1k
-rinp_low inp inp_foot 1k
+rinp_high exc inp {1k*(1 - arm_mismatch)}
+rinp_low inp inp_foot {1k*(1 + arm_mismatch)}
 vsig_p inp_foot foot dc 0 ac 0
-rinn_high exc inn 1k
-rinn_low inn inn_foot 1k
+rinn_high exc inn {1k*(1 + arm_mismatch)}
+rinn_low inn inn_foot {1k*(1 - arm_mismatch)}
 vsig_n inn_foot foot dc 0 ac 0
 
 .include benches/static_pins.inc

@@ -5,12 +5,14 @@ vsupply vdd 0 {vdd}
 
 * BRIDGE
 * The input source sits in series with INP, so the input-referred noise is per volt of bridge differential.
+* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
+.param arm_mismatch = 1.5m
 vexcite exc 0 {vexc}
-rinp_high exc inp_bridge 1k
-rinp_low inp_bridge 0 1k
+rinp_high exc inp_bridge {1k*(1 - arm_mismatch)}
+rinp_low inp_bridge 0 {1k*(1 + arm_mismatch)}
 vsig inp inp_bridge dc 0 ac 1
-rinn_high exc inn 1k
-rinn_low inn 0 1k
+rinn_high exc inn {1k*(1 + arm_mismatch)}
+rinn_low inn 0 {1k*(1 - arm_mismatch)}
 
 .include benches/static_pins.inc
 .include benches/code_pins.inc

@@ -65,8 +65,14 @@ proc run_case {name path work} {
     set body [deck_body $lines]
     set bench [lsearch -inline -regexp $lines {^\*\s*bench\s+\w+\s*$}]
     if {$bench ne ""} {
+        # The case's .param lines go after the bench's, so that they override them (arm_mismatch).
         set bench_path [file join $root benches [lindex $bench 2].sp]
-        set body [concat $body [deck_body [split [read_file $bench_path] \n]]]
+        set bench_body [deck_body [split [read_file $bench_path] \n]]
+        set end [lsearch -regexp $bench_body {^\s*\.end\s*$}]
+        if {$end < 0} { set end [llength $bench_body] }
+        set params [lsearch -all -inline -regexp $body {^\s*\.param\s}]
+        set body [concat [lsearch -all -inline -not -regexp $body {^\s*\.param\s}] \
+            [lrange $bench_body 0 [expr {$end - 1}]] $params [lrange $bench_body $end end]]
         set cells {}
     } else {
         set cells $real_cells

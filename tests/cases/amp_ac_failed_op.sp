@@ -6,6 +6,8 @@ amp ac figures test: no operating point
 * expect fail vsd_fb_min_mv
 * expect fail fb_thevenin_kohm
 * expect fail gain_1k
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

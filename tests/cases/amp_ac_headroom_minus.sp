@@ -11,6 +11,8 @@ amp ac figures test: headroom smallest at -9 mV
 * expect vsd_tail_minus_mv 500 0.1
 * expect vsd_tail_min_mv 450 0.1
 * expect y_minus_x_mv 0 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -4,6 +4,8 @@ amp ac figures test: no amplifier at all
 * expect fail gain_1k
 * expect fail pm_deg
 * expect fail vsd_fb_min_mv
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -7,6 +7,8 @@ amp ac figures test: no MID tap
 * expect fail t0
 * expect fail fb_thevenin_kohm
 * expect fail gain_1k
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

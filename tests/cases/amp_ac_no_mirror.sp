@@ -7,6 +7,8 @@ amp ac figures test: no mirror nodes
 * expect fail vsd_fb_zero_mv
 * expect code 127 0.1
 * expect gain_1k 29.654 0.05
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -4,6 +4,8 @@ amp ac figures test: positive feedback prints no loop figure
 * expect fail t0
 * expect fail a0_db
 * expect fail pm_deg
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -7,6 +7,8 @@ amp ac figures test: trim search lands on code 53
 * expect gain_1k 29.654 0.05
 * expect vout_plus_v 0.86736 0.0005
 * expect vout_minus_v 0.33271 0.0005
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

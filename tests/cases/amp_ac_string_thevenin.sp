@@ -3,6 +3,8 @@ amp ac figures test: Thevenin of a resistive string behind a leaky gate
 * The string is 290 kOhm over 10 kOhm, 9.6667 kOhm seen from FB; the DDA's FB input leaks 100 kOhm to
 * ground, which the figure must leave out (8.8146 kOhm with it).
 * expect fb_thevenin_kohm 9.6667 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

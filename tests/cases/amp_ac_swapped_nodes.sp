@@ -3,6 +3,8 @@ amp ac figures test: the smallest Vsd found whichever node is lower
 * The two-pole loop again, with the tails and the feedback pair's drains swapped.
 * expect vsd_fb_min_mv 200 0.1
 * expect vsd_tail_min_mv 400 0.1
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

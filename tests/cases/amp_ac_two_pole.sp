@@ -9,6 +9,8 @@ amp ac figures test: two-pole loop with known answers
 * expect bw_khz 13.747 0.3
 * expect vsd_fb_min_mv 200 0.1
 * expect vsd_tail_min_mv 400 0.1
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -3,6 +3,8 @@ amp cmrr figures test: common-mode gain 1e-4 of the differential
 * The DDA sees 1e-4 of the input common mode as a differential input.
 * expect cmrr_db 80.0 0.01
 * expect gain_dm_50hz 29.703 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -6,6 +6,8 @@ amp cmrr figures test: full-scale CMRR worse at -9 mV
 * expect cmrr_plus_db 100.0 0.01
 * expect cmrr_minus_db 74.425 0.01
 * expect cmrr_fs_db 74.425 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

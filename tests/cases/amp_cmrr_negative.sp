@@ -2,6 +2,8 @@ amp cmrr figures test: common-mode gain of the other sign
 * bench cmrr
 * The DDA sees -1/31623 of the input common mode as a differential input.
 * expect cmrr_db 90.0 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -2,6 +2,8 @@ amp cmrr figures test: no amplifier at all
 * bench cmrr
 * The DDA is missing, so the deck must fail.
 * expect fail cmrr_db
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -5,6 +5,8 @@ amp cmrr figures test: no MID tap
 * expect fail cmrr_db
 * expect fail cmrr_plus_db
 * expect fail cmrr_fs_db
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -5,6 +5,8 @@ amp cmrr figures test: trim search lands on code 78
 * gg_analog here.
 * expect code 78 0.1
 * expect cmrr_db 80.0 0.01
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -7,6 +7,8 @@ amp noise figures test: thermal noise of the bridge and the string with a silent
 * expect code 100 0.1
 * expect vn_1k_nv 13.297 0.02
 * expect vn_int_uv 0.5940 0.001
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

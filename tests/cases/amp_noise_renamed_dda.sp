@@ -5,6 +5,8 @@ amp noise figures test: the real macro with its DDA's devices renamed and split
 * expect code any
 * expect vn_1k_nv any
 * expect vn_int_uv any
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .include cells/gg_bias.spice

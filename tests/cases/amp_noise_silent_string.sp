@@ -4,6 +4,8 @@ amp noise figures test: a string whose resistors make no noise
 * expect code 100 0.1
 * expect fail vn_1k_nv
 * expect fail vn_int_uv
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP
