@@ -21,10 +21,10 @@ xlx X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=16
 xly Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=1623.2 ps=1623.2
 
 * OUTPUT STAGE
-* The load's 8 uA less the string's 2.5 uA leaves about 5.8 uA, 0.69 of a mirror load's
-* current at tt and 0.75 at 70 C, 1.1 V. W = 1100 is the loads' density at the middle of that
-* range less the DIBL of its higher Vds, so Y stays within about 2 mV of X at every corner.
-xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1100 l=4 nf=55 ad=159.5 as=159.5 pd=1116 ps=1116
+* The load's 8 uA less the string's 2.5 uA leaves about 5.8 uA, 0.69 of a mirror load's current at
+* tt and 0.75 at 70 C, 1.1 V, so Y - X moves by about 3 mV over the corners. W = 1160 at the loads'
+* finger width and L puts the CMRR's best point, near Y - X = -2 mV at tt, in the middle of that range.
+xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1160 l=4 nf=58 ad=168.2 as=168.2 pd=1176.8 ps=1176.8
 * one tail's size, 8 uA
 xpo OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 
