@@ -1,7 +1,7 @@
 BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 
-.PHONY: all rtl test unit clean
+.PHONY: all rtl test unit crossings clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone
@@ -26,6 +26,11 @@ unit: rtl
 test: unit
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
+crossings: rtl
+	tclsh crossings/crossings.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -12,24 +12,27 @@ xi6 VDD VSS D6 D6B gg_dac_inv
 * STRING, BOTTOM TO TOP
 * Every resistor is the same unit, so each tap is an exact unit-count ratio of VDD. A step is 16
 * units in parallel (1/4800 of the string), the bottom 16 steps one unit's worth. 2355 units are drawn.
-* unit 0.69 x 1 um: 1.0 kOhm; string 300 units end to end, 299 kOhm, 4.0 uA at 1.2 V
+* unit 0.69 x 0.5 um, the kit's shortest: 0.76 kOhm, over half of it the heads, which every unit shares alike
+* string 300 units end to end, 228 kOhm, 5.3 uA at 1.2 V (6.4 uA at ff_hot)
+* REF's Thevenin at 1 kHz, every code, REF on a 50 fF gate, is worst at code 127: 7.1 kOhm at tt, 8.0 at
+* ss_cold, 8.3 at ss_hot, 6.3 at ff_hot, 8.3 at ff_hot_1v1, against the noise budget's 10 kOhm.
 * Code 0 rests on the bottom alone, so it is four strings of four units: a quarter of one unit's mismatch.
-xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb3 BA2 BA3 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb4 BA3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb5 T0 BB1 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb6 BB1 BB2 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb7 BB2 BB3 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb8 BB3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb9 T0 BC1 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb10 BC1 BC2 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb11 BC2 BC3 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb12 BC3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb13 T0 BD1 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb14 BD1 BD2 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb15 BD2 BD3 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xb16 BD3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=1
+xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb3 BA2 BA3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb4 BA3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb5 T0 BB1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb6 BB1 BB2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb7 BB2 BB3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb8 BB3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb9 T0 BC1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb10 BC1 BC2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb11 BC2 BC3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb12 BC3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb13 T0 BD1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb14 BD1 BD2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb15 BD2 BD3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb16 BD3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
 xo0 VSS T0 T7 D0 D0B D1 D1B D2 D2B Y0 gg_dac_oct
 xs7 T8 T7 VSS gg_dac_step
 xo1 VSS T8 T15 D0 D0B D1 D1B D2 D2B Y1 gg_dac_oct
@@ -77,8 +80,8 @@ xl11 L11 L10 VSS gg_dac_chain
 xl12 L12 L11 VSS gg_dac_chain
 xl13 L13 L12 VSS gg_dac_chain
 xl14 L14 L13 VSS gg_dac_chain
-xl15 L15 L14 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xl16 MID L15 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xl15 L15 L14 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xl16 MID L15 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
 
 * 2385 steps from MID to VDD: 149 units and one step
 xu1 U1 MID VSS gg_dac_chain
@@ -95,15 +98,15 @@ xu11 U11 U10 VSS gg_dac_chain
 xu12 U12 U11 VSS gg_dac_chain
 xu13 U13 U12 VSS gg_dac_chain
 xu14 U14 U13 VSS gg_dac_chain
-xu15 U15 U14 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu16 U16 U15 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu17 U17 U16 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu18 U18 U17 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu19 U19 U18 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=1
+xu15 U15 U14 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu16 U16 U15 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu17 U17 U16 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu18 U18 U17 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu19 U19 U18 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
 xu24 VDD U23 VSS gg_dac_step
 
 * TREE, D3 TO D6
@@ -244,49 +247,49 @@ cwb1 B1 VSS 2f
 .ends gg_dac_oct
 
 * TWO-WAY SWITCH: A when S is low, B when S is high
-* W/L 53: 150 Ohm each, seven in series stay near 1 kOhm of REF's Thevenin
+* W/L 107: seven in series add 0.5 kOhm to REF's Thevenin at tt, 0.8 kOhm at ss_hot
 .subckt gg_dac_mux VSS A B S SB Y
-xma A SB Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb B S Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xma A SB Y VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb B S Y VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends gg_dac_mux
 
 * INVERTER
-* drives up to 64 switch gates, about 1 pF
+* drives up to 64 switch gates, about 2 pF
 .subckt gg_dac_inv VDD VSS A Y
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gg_dac_inv
 
-* STEP: 16 units in parallel, 62 Ohm
+* STEP: 16 units in parallel, 48 Ohm
 .subckt gg_dac_step T B VSS
-xr1 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr2 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr3 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr4 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr5 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr6 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr7 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr8 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr9 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr10 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr11 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr12 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr13 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr14 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr15 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr16 T B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr1 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr2 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr3 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr4 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr5 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr6 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr7 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr8 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr9 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr10 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr11 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr12 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr13 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr14 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr15 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr16 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
 .ends gg_dac_step
 
 * CHAIN: 10 units in series
 .subckt gg_dac_chain T B VSS
-xr1 T n1 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr2 n1 n2 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr3 n2 n3 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr4 n3 n4 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr5 n4 n5 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr6 n5 n6 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr7 n6 n7 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr8 n7 n8 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr9 n8 n9 VSS sky130_fd_pr__res_high_po_0p69 l=1
-xr10 n9 B VSS sky130_fd_pr__res_high_po_0p69 l=1
+xr1 T n1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr2 n1 n2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr3 n2 n3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr4 n3 n4 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr5 n4 n5 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr6 n5 n6 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr7 n6 n7 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr8 n7 n8 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr9 n8 n9 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr10 n9 B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
 .ends gg_dac_chain

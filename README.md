@@ -86,6 +86,10 @@ make test     # the project's own measurement tests, then signoff run and the pe
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
 `make test` is what `.ci/run` calls.
 
+`make crossings` runs each block's shortest bench once at the crossings of the specification's supply,
+temperature and process ranges that no locked corner holds (slow transistors with low passives, fast and cold,
+slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and stays out of CI.
+
 ## Tools
 
 The project needs the machine's ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog,
@@ -103,5 +107,6 @@ stand in `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
 | `benches/` | ngspice decks, one per bench, and the harness they share |
 | `scripts/` | the tone bench's gain and THD from its waveform |
 | `signoff/` | the configuration, the specification's locked limits and the pending list |
-| `tests/` | tests of the project's own measurements; their inputs in `tests/cases/` |
+| `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
+| `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/`, `docs/` | design review, review figures, design failures |

@@ -40,6 +40,12 @@ Figures are from `signoff sim signoff/gimgauge.toml BENCH` runs on the schematic
   +0.09 mV. The search runs with a 2 ns step over 600 ns a decision, and a 1 ns check agreed.
 - **`mult` on res_high_po does not divide its resistance.** With `mult=16` the unit still read 997 Ohm and only
   its mismatch scaled, so parallel units are separate instances.
+- **REF's Thevenin over the noise budget.** With 1 um units (1.0 kOhm, a 299 kOhm string at 4.0 uA) and W = 8 um
+  tree switches, REF's Thevenin at code 127 was 9.7 kOhm at tt and 11.4 kOhm at ss_hot, against 10 kOhm. The
+  switches were a smaller share than the tap (1.7 kOhm of the 11.4 at ss_hot), so doubling them alone left
+  10.6 kOhm. Every unit went to the kit's shortest, 0.5 um (0.76 kOhm, a 228 kOhm string at 5.3 uA), and the
+  switches to W = 16 um: 7.1 kOhm at tt and at most 8.3 kOhm at the five corners (an ac run of the DAC alone at
+  every code, 1 kHz into REF on a 50 fF gate). The unit counts, so code 0, code 127 and MID, are unchanged.
 - **DAC figures printed from missing data.** A missing REF vector still printed `mid_err_pct = 0`. Every check
   must now pass before any figure prints, and unread codes start at -1.
 - **`meas` results read as figures.** Helper values printed by `meas` reached the sign-off table; the comparator
