@@ -2,7 +2,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout test unit clean
+.PHONY: all rtl gds layout test unit crossings clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone
@@ -39,6 +39,11 @@ test: unit gds
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
+crossings: rtl
+	tclsh crossings/crossings.tcl
 
 clean:
 	rm -rf $(BUILD)
