@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again later by reading the plan and the specification
-side by side. Each case below held for the plan as it stood and was fixed in the plan or in the circuit. The
+The plan was reviewed before any circuit existed, again later by reading the plan and the specification
+side by side, and a third time on the first transistor-level circuit with runs of its own. Each case below held for the plan as it stood and was fixed in the plan or in the circuit. The
 figures that show each fix are in the Review figures, and open items stand in ``signoff/pending``.
 
 First review
@@ -100,3 +100,67 @@ Second review
      - serious
      - The 4 Ut + 20 mV rule applied at ff, 70 C, 1.1 V; pair and load sizes chosen for it.
      - ``ac`` at ff, 70 C, 1.1 V: row headroom_feedback_pair_low_supply (153 mV)
+
+Third review
+------------
+
+Held on the first circuit at the four corners it was built for, with signoff runs of it and of sized copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - At ff, 70 C and 1.1 V with the passives high no locked corner looked: the loop gain was 9.2, the gain
+       29.05 against 28.8 and the nominal CMRR 71.0 dB.
+     - serious
+     - The corner ff_hot_1v1 in every row, and the core resized (next case).
+     - every row at ff_hot_1v1; rows gain_mismatch_low_supply (29.39 to 30.10 over 10 draws), loop_gain
+       (T0 25.1 there) and cmrr_mismatch_corners (86.7 dB worst draw there)
+   * - CMRR follows the mirror's balance Y - X, and the common-source device carried 4.1 uA, not the 6 uA it
+       was sized for, because the feedback string takes 2.2 uA of the output-stage load's current. At the
+       calibrated code Y sat 7.9 mV above X and the CMRR was 67 dB at ff_hot_1v1.
+     - serious
+     - Loads 1600/4, the output-stage load at one tail's 8 uA, the common-source device 1160/4 at the
+       loads' finger width and L, sized from its measured current for the CMRR at the calibrated code, pairs
+       480/6. The string's share of the load current is 0.30, against 0.35.
+     - ``ac``: row mirror_balance (-2.96 to +0.09 mV); ``cmrr``: rows cmrr_corners (94.0 dB at worst),
+       cmrr_mismatch_corners and cmrr_50hz (87.0 dB worst draw at tt)
+   * - The ac and cmrr benches measured at code 64 with no strain, where OUT sat 50 to 57 mV above
+       mid-supply; at the calibrated code the CMRR was lower, and the feedback pair's headroom fell to
+       133.6 mV with -9 mV of input.
+     - serious
+     - ``ac``, ``cmrr`` and ``noise`` search the calibrated code first with the calibration bench's bridge,
+       and ``ac`` reads the headroom at no input and at +-9 mV.
+     - code 60 / 59 / 59 / 60 / 59 in ``ac``, ``cmrr`` and ``tone`` alike; headroom rows at 167 mV and
+       306 mV at worst; ``tests/cases/amp_ac_search_*.sp`` and ``amp_cmrr_search_78.sp``
+   * - The noise bench's split by device group named schematic instances, so an extracted core ended the
+       run in an error and noise_1khz went unmeasured.
+     - serious
+     - The figures print apart from the split, which runs in the log only where its names exist.
+     - ``noise`` at the five corners on the extracted core; ``tests/cases/amp_noise_renamed_dda.sp``
+   * - Magic's MIM generator refuses a side over 30 um, so the 10 pF Cc of one 70 x 70 um device could
+       never be drawn to match.
+     - serious
+     - Cc as six 29 x 29 um units, separate instances in the schematic, X and Y vias outside the MIM.
+     - ``signoff run signoff/gg_dda.toml``: drc and lvs
+   * - Smaller pairs for more headroom gain little CMRR and lose the tt mismatch row and noise margin.
+     - lesser
+     - The pairs grew instead, to 480/6.
+     - ``cmrr`` row cmrr_50hz; ``noise`` row noise_1khz (57.1 nV/rtHz at worst)
+   * - CMRR at full-scale strain is 64 to 70 dB, because Y moves with the output swing over the second
+       stage's gain.
+     - lesser
+     - None within this architecture; printed as a stretch row and stated in the datasheet.
+     - ``cmrr``: stretch row cmrr_full_scale (60.2 to 68.0 dB), listed in ``signoff/pending``
+   * - FB's Thevenin resistance was 11.1 kOhm at ss_hot and REF's 10.9 kOhm at code 127 at ss_cold.
+     - lesser
+     - A 241 kOhm feedback string with lvt trim switches; DAC units of 0.69 x 0.5 um and 16 um switches.
+     - rows fb_thevenin (9.0 kOhm at worst) and ref_thevenin (8.3 kOhm at worst)
+   * - The crossings that no locked corner holds had not been run.
+     - lesser
+     - ``make crossings``, outside CI, through a configuration that includes the project's.
+     - the Crossings section of the Review figures

@@ -4,10 +4,10 @@ gimgauge is a 1.2 V strain-gauge instrumentation amplifier macro for SKY130 (sky
 At power-up it cancels its own offset and its Wheatstone bridge's imbalance together: a successive-approximation
 search moves a ratiometric 7-bit DAC on the V-- input of a differential difference amplifier (DDA) until the
 output crosses a mid-supply tap. It is meant for an energy-harvested wireless strain sensor and draws about
-30 uA at 1.2 V.
+34 uA at 1.2 V.
 
 ```
- bridge 4 x 1 kOhm, vexc 0.3 V        +------------------------- gg_dda -------------------------+
+ bridge 4 x 1 kOhm, vexc 0.3 V        +--------------------- gg_dda (drawn) ----------------------+
  INP (0.15 V) ---------------------->| V++  sense pair     pfet_01v8_lvt, own tail               |
  INN (0.15 V) ---------------------->| V+-                          > nfet_01v8_lvt mirror -> CS -+--> OUT (20 pF)
  FB  (about VDD/60) ---------------->| V-+  feedback pair  pfet_01v8_lvt, own tail   Cc (MIM)     |
@@ -32,7 +32,7 @@ VDD, so the trimmed output sits at VDD/2 for the supply present during calibrati
 | block | file | ports |
 |---|---|---|
 | bias | `cells/gg_bias.spice` | VDD VSS VBP |
-| amplifier | `cells/gg_dda.spice` | VDD VSS INP INN FB REF OUT VBP |
+| amplifier (drawn) | `cells/gg_dda.spice`, `layout/gg_dda.tcl` | VDD VSS INP INN FB REF OUT VBP |
 | feedback string and gain trim | `cells/gg_fbstring.spice` | VDD VSS OUT FB GT0 GT1 GT2 |
 | offset DAC and mid-supply tap | `cells/gg_dac.spice` | VDD VSS D0 .. D6 REF MID |
 | comparator | `cells/gg_comp.spice` | VDD VSS CLK INP INN Q |
@@ -45,34 +45,53 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 
 ## Results
 
-Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics (kind models,
-no layout drawn yet), with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C),
-ss_hot (1.1 V, 70 C) and ff_hot (1.3 V, 70 C). The calibration, tone and supply-current rows run the whole macro
-on transistors with the logic in ngspice's d_cosim.
+Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11). The amplifier core
+is simulated from its C-only extraction ("extracted"); the bias, string, DAC and comparator are still
+schematics, with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
+(1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The calibration, tone and
+supply-current rows run the whole macro on transistors with the logic in ngspice's d_cosim; the small-signal
+benches first find the calibrated code as the logic does and measure there.
 
-| figure | limit | result (schematic) | worst at |
+| figure | limit | result (extracted core) | worst at |
 |---|---|---|---|
-| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.117 to +0.138 mV | ss_hot |
+| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.162 to +0.045 mV | ff_hot |
 | done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | ff_hot |
-| supply current after calibration, 2 draws | <= 40 uA at tt | 30.05 to 30.71 uA | tt |
-| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 30.00 at tt, 29.71 to 30.13 | ff_hot |
-| gain at 1 kHz over 10 mismatch draws (ac bench) | 28.8 to 31.2 | 29.69 to 30.34 | tt |
-| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.11 to 0.25 % | ss_cold |
-| phase margin into 20 pF | >= 55 deg | 89.5 to 90.2 deg | tt |
-| closed-loop bandwidth into 20 pF | >= 20 kHz | 28.7 to 49.6 kHz | ss_cold |
-| input noise at 1 kHz | <= 80 nV/rtHz | 54.9 to 60.6 nV/rtHz | ss_hot |
-| input noise, 1 Hz to 2 kHz (stretch) | <= 6 uVrms | 3.54 to 3.74 uVrms | ss_hot |
-| CMRR at 50 Hz, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.2 dB | tt |
-| comparator offset over 30 draws | sigma <= 3 mV | sigma 1.65 mV, mean -0.22 mV | tt |
-| DAC code 0, code 127 | 3.8 to 4.2 mV, 35.0 to 36.5 mV | 4.000 mV, 35.750 mV | tt |
-| DAC DNL | <= 0.5 LSB | 3e-5 LSB | tt |
-| bias start-up, reference current | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
-| feedback-pair headroom | >= 140 mV | 191 mV; 153 mV at ff, 70 C, 1.1 V | ff, 1.1 V |
-| sense-tail headroom | >= 150 mV | 312 mV | ss_cold |
+| supply current after calibration, 2 draws | <= 40 uA at tt | 33.4 to 34.3 uA | tt |
+| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.96 at tt, 29.80 to 30.04 | ff_hot_1v1 |
+| gain at 1 kHz over 10 draws (ac bench) | 28.8 to 31.2 | 29.49 to 30.29 at tt, 29.39 to 30.10 at ff_hot_1v1 | ff_hot_1v1 |
+| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.087 to 0.129 % | ss_cold |
+| phase margin into 20 pF | >= 55 deg | 83.7 to 86.1 deg | ff_hot |
+| closed-loop bandwidth into 20 pF | >= 20 kHz | 27.7 to 49.6 kHz | ss_cold |
+| loop gain T0 | >= 20 (project) | 25.1 to 35.9 | ff_hot_1v1 |
+| input noise at 1 kHz | <= 80 nV/rtHz | 50.4 to 57.1 nV/rtHz | ff_hot_1v1 |
+| input noise, 1 Hz to 2 kHz (stretch) | <= 6 uVrms | 2.67 to 2.93 uVrms | ff_hot_1v1 |
+| CMRR at 50 Hz, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.0 dB | tt |
+| CMRR at 50 Hz, nominal at every corner; worst of 10 draws at ss_hot and ff_hot_1v1 | >= 80 dB (project) | 94.0 to 102.8 dB; 84.5 dB | ss_hot |
+| CMRR at full-scale strain, +-9 mV after calibration (stretch) | >= 80 dB (project) | 60.2 to 68.0 dB | ss_cold |
+| mirror balance Y - X | within +-3.5 mV (project) | -2.96 to +0.09 mV | tt |
+| feedback-pair headroom, no input and +-9 mV | >= 140 mV (project) | 167 mV | ff_hot_1v1 |
+| sense-tail headroom, no input and +-9 mV | >= 150 mV (project) | 306 mV | ss_cold |
+| FB and REF Thevenin resistance | <= 10 kOhm (project) | 9.0 kOhm, 8.3 kOhm | ff_hot_1v1 |
+| comparator offset over 30 draws (schematic) | sigma <= 3 mV | sigma 1.65 mV, mean -0.22 mV | tt |
+| DAC code 0, code 127 (schematic) | 3.8 to 4.2 mV, 35.0 to 36.5 mV | 4.000 mV, 35.750 mV | tt |
+| DAC DNL (schematic) | <= 0.5 LSB | 5e-5 LSB | tt |
+| bias start-up, reference current (schematic) | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
 
-The CMRR stretch row (95 dB) is missed, and the real-number model, the logic bench and the OpenROAD flow are
-not built yet; `signoff/pending` lists every open item with its reason. The Review figures give the
-figures behind each finding of the Design review and the run time of every bench.
+The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed, and the real-number model,
+the logic bench and the OpenROAD flow are not built yet; `signoff/pending` lists every open item with its
+reason. signoff prints the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes
+name gg_dda as extracted. The Review figures give the figures behind each finding of the Design review, the
+noise split, the crossings and the run time of every bench.
+
+### The drawn core
+
+![gg_dda layout](doc/gg_dda_layout.png)
+
+The core is 313 x 237 um, 74,409 um^2 (gg_dda.area_um2 from signoff's LVS in the `signoff run
+signoff/gg_dda.toml` of 2026-12-23, which passed DRC, LVS and the core's own headroom row). Four identical
+480/6 pair devices share one common-centroid array and n-well, the tails and the output-stage load are one
+interdigitated row, the 1600/4 mirror loads are common-centroid with the 1160/4 common-source device beside
+them at their finger width, and Cc is six 29 x 29 um MIM units over the NMOS. Every row ends in dummies.
 
 ## Use
 
@@ -80,12 +99,15 @@ Two commands, from a clone on a machine with the kit and tools below:
 
 ```
 make          # the whole macro at tt: calibration, then the 1 kHz tone
-make test     # the project's own measurement tests, then signoff run and the pending list
+make test     # the project's own measurement tests, the core's layout, signoff run on every configuration
 ```
 
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
-`make test` is what `.ci/run` calls.
+`make test` is what `.ci/run` calls. It draws the core (`make gds`), runs `signoff run` on
+`signoff/gg_dda.toml` (the drawn core: DRC, LVS, extraction and its own row) and on `signoff/gimgauge.toml`
+(the macro, on the extracted core), and prints `signoff/pending`.
 
+`make layout` writes the core's GDS to `build/layout/` and redraws its picture, `doc/gg_dda_layout.png`.
 `make crossings` runs each block's shortest bench once at the crossings of the specification's supply,
 temperature and process ranges that no locked corner holds (slow transistors with low passives, fast and cold,
 slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and stays out of CI.
@@ -93,20 +115,23 @@ slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and s
 ## Tools
 
 The project needs the machine's ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog,
-tclsh, GNU make and the sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this
+tclsh, GNU make, Magic, netgen, KLayout (the layout picture uses its Python module, `$PYTHON_EXE`) and the
+sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this
 project's machines, which runs the benches of `signoff/gimgauge.toml` at every corner and holds each figure to
-the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items
-stand in `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
+the specification's limits, and for the drawn core also runs DRC, LVS and extraction. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, a clean run of the
+macro ends `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | hand-written SPICE of each analog block |
+| `layout/` | the core's layout script and its picture's generator |
 | `rtl/` | calibration logic |
 | `benches/` | ngspice decks, one per bench, and the harness they share |
-| `scripts/` | the tone bench's gain and THD from its waveform |
-| `signoff/` | the configuration, the specification's locked limits and the pending list |
+| `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group |
+| `signoff/` | the macro's and the drawn core's configurations, the specification's locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | design review, review figures, design failures |

@@ -1,59 +1,106 @@
 # Review figures
 
-Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. The
-figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 on the schematics, with estimated
-wire loads and no layout, at the four corners of the locked limits; draws are signoff's fixed-seed mismatch
-samples. Per-corner figures come from the same run's logs under `build/signoff/gimgauge/spec/`.
+Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. Unless a
+line says otherwise, the figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11) at
+the five corners of the locked limits. In that run the amplifier core gg_dda is simulated from its C-only
+extraction and the bias, feedback string, DAC and comparator from their schematics. signoff prints the macro's
+rows as "met on the schematic" because four of its blocks are not drawn yet; its notes list gg_dda as
+extracted. Draws are signoff's fixed-seed mismatch samples. Per-corner figures come from the same run's logs
+under `build/signoff/gimgauge/spec/`.
 
 ## Findings and their runs
 
 | finding | run that covers it | figure | stands |
 |---|---|---|---|
-| PMOS flavour and headroom | `ac`, rows headroom_feedback_pair (every corner and ff, 70 C, 1.1 V) and headroom_sense_tail | feedback pair 249 / 296 / 246 / 191 mV (tt / ss_cold / ss_hot / ff_hot), 153 mV at ff, 70 C, 1.1 V; sense tail 494 / 312 / 412 / 698 mV | met, 13 mV of margin at ff, 70 C, 1.1 V |
-| mirror loads double the thermal noise | `noise`, row noise_1khz, split below | 55.1 / 56.1 / 60.6 / 54.9 nV/rtHz; the loads are the largest group | met |
-| finite loop gain pulls the gain low | `ac` (a0_db, t0, gain_1k), rows gain_typical and gain from `tone` | A0 53.5 / 53.6 / 54.0 / 51.7 dB, T0 14.6 / 14.8 / 15.5 / 11.9 (8.8 at ff, 70 C, 1.1 V); tone gain 30.00 / 29.92 / 30.13 / 29.71 | met; T0 is below the 20 to 100 assumed in the budget, and tap 4 absorbs it at tt |
-| Cc sized at the wrong corner | `ac`, rows bandwidth and phase_margin | bandwidth 37.6 / 28.7 / 30.4 / 49.6 kHz; phase margin 89.5 / 89.8 / 89.7 / 90.2 deg | met; the lowest bandwidth is at ss_cold, not ss_hot |
-| comparator kick-back | `comp` with OUT's 20 pF and the real MID network, rows comparator_offset_sigma and comparator_offset_mean; `cal` row offset_after_trim | 30 draws at tt: sigma 1.65 mV, mean -0.22 mV; residual offset -0.12 to +0.14 mV over 8 cal runs | met; MID carries 21 pF of MIM |
-| cal timing and t0 | `cal`, row done_time; `tests/cal_figures.test.sp` | done 0.824 / 0.816 / 0.816 / 0.831 ms after t0 = 100 us x 1.1/VDD; the figures block prints nothing when done never rises (test) | met |
-| DAC unit resistor | `dac`, rows dac_code0, dac_code127, dac_dnl | 4.000 mV, 35.750 mV, DNL 3e-5 LSB at tt; mid_err_pct -7e-6 % | met; REF's Thevenin is 9.7 kOhm at code 127 at tt and 10.9 kOhm at ss_cold, over the 10 kOhm budget (noise row met) |
-| the gain is a gm ratio | `ac` over 10 draws at tt, row gain_mismatch | 29.69 to 30.34, sigma 0.67 % | met |
+| PMOS flavour and headroom | `ac`, rows headroom_feedback_pair (every corner and ff, 70 C, 1.1 V with low passives), headroom_sense_tail | smallest of no input and +-9 mV at the calibrated code: feedback pair 264 / 310 / 264 / 207 / 167 mV (tt / ss_cold / ss_hot / ff_hot / ff_hot_1v1), 170 mV at ff, 70 C, 1.1 V with low passives; sense tail 488 / 306 / 407 / 692 / 542 mV | met, 27 mV of margin at ff_hot_1v1 |
+| mirror loads double the thermal noise | `noise`, row noise_1khz; split below | 50.6 / 51.6 / 56.5 / 50.4 / 57.1 nV/rtHz | met |
+| finite loop gain pulls the gain low | `ac` (a0_db, t0), rows loop_gain, gain_typical and gain | T0 33.7 / 33.2 / 35.9 / 29.9 / 25.1; tone gain 29.96 / 29.85 / 30.04 / 29.95 / 29.80 | met; T0 is now inside the budget's 20 to 100 |
+| Cc sized at the wrong corner | `ac`, rows bandwidth and phase_margin | bandwidth 36.7 / 27.7 / 29.5 / 49.6 / 28.6 kHz; phase margin 84.4 / 85.3 / 85.1 / 83.7 / 86.1 deg | met; the lowest bandwidth is at ss_cold |
+| comparator kick-back | `comp`, rows comparator_offset_sigma and comparator_offset_mean; `cal` row offset_after_trim | 30 draws at tt: sigma 1.65 mV, mean -0.22 mV; residual offset -0.162 to +0.045 mV over 10 cal runs | met |
+| cal timing and t0 | `cal`, row done_time; `tests/cal_figures.test.sp` | done 0.824 / 0.816 / 0.816 / 0.831 / 0.816 ms after t0 | met |
+| DAC unit resistor | `dac`, rows dac_code0, dac_code127, dac_dnl, ref_thevenin | 4.000 mV, 35.750 mV, DNL 5e-5 LSB at tt; REF's Thevenin 7.1 / 8.0 / 8.3 / 6.3 / 8.3 kOhm, worst at code 127 | met |
+| the gain is a gm ratio | `ac` over 10 draws, rows gain_mismatch (tt) and gain_mismatch_low_supply (ff_hot_1v1) | 29.49 to 30.29 at tt, 29.39 to 30.10 at ff_hot_1v1 | met |
+| tails' ratio over mismatch (second review) | as above | as above | met |
+| feedback pair at ff, 70 C, 1.1 V (second review) | `ac`, row headroom_feedback_pair_low_supply, and the corner ff_hot_1v1 | 170 mV with low passives, 167 mV with high | met |
+| r3-1 the worst legal point had no corner | every row at ff_hot_1v1 | T0 25.1, gain 29.80 (29.39 to 30.10 over draws), CMRR 99.0 dB nominal and 86.7 dB worst of 10 draws | met |
+| r3-2 CMRR follows the mirror's balance | `ac` row mirror_balance; `cmrr` rows cmrr_corners, cmrr_mismatch_corners, cmrr_50hz | Y - X -2.96 / -2.43 / +0.09 / -2.64 / -0.16 mV; CMRR 102.8 / 95.7 / 94.0 / 94.2 / 99.0 dB nominal; worst of 10 draws 87.0 dB (tt), 84.5 dB (ss_hot), 86.7 dB (ff_hot_1v1) | met; stretch 95 dB missed |
+| r3-3 benches measured away from the calibrated point | `ac`, `cmrr` and `noise` search the code first; the code agrees with `tone`'s | code 60 / 59 / 59 / 60 / 59 in `ac`, `cmrr` and `tone` alike | met |
+| r3-4 noise bench aborts on an extracted core | `noise` on the extracted core; `tests/cases/amp_noise_renamed_dda.sp` | figures print at every corner with gg_dda extracted; the renamed-device case prints vn_1k_nv and vn_int_uv | met |
+| r3-5 a 10 pF MIM cannot be drawn as one device | `signoff run signoff/gg_dda.toml`, drc and lvs | Cc as six 29 x 29 um units, DRC clean, LVS matched | met |
 
 The lesser findings stand as follows. `cal_err` clears on reset and is set only at an end code in the logic;
 the bench that exercises both ends and a mid-range code is the logic bench, not built yet. The residual
-versus supply after a calibration at 1.2 V belongs in the datasheet, not written yet. The slow hd Liberty corner
-(1.28 V) says nothing at 1.1 V; the `cal` runs at ss_cold and ss_hot (1.1 V) are the transistor-level evidence
-for the logic there, and they calibrated.
+versus supply after a calibration at 1.2 V belongs in the datasheet, not written yet. The slow hd Liberty
+corner (1.28 V) says nothing at 1.1 V; the `cal` runs at ss_cold, ss_hot and ff_hot_1v1 (1.1 V) are the
+transistor-level evidence for the logic there, and they calibrated. FB's Thevenin resistance is 7.7 / 8.6 /
+9.0 / 6.8 / 9.0 kOhm (row fb_thevenin). CMRR at full-scale strain (+-9 mV of DC input after calibration) is
+60.2 to 68.0 dB, printed as the stretch row cmrr_full_scale against 80 dB.
+
+## Figures at the five corners
+
+From the same run, nominal (no mismatch), at the calibrated code.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 |
+|---|---|---|---|---|---|
+| code (`ac`, `cmrr`, `tone`) | 60 | 59 | 59 | 60 | 59 |
+| A0 (dB) | 60.4 | 60.3 | 61.0 | 59.4 | 57.9 |
+| loop crossover (kHz) | 30.3 | 23.4 | 24.9 | 39.8 | 24.0 |
+| Y - X (mV) | -2.96 | -2.43 | 0.09 | -2.64 | -0.16 |
+| CMRR at full scale, worse of +-9 mV (dB) | 63.5 | 60.2 | 63.4 | 66.3 | 68.0 |
+| THD, 18 mV peak-to-peak (%) | 0.108 | 0.129 | 0.101 | 0.087 | 0.102 |
+| integrated noise, 1 Hz to 2 kHz (uVrms) | 2.68 | 2.71 | 2.92 | 2.69 | 2.93 |
+| supply current after calibration, `tone` (uA) | 32.3 | 25.8 | 30.1 | 42.2 | 30.0 |
+
+The supply row holds at tt only: 33.4 to 34.3 uA over the two `cal` draws. At ff_hot the bias runs about 30 %
+high and the macro draws 43 to 44 uA, which no row bounds.
 
 ## Noise at 1 kHz by device group
 
-Input-referred, nV/rtHz, from the `noise` bench's log (`.noise`, closed loop at tap 4, code 64). The groups add in
-power; flicker of the pairs and loads is already inside their lines.
+Input-referred, nV/rtHz, from the `noise` bench's log in a `signoff sim signoff/gimgauge.toml noise --schematic`
+run of 2026-12-23 (the schematic names each device, the extraction does not). The extracted run gives the same
+totals within 0.3 nV/rtHz. The groups add in power; the flicker of the pairs and loads is inside their lines.
 
-| group | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| input pairs | 29.3 | 29.6 | 32.1 | 29.4 |
-| mirror loads | 43.6 | 44.7 | 47.7 | 43.3 |
-| flicker of pairs and loads | 27.6 | 27.5 | 28.0 | 28.0 |
-| tails | 0.2 | 0.2 | 0.3 | 0.3 |
-| output stage | 0.9 | 0.9 | 1.0 | 1.2 |
-| feedback string and switches | 12.6 | 12.8 | 14.5 | 12.5 |
-| bias | 1.3 | 1.4 | 1.2 | 1.6 |
-| bridge | 4.1 | 3.9 | 4.4 | 4.4 |
-| DAC, comparator and start-up (remainder) | 9.9 | 10.0 | 11.6 | 9.9 |
-| total | 55.1 | 56.1 | 60.6 | 54.9 |
+| group | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 |
+|---|---|---|---|---|---|
+| input pairs | 25.7 | 25.7 | 28.7 | 26.0 | 28.7 |
+| mirror loads | 41.1 | 42.2 | 45.7 | 40.6 | 46.4 |
+| flicker of pairs and loads | 16.6 | 16.6 | 16.9 | 16.7 | 16.7 |
+| tails | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| output stage | 0.4 | 0.4 | 0.5 | 0.5 | 0.7 |
+| feedback string and switches | 11.4 | 11.5 | 13.1 | 11.4 | 13.1 |
+| bias | 0.6 | 0.6 | 0.5 | 0.6 | 0.7 |
+| DAC | 8.2 | 8.3 | 9.5 | 8.3 | 9.4 |
+| bridge | 4.1 | 3.9 | 4.4 | 4.4 | 4.4 |
+| total | 50.6 | 51.6 | 56.5 | 50.4 | 57.1 |
+
+## The drawn core
+
+`layout/gg_dda.tcl` draws the core in 313 x 237 um (gg_dda.area_um2 = 74,409 from signoff's LVS). The
+`signoff run signoff/gg_dda.toml` of 2026-12-23 passed Magic's and KLayout's DRC with no error, matched LVS,
+caught the planted layout fault, and gave the core's own feedback-pair headroom on its extraction as 273.8 mV
+(tt), 324.2 mV (ss_cold) and 180.5 mV (ff_hot_1v1), against 140 mV. The picture is `doc/gg_dda_layout.png`.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings that no locked corner holds. Its
+generated table is `crossings/table.md`; the summary is in the Crossings section below, after the run on
+the final cells.
 
 ## Bench run times
 
 From the same run on 8 cores, one ngspice thread a run, as the time between a run's deck and the end of its
-log. The whole run took 2 min 25 s of wall time and 18 min of CPU time, against a budget of 150 core-minutes.
+log. The whole run took 7 min 19 s of wall time and 50 min of CPU time, against a budget of 150 core-minutes;
+`signoff run signoff/gg_dda.toml` took 30 s of wall time and 1 min of CPU time. Eight runs at once slow each
+one down, so a single run takes less than the longest below (tone alone took 54 s before).
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| cal | 8 (2 draws at 4 corners) | 26 s | 189 s |
-| tone | 4 | 54 s | 190 s |
-| comp | 30 draws at tt | 25 s | 589 s |
-| ac | 15 (4 corners, ff at 1.1 V, 10 draws) | 3 s | 32 s |
-| startup | 4 | 16 s | 61 s |
-| dac | 1 | 22 s | 22 s |
-| cmrr | 10 draws at tt | 2 s | 16 s |
-| noise | 4 | 3 s | 10 s |
+| cal | 10 (2 draws at 5 corners) | 45 s | 394 s |
+| tone | 5 | 111 s | 512 s |
+| comp | 30 draws at tt | 43 s | 821 s |
+| ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 16 s | 278 s |
+| cmrr | 36 (5 corners, ff at 1.1 V, 10 draws at tt, ss_hot and ff_hot_1v1) | 11 s | 318 s |
+| dac | 5 | 56 s | 236 s |
+| startup | 5 | 44 s | 204 s |
+| noise | 5 | 9 s | 43 s |
+| faults (start-up fault, startup at 5 corners) | 1 | 53 s wall | |
