@@ -66,7 +66,7 @@ benches first find the calibrated code as the logic does and measure there.
 | input noise at 1 kHz | <= 80 nV/rtHz | 50.4 to 57.1 nV/rtHz | ff_hot_1v1 |
 | input noise, 1 Hz to 2 kHz (stretch) | <= 6 uVrms | 2.67 to 2.93 uVrms | ff_hot_1v1 |
 | CMRR at 50 Hz, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.0 dB | tt |
-| CMRR at 50 Hz, nominal at every corner; worst of 10 draws at ss_hot and ff_hot_1v1 | >= 80 dB (project) | 94.0 to 102.8 dB; 84.5 dB | ss_hot |
+| CMRR at 50 Hz, nominal at every corner and at ss_cold with 1.3 V; worst of 10 draws at ss_hot and ff_hot_1v1 | >= 80 dB (project) | 94.0 to 102.8 dB; 84.5 dB | ss_hot |
 | CMRR at full-scale strain, +-9 mV after calibration (stretch) | >= 80 dB (project) | 60.2 to 68.0 dB | ss_cold |
 | mirror balance Y - X | within +-3.5 mV (project) | -2.96 to +0.09 mV | tt |
 | feedback-pair headroom, no input and +-9 mV | >= 140 mV (project) | 167 mV | ff_hot_1v1 |
@@ -77,9 +77,10 @@ benches first find the calibrated code as the logic does and measure there.
 | DAC DNL (schematic) | <= 0.5 LSB | 5e-5 LSB | tt |
 | bias start-up, reference current (schematic) | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
 
-The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed, and the real-number model,
-the logic bench and the OpenROAD flow are not built yet; `signoff/pending` lists every open item with its
-reason. signoff prints the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes
+The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
+`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV while the CMRR there stays at
+96.8 dB or more. The real-number model, the logic bench and the OpenROAD flow are not built yet;
+`signoff/pending` lists every open item with its reason. signoff prints the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes
 name gg_dda as extracted. The Review figures give the figures behind each finding of the Design review, the
 noise split, the crossings and the run time of every bench.
 

@@ -90,6 +90,14 @@ The figures in this section come from a scratch deck that ran the same search of
   limit. Pairs of 480/6 (2880 um^2 each) gave 83 to 84 dB worst draws at tt, ss_hot and ff, 70 C, 1.1 V, more
   headroom for the feedback pair (+5 mV) and T0 24.7 at ff, 70 C, 1.1 V. Tails at L = 16 were tried first and
   changed the CMRR by less than 4 dB either way, so the tails stay at 100/8.
+- **CMRR's best point is not at Y = X.** Sizing the common-source device for Y = X (1100/4) left the worst of
+  ten draws at 80.3 dB at ff, 70 C, 1.1 V. The CMRR peaks with Y about 2 mV below X at tt and near Y = X at
+  70 C, so we sized the device on the CMRR itself: at 1160/4 the worst draws are 88.4, 87.9 and 89.5 dB at tt,
+  ss_hot and ff, 70 C, 1.1 V (schematic runs), with Y - X from -3.0 to +0.1 mV.
+- **Y - X of -5.4 mV at the cold crossings at 1.3 V.** `make crossings` found the mirror-balance row missed
+  at ff and ss, 0 C, 1.3 V, where the string takes its largest share of the output-stage current. The CMRR
+  there is 102.4 and 96.8 dB, so the block works; the case is kept as the row cmrr_cold_high_supply
+  (ss_cold at 1.3 V, 99.9 dB) and the Y - X miss stands in the pending list.
 - **The noise bench stopped with an error after the trim switches became lvt.** Its split by device group named
   the switches as nfet_01v8 instances, and ngspice refuses a vector that does not exist, so noise_1khz went
   unmeasured. The split now runs only where its names exist and the figures print apart from it.
