@@ -78,8 +78,8 @@ benches first find the calibrated code as the logic does and measure there.
 | bias start-up, reference current (schematic) | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
-`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV while the CMRR there stays at
-96.8 dB or more. The real-number model, the logic bench and the OpenROAD flow are not built yet;
+`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's +-3.5 mV,
+while the nominal CMRR there stays at 96.8 dB or more. The real-number model, the logic bench and the OpenROAD flow are not built yet;
 `signoff/pending` lists every open item with its reason. signoff prints the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes
 name gg_dda as extracted. The Review figures give the figures behind each finding of the Design review, the
 noise split, the crossings and the run time of every bench.
