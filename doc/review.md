@@ -122,7 +122,9 @@ high. The specification bounds it at 1.2 V and 27 C only, where it is 33.4 to 34
 
 From the same run on 8 cores, one ngspice thread a run, as the time between a run's deck and the end of its
 log. The whole run took 7 min 19 s of wall time and 50 min of CPU time, against a budget of 150 core-minutes;
-`signoff run signoff/gg_dda.toml` took 30 s of wall time and 1 min of CPU time. Eight runs at once slow each
+`signoff run signoff/gg_dda.toml` took 30 s of wall time and 1 min of CPU time. The whole `.ci/run` on a clean
+clone with an empty HOME (unit tests, the layout, both configurations) took 6 min 23 s of wall time and 38 min of
+CPU time on 8 cores. Eight runs at once slow each
 one down, so a single run takes less than the longest below (tone alone took 54 s before).
 
 | bench | runs | longest run | all runs |
