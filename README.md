@@ -45,7 +45,8 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 
 ## Results
 
-Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11). The amplifier core
+Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11; the clean-clone
+`.ci/run` at 07:41 gave the same figures and the row cmrr_cold_high_supply, added in between). The amplifier core
 is simulated from its C-only extraction ("extracted"); the bias, string, DAC and comparator are still
 schematics, with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
 (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The calibration, tone and
@@ -78,11 +79,12 @@ benches first find the calibrated code as the logic does and measure there.
 | bias start-up, reference current (schematic) | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
-`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's +-3.5 mV,
-while the nominal CMRR there stays at 96.8 dB or more. The real-number model, the logic bench and the OpenROAD flow are not built yet;
-`signoff/pending` lists every open item with its reason. signoff prints the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes
-name gg_dda as extracted. The Review figures give the figures behind each finding of the Design review, the
-noise split, the crossings and the run time of every bench.
+`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's
++-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The real-number model, the logic bench and
+the OpenROAD flow are not built yet; `signoff/pending` lists every open item with its reason. signoff prints
+the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes name gg_dda as
+extracted. The Review figures give the figures behind each finding of the Design review, the noise split,
+the crossings and the run time of every bench.
 
 ### The drawn core
 

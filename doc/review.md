@@ -2,7 +2,8 @@
 
 Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. Unless a
 line says otherwise, the figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11) at
-the five corners of the locked limits. In that run the amplifier core gg_dda is simulated from its C-only
+the five corners of the locked limits. The clean-clone `.ci/run` at 07:41 gave the same figures, and the row
+cmrr_cold_high_supply (99.9 dB), added in between. In that run the amplifier core gg_dda is simulated from its C-only
 extraction and the bias, feedback string, DAC and comparator from their schematics. signoff prints the macro's
 rows as "met on the schematic" because four of its blocks are not drawn yet; its notes list gg_dda as
 extracted. Draws are signoff's fixed-seed mismatch samples. Per-corner figures come from the same run's logs
