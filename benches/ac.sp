@@ -6,8 +6,7 @@ vsupply vdd 0 {vdd}
 * BRIDGE
 * Four 1 kOhm arms from vexc put 0.15 V on both inputs through 500 Ohm.
 * The differential test signal rides on the lower arms, half on each, and so does the DC strain.
-* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
-.param arm_mismatch = 1.5m
+.include benches/bridge_imbalance.inc
 vexcite exc 0 {vexc}
 rinp_high exc inp {1k*(1 - arm_mismatch)}
 rinp_low inp inp_foot {1k*(1 + arm_mismatch)}

@@ -7,8 +7,7 @@ vsupply vdd 0 {vdd}
 * The whole bridge rides on vcm, so both inputs move together through their 500 Ohm.
 * The differential run and the DC strain use the lower arms instead, half on each.
 vcm foot 0 dc 0 ac 0
-* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
-.param arm_mismatch = 1.5m
+.include benches/bridge_imbalance.inc
 vexcite exc foot {vexc}
 rinp_high exc inp {1k*(1 - arm_mismatch)}
 rinp_low inp inp_foot {1k*(1 + arm_mismatch)}

@@ -37,33 +37,11 @@ setplot const
 * SWEEP
 repeat 128
   let rest = code
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd0 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd1 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd2 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd3 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd4 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd5 dc = $&level
-  let rest = floor(rest / 2)
-  let bit = rest - 2 * floor(rest / 2)
-  let level = bit * vsupply
-  alter vd6 dc = $&level
+  foreach pin 0 1 2 3 4 5 6
+    let level = vsupply * (rest - 2 * floor(rest / 2))
+    alter vd$pin dc = $&level
+    let rest = floor(rest / 2)
+  end
   op
   let const.vref[const.code] = v(ref)
   setplot const

@@ -7,8 +7,8 @@
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
 
 * BRIDGE
-* Arms 1 kOhm (1 +- 2 strain), gauge factor 2, pattern +,-,-,+ at 0.15 % for +0.45 mV of imbalance.
-.param arm_mismatch = 1.5m
+* Arms 1 kOhm (1 +- 2 strain), gauge factor 2
+.include benches/bridge_imbalance.inc
 vexcite exc 0 {vexc}
 rinp_low inp 0 r = {1k*(1 + arm_mismatch)*(1 + 2*v(strain))}
 rinp_high exc inp r = {1k*(1 - arm_mismatch)*(1 - 2*v(strain))}

@@ -5,8 +5,7 @@ vsupply vdd 0 {vdd}
 
 * BRIDGE
 * The input source sits in series with INP, so the input-referred noise is per volt of bridge differential.
-* Arms +,-,-,+ at 0.15 % as in the calibration bench (+0.45 mV), so the code found here is its code.
-.param arm_mismatch = 1.5m
+.include benches/bridge_imbalance.inc
 vexcite exc 0 {vexc}
 rinp_high exc inp_bridge {1k*(1 - arm_mismatch)}
 rinp_low inp_bridge 0 {1k*(1 + arm_mismatch)}
