@@ -1,0 +1,142 @@
+// gimgauge as real numbers: the behavioural view of the whole macro, calibration included.
+//
+//   OUT  = G(tap) (V(INP) - V(INN) + REF - Vos + vn[k]) through one pole at the closed-loop bandwidth
+//   REF  = VDD (ref0 + code (ref127 - ref0)/127)                      the offset DAC, a tap of VDD
+//   MID  = VDD mid                                                   the comparator's threshold, a tap of VDD
+//   Q    = (OUT - MID > Vos_cmp + vn_cmp[k]) at each rising edge of cmp_clk
+//   G(k) = G_ideal(k) T(k)/(1 + T(k)),  G_ideal(k) = G_ideal(4) beta(4)/beta(k),  T(k) = T0 beta(k)/beta(4)
+//
+// The logic is rtl/gg_cal.sv itself. Every analog figure is a plusarg, so one compiled model serves every
+// corner; the defaults are the typical corner's block runs on the extracted core (signoff run of
+// 2026-12-23 07:11, tt). +gg_NAME=value sets one:
+//   gg_gain      closed-loop gain at tap 4, V/V          (ac bench gain_1k)
+//   gg_t0        loop gain at low frequency, V/V         (ac bench t0)
+//   gg_bw_hz     closed-loop -3 dB bandwidth, Hz          (ac bench bw_khz)
+//   gg_vos       DDA input offset, V: the REF that puts OUT at MID with no input, less MID/G
+//   gg_vn        input-referred noise density, V/rtHz     (noise bench vn_1k_nv)
+//   gg_ref0      REF at code 0 over VDD                   (dac bench v_code0_mv)
+//   gg_ref127    REF at code 127 over VDD                 (dac bench v_code127_mv)
+//   gg_mid       MID over VDD                             (the DAC's MID tap)
+//   gg_cmp_vos   comparator input offset, V               (comp bench vos_mv)
+//   gg_cmp_vn    comparator input noise, V rms a decision (an estimate: ngspice's devices are silent in
+//                                                          transient)
+//   gg_seed      seed of both noise sequences
+// Outside the supply's working range (below gg_vdd_min) the output rests at VSS and Q at 0.
+
+`timescale 1ns / 1ps
+
+module gg_macro (
+    input  real        vdd,      // supply, V
+    input  real        inp,      // V++ (bridge output), V
+    input  real        inn,      // V+- (bridge output), V
+    input  logic [2:0] gt,       // static gain trim; 3'b100 is the nominal gain of 30
+    input  logic       clk,      // 32.768 kHz
+    input  logic       rst_n,
+    output real        out,      // V
+    output logic       done,
+    output logic       cal_err
+);
+
+  // FIGURES
+  real gain    = 29.96;
+  real t0      = 33.66;
+  real bw_hz   = 36.69e3;
+  real vos     = -0.69e-3;
+  real vn      = 50.6e-9;
+  real ref0    = 4.000e-3 / 1.2;
+  real ref127  = 35.750e-3 / 1.2;
+  real mid     = 0.5 + 1.0 / 320.0;
+  real cmp_vos = -0.22e-3;
+  real cmp_vn  = 0.3e-3;
+  real vdd_min = 0.9;
+  integer seed = 1;
+
+  // The feedback string: tap k sits (7 - k) steps above the bottom resistor (gg_fbstring).
+  localparam real RBottom = 7.56e3;
+  localparam real RStep   = 59.0;
+
+  // Time step of the output's pole and of the noise sequence
+  localparam real DtNs = 250.0;
+
+  initial begin
+    void'($value$plusargs("gg_gain=%f", gain));
+    void'($value$plusargs("gg_t0=%f", t0));
+    void'($value$plusargs("gg_bw_hz=%f", bw_hz));
+    void'($value$plusargs("gg_vos=%f", vos));
+    void'($value$plusargs("gg_vn=%f", vn));
+    void'($value$plusargs("gg_ref0=%f", ref0));
+    void'($value$plusargs("gg_ref127=%f", ref127));
+    void'($value$plusargs("gg_mid=%f", mid));
+    void'($value$plusargs("gg_cmp_vos=%f", cmp_vos));
+    void'($value$plusargs("gg_cmp_vn=%f", cmp_vn));
+    void'($value$plusargs("gg_vdd_min=%f", vdd_min));
+    void'($value$plusargs("gg_seed=%d", seed));
+  end
+
+  // CALIBRATION LOGIC
+  logic [6:0] code;
+  logic       cmp_clk;
+  logic       cmp_q;
+
+  gg_cal u_cal (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .cmp_q  (cmp_q),
+      .code   (code),
+      .cmp_clk(cmp_clk),
+      .done   (done),
+      .cal_err(cal_err)
+  );
+
+  // DAC
+  real v_ref, v_mid;
+  always @* begin
+    v_ref = vdd * (ref0 + $itor(code) * (ref127 - ref0) / 127.0);
+    v_mid = vdd * mid;
+  end
+
+  // GAIN TRIM
+  function automatic real beta_rel(input int tap);  // beta(tap)/beta(4)
+    return (RBottom + (7 - tap) * RStep) / (RBottom + 3 * RStep);
+  endfunction
+
+  function automatic real closed_gain(input int tap);
+    real g_ideal, t;
+    g_ideal = gain * (1.0 + t0) / t0 / beta_rel(tap);
+    t = t0 * beta_rel(tap);
+    return g_ideal * t / (1.0 + t);
+  endfunction
+
+  // AMPLIFIER
+  // White input noise over the step's Nyquist band: sigma = vn sqrt(1/(2 dt)). The pole is stepped exactly:
+  // out += (target - out)(1 - exp(-2 pi bw dt)).
+  real target, noise_in;
+  initial out = 0.0;
+
+  always #(DtNs) begin
+    real alpha, sigma;
+    sigma    = vn * $sqrt(1.0e9 / (2.0 * DtNs));
+    noise_in = sigma * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
+    alpha    = 1.0 - $exp(-2.0 * 3.14159265358979 * bw_hz * DtNs * 1.0e-9);
+    if (vdd < vdd_min) begin
+      out = 0.0;
+    end else begin
+      target = closed_gain(gt) * (inp - inn + v_ref - vos + noise_in);
+      if (target < 0.0) target = 0.0;
+      if (target > vdd) target = vdd;
+      out = out + (target - out) * alpha;
+    end
+  end
+
+  // COMPARATOR
+  // StrongARM and SR latch: decides on the rising edge and holds Q until the next one.
+  initial cmp_q = 1'b0;
+
+  always @(posedge cmp_clk) begin
+    real noise_cmp;
+    noise_cmp = cmp_vn * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
+    if (vdd < vdd_min) cmp_q <= 1'b0;
+    else               cmp_q <= (out - v_mid) > (cmp_vos + noise_cmp);
+  end
+
+endmodule
