@@ -141,6 +141,12 @@ if trim_ok = 1
   meas ac f_cross when loop_mag=1 fall=1
   meas ac phase_cross find loop_phase when loop_mag=1 fall=1
 
+  * CURVES FOR THE DATASHEET
+  * Columns: frequency, |T|, phase of T in degrees
+  set wr_singlescale
+  unset wr_vecnames
+  wrdata ac_loop.dat loop_mag loop_phase
+
   * A loop that starts near 180 degrees is positive feedback: no figure then.
   if abs(phase_low) < 45
     if t0 > 1
@@ -206,6 +212,8 @@ if trim_ok = 1
   let gain_1k = -1
   let f_3db = -1
   meas ac gain_1k find gain at=1k
+  * Columns: frequency, closed-loop gain in V/V
+  wrdata ac_closed.dat gain
   if gain_1k > 0
     let gain_3db = gain_1k/sqrt(2)
     meas ac f_3db when gain=gain_3db fall=1

@@ -10,6 +10,16 @@ vstrain strain 0 0
 * Clock and logic edges force the small steps, and 2 us resolves the output's settling between them.
 tran 1u 1.3m 0 2u
 let t_to = 1.3e-3
+
+* WAVEFORM FOR THE DATASHEET
+* Columns: time, v(vdd), v(out), v(done), the code on the D pins
+let code_half = v(vdd)/2
+let code_pins = (v(d0) gt code_half) + 2*(v(d1) gt code_half) + 4*(v(d2) gt code_half)
+let code_pins = code_pins + 8*(v(d3) gt code_half) + 16*(v(d4) gt code_half)
+let code_pins = code_pins + 32*(v(d5) gt code_half) + 64*(v(d6) gt code_half)
+set wr_singlescale
+unset wr_vecnames
+wrdata cal.dat v(vdd) v(out) v(done) code_pins
 .endc
 
 .include benches/cal_figures.inc

@@ -71,6 +71,13 @@ if trim_ok = 1
       echo "vn_int_uv = $&vn_int_uv"
     end
   end
+
+  * CURVE FOR THE DATASHEET
+  * The spectrum is the plot made just before the integrated one. Columns: frequency, V/rtHz at the input.
+  setplot previous
+  set wr_singlescale
+  unset wr_vecnames
+  wrdata noise.dat inoise_spectrum
 else
   echo "no calibrated code, no noise figure"
 end

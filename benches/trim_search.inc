@@ -62,6 +62,14 @@ if trim_ok = 1
       break
     end
     echo "trim search: code $&trim_trial, OUT $&trim_out V, MID $&trim_mid V"
+
+    * OFFSET BEFORE TRIM
+    * The first trial is code 64, REF at VDD/60, so OUT's distance from VDD/2 over the gain is the
+    * offset of amplifier and bridge together that the search must cancel.
+    if trim_weight = 64
+      let vos_code64_mv = (trim_out - trim_supply / 2) / 30 * 1e3
+      echo "vos_code64_mv = $&vos_code64_mv"
+    end
     if trim_out < trim_mid
       let trim_code = trim_trial
     end

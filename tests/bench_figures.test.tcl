@@ -45,14 +45,20 @@ proc write_file {path text} {
 
 # RUN ONE CASE
 # Returns a dict of the figures the deck printed.
-# $ROOT is the project's root, as signoff reads a deck.
+# $ROOT is the project's root, as signoff reads a deck. The project's own includes are read in place,
+# as signoff does, so that $ROOT inside them (the logic's compiled design) is replaced too.
 proc deck_body {lines} {
     global root
     set body {}
     foreach line [lrange $lines 1 end] {
         set line [string map [list {${ROOT}} $root {$ROOT} $root] $line]
         if {[regexp {^\s*\.include\s+(\S+)} $line -> include] && [file pathtype $include] eq "relative"} {
-            set line ".include [file join $root $include]"
+            set path [file join $root $include]
+            if {![file exists $path]} {
+                error "missing include $include"
+            }
+            set body [concat $body [deck_body [concat [list "* $include"] [split [read_file $path] \n]]]]
+            continue
         }
         lappend body $line
     }

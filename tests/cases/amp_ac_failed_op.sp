@@ -2,6 +2,7 @@ amp ac figures test: no operating point
 * bench ac
 * Two sources fight over OUT, so every operating point fails and no figure may print.
 * expect fail code
+* expect fail vos_code64_mv
 * expect fail vout_op_v
 * expect fail vsd_fb_min_mv
 * expect fail fb_thevenin_kohm

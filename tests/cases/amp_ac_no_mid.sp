@@ -2,6 +2,7 @@ amp ac figures test: no MID tap
 * bench ac
 * The DAC drives REF only, so the search has nothing to compare OUT with and no figure may print.
 * expect fail code
+* expect fail vos_code64_mv
 * expect fail vout_op_v
 * expect fail vsd_fb_min_mv
 * expect fail t0

@@ -3,6 +3,8 @@ amp ac figures test: trim search lands on code 53
 * The DDA adds 2.9513 mV to its input, so OUT crosses MID (0.60375 V) with REF at 17.375 mV, the middle
 * of code 53 and 54 (REF = 1.2 V (16 + code)/4800, closed-loop gain 3000/101 at DC).
 * expect code 53 0.1
+* Before the search, at code 64 (REF 20 mV), OUT is (3000/101) x 22.9513 mV: 2.7241 mV at the input.
+* expect vos_code64_mv 2.7241 0.005
 * expect vout_op_v 0.60003 0.0005
 * expect gain_1k 29.654 0.05
 * expect vout_plus_v 0.86736 0.0005

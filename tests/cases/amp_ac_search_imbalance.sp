@@ -3,6 +3,8 @@ amp ac figures test: the bench's bridge imbalance moves the search from 53 to 51
 * As amp_ac_search_53, with the bench's own arms: their +0.45 mV moves the crossing to REF = 16.925 mV,
 * between code 51 (16.75 mV) and 52 (17.0 mV), and OUT at code 51 to 0.60375 V - 30 x 0.175 mV.
 * expect code 51 0.1
+* At code 64 the bridge's 0.45 mV adds to the DDA's: OUT (3000/101) x 23.4013 mV, 3.1696 mV in.
+* expect vos_code64_mv 3.1696 0.005
 * expect vout_op_v 0.59855 0.0005
 .param vexc=0.3
 
