@@ -2,7 +2,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout test unit crossings clean
+.PHONY: all rtl gds layout test unit crossings plots datasheet clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone
@@ -34,6 +34,7 @@ unit: rtl
 	tclsh tests/tone_figures.test.tcl
 	ngspice -b tests/cal_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
+	tclsh tests/datasheet.test.tcl
 
 test: unit gds
 	status=0; \
@@ -44,6 +45,20 @@ test: unit gds
 # Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
 crossings: rtl
 	tclsh crossings/crossings.tcl
+
+# DATASHEET
+# Curves from the benches at tt, outside CI; needs gnuplot (Debian's gnuplot-nox). The histogram comes
+# from make cal-sweep and the target fails while it is missing; HISTOGRAM= draws the other curves alone.
+PLOT_RUN := $(BUILD)/plots/run
+HISTOGRAM := doc/cal_sweep_histogram.txt
+
+plots: rtl gds
+	signoff sim $(SIGNOFF_CONFIG) cal ac noise --corner tt --samples 0 -j 2 --out $(PLOT_RUN)
+	tclsh scripts/plots.tcl $(PLOT_RUN) --output-dir doc $(if $(HISTOGRAM),--histogram $(HISTOGRAM))
+
+# From the last whole sign-off runs of both configurations and the model's sweep
+datasheet:
+	tclsh scripts/datasheet.tcl --output doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,12 @@
+# Variables: data, output, heading, width
+set terminal pngcairo size 640,400 font "sans,9"
+set output output
+set title heading
+set xlabel "residual input offset (mV)"
+set ylabel "draws"
+set style fill solid 0.6
+set boxwidth width
+set grid y
+set arrow from -0.75, graph 0 to -0.75, graph 1 nohead dt 2
+set arrow from 0.75, graph 0 to 0.75, graph 1 nohead dt 2
+plot data using 1:2 with boxes notitle

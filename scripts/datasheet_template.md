@@ -1,0 +1,120 @@
+# gimgauge datasheet
+
+gimgauge is a strain-gauge instrumentation amplifier macro for SKY130 (sky130A) with a gain of 30 V/V from a
+1.2 V supply. It reads a full Wheatstone bridge of 1 kOhm gauges and drives the 20 pF sampling capacitor of the
+next chip. At power-up it cancels its own offset and the bridge's imbalance together, so its output rests at
+mid-supply with no strain. The signal path is a differential difference amplifier (DDA) whose V-- input is a
+ratiometric 7-bit DAC, set by a successive-approximation search against a mid-supply tap. The macro is meant
+for an energy-harvested wireless strain sensor and stays under 40 uA.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.3 V |
+| VSS | ground | |
+| INP, INN | analog input | bridge outputs, common mode near half the excitation (0.15 V) |
+| OUT | analog output | VDD/2 with no strain after calibration, 30 V/V on INP - INN, 20 pF load |
+| GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, each tap 0.75 % apart |
+| CLK | input | 32.768 kHz calibration clock |
+| RST_N | input | active-low reset; its release starts a calibration |
+| DONE | output | high once the calibration has ended, until the next reset |
+| CAL_ERR | output | high when the search ended at code 0 or 127, with the crossing outside the DAC's range |
+
+D0 to D6 (the offset code from the logic to the DAC), CMP_CLK (the comparator's clock from the logic) and
+CMP_Q (the comparator's decision back to the logic) are internal nets of the macro.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.1 to 1.3 V |
+| temperature | 0 to 70 C |
+| bridge | four active 1 kOhm arms, 0.3 V excitation, gauge factor 2, +-15,000 microstrain (18 mV peak-to-peak at the input), arm mismatch up to +-0.15 % |
+| clock | 32.768 kHz |
+| load on OUT | 20 pF |
+
+The bridge's excitation is not the macro's supply, so the supply current below excludes it.
+
+## Calibration
+
+Asserting RST_N clears DONE and CAL_ERR and sets the code to 64, which puts the DAC's output REF at VDD/60.
+The release passes two flip-flops, and the logic then waits eight clock cycles for the bias and the amplifier to
+settle. The search takes two cycles a bit, from bit 6 down to bit 0: the trial bit is set on a rising edge, the
+comparator decides 1.5 periods later, and the bit is kept if OUT is still below the mid-supply tap. DONE rises
+24 cycles after the release (0.73 ms) and holds; CAL_ERR rises with it when the search ended at an end code.
+REF and the mid-supply tap are both taps of VDD, so the output stays centred on VDD/2 at the supply present
+during calibration, and moves little when the supply moves afterwards (see below). A new calibration needs a
+new reset.
+
+## Electrical characteristics
+
+Every figure comes from {{macro_run}}, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
+(1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
+Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
+mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
+was simulated: "extracted core" means the amplifier core gg_dda from its C-only extraction and the bias,
+feedback string, DAC and comparator from their schematics; "schematic" means the named block's schematic alone.
+signoff's own table calls every row of the macro "schematic", because four of its blocks are not drawn; the mark
+here follows the blocks that each bench reaches and the configuration's layout keys.
+
+{{electrical}}
+
+{{left_out}}
+
+## Offset before trim
+
+The offset that the calibration must cancel is read at code 64, before the search, in the `ac` bench's trim
+search: OUT's distance from VDD/2 over the gain, referred to the input. It includes the drawn bridge imbalance
+of +0.45 mV. The DAC can cancel -15.75 to +16 mV.
+
+{{corners offset_before_trim}}
+
+{{draws offset_before_trim_mismatch}}
+
+## Residual offset against supply
+
+The `supply` bench calibrates the whole macro at 1.2 V, then moves the supply to 1.1 V and on to 1.3 V and
+reads (OUT - VDD/2)/30 at each level. The DAC scales the code's REF with VDD and the amplifier's offset does
+not, so a residual of the offset's size times the supply step over 1.2 V appears. The limit is the
+specification's residual limit.
+
+{{corners residual_offset_low_supply residual_offset_high_supply}}
+
+## Common-mode rejection
+
+CMRR at 50 Hz is measured at the calibrated code, found by the same search as the logic's, with no input and
+with +-9 mV of DC input (full-scale strain) after calibration; the worse of the two signs is the full-scale
+figure.
+
+{{corners cmrr_corners cmrr_full_scale}}
+
+{{draws cmrr_50hz cmrr_mismatch_corners}}
+
+## Curves
+
+Each curve is from a `make plots` run at tt with the extracted core; its title names the bench and the run.
+
+![Power-up calibration at tt](plot_calibration.png)
+
+![Closed-loop gain and loop gain at tt](plot_gain.png)
+
+![Input noise density at tt](plot_noise.png)
+
+## Area
+
+The amplifier core is drawn, and its area is the outline from LVS. The bias, feedback string, DAC and comparator
+are not drawn yet: each is estimated as the outline of its devices as the kit's generators draw them, times the
+drawn core's own ratio of area to device outline ({{overhead}}), which covers wells, guard rings, dummies and
+routing. MIM capacitors sit over the devices, so a block counts the larger of the two. The calibration logic is
+placed by the digital flow and is not in this total.
+
+{{area}}
+
+## Model sweep
+
+{{sweep}}
+
+## Runs
+
+{{runs}}
