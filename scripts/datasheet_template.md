@@ -5,7 +5,7 @@ gimgauge is a strain-gauge instrumentation amplifier macro for SKY130 (sky130A) 
 next chip. At power-up it cancels its own offset and the bridge's imbalance together, so its output rests at
 mid-supply with no strain. The signal path is a differential difference amplifier (DDA) whose V-- input is a
 ratiometric 7-bit DAC, set by a successive-approximation search against a mid-supply tap. The macro is meant
-for an energy-harvested wireless strain sensor and stays under 40 uA.
+for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V and 27 C, bridge excluded.
 
 ## Pins
 
@@ -75,9 +75,9 @@ of +0.45 mV. The DAC can cancel -15.75 to +16 mV.
 ## Residual offset against supply
 
 The `supply` bench calibrates the whole macro at 1.2 V, then moves the supply to 1.1 V and on to 1.3 V and
-reads (OUT - VDD/2)/30 at each level. The DAC scales the code's REF with VDD and the amplifier's offset does
-not, so a residual of the offset's size times the supply step over 1.2 V appears. The limit is the
-specification's residual limit.
+reads (OUT - VDD/2)/30 at each level. REF scales with VDD and the offset that it cancels does not, so the
+residual moves by about that offset times (VDD/1.2 V - 1), plus the amplifier's own supply sensitivity. The
+limit is the specification's residual limit.
 
 {{corners residual_offset_low_supply residual_offset_high_supply}}
 
