@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/area.tcl CELL.spice CELL
-# Prints the outline areas of a cell's devices, through its own subcircuits, in um^2:
-#   front_um2 = MOS and poly resistors    mim_um2 = MIM capacitors
-
 # OUTLINES
 # Fitted to the outlines that Magic's device generators of sky130A draw without a guard ring:
 # a MOS finger is (W/nf + 0.88) x (L + 0.29) with 0.29 um more for the last contact strip
@@ -117,6 +113,9 @@ proc cell_area {cells name {depth 0}} {
     return [list $front $mim]
 }
 
+# COMMAND
+# tclsh scripts/area.tcl CELL.spice CELL: the outlines of MOS and poly resistors (front_um2) and of MIM
+# capacitors (mim_um2) through the cell's own subcircuits
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/area.tcl CELL.spice CELL"

@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/datasheet.tcl [--config signoff/gimgauge.toml] [--run build/signoff/gimgauge]
-#          [--core-run build/signoff/gg_dda] [--sweep doc/cal_sweep.md] [--template scripts/datasheet_template.md]
-#          [--output doc/datasheet.md] [--without-model]
-# Writes the datasheet from a whole signoff run of the macro, the drawn core's run and the model's sweep.
-# Any input that is missing, unread or garbled stops it with no output; --without-model leaves out the
-# rows of benches that the configuration does not have yet and the sweep, and says so in the datasheet.
 package require Tcl 8.6
 package require json
 package require csv
@@ -29,7 +23,7 @@ proc read_text {path} {
 
 # CONFIGURATION
 # The subset of TOML that the configurations use: tables, arrays of tables, and key = value on one line.
-# Returns a list of {table fields} in file order, the included files first.
+# Returns a list of {table fields} in file order, an included file's entries where it is included.
 proc read_config {path {depth 0}} {
     global root
     if {$depth > 4} {
@@ -279,8 +273,13 @@ proc row_runs {row} {
         lappend parts [join [lmap where $others { regsub { vdd=(\S+)} $where { at \1 V} }] ", "]
     }
     if {$samples} {
-        set corners [lsort -unique $corners]
-        lappend parts "[expr {$samples / [llength $corners]}] draws at [join $corners {, }]"
+        set draw_corners [lmap corner $::corners { expr {$corner in $corners ? $corner : [continue]} }]
+        set count [expr {$samples / [llength $draw_corners]}]
+        if {[llength $draw_corners] == [llength $::corners]} {
+            lappend parts "$count draws at each of [llength $::corners] corners"
+        } else {
+            lappend parts "$count draws at [join $draw_corners { and }]"
+        }
     }
     return [join $parts "; "]
 }
@@ -562,6 +561,8 @@ set command_marks {
 }
 
 # ARGUMENTS
+# Every path has a default. --without-model leaves out the rows of benches that the configuration does not
+# have yet, and the sweep, and says so in the datasheet; without it a missing input stops the generator.
 set options [dict create \
     --config signoff/gimgauge.toml --run build/signoff/gimgauge --core-run build/signoff/gg_dda \
     --sweep doc/cal_sweep.md --template scripts/datasheet_template.md --output doc/datasheet.md]
@@ -680,7 +681,7 @@ set core_time [clock format [file mtime $core_report_path] -format "%Y-%m-%d %H:
 set run_key(macro) R1
 set run_key(core) R2
 set run_key(sweep) R3
-set runs [list "| run | what | when (UTC) | verdict |" "|---|---|---|---|" \
+set runs [list "| run | what | finished (UTC) | verdict |" "|---|---|---|---|" \
     "| R1 | `signoff run [dict get $options --config]` | $macro_time | $macro_verdict |" \
     "| R2 | `signoff run signoff/gg_dda.toml` | $core_time | [dict get $core_report verdict] |"]
 

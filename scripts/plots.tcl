@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/plots.tcl RUN_FOLDER [--histogram FILE] [--output-dir doc] [--check-only]
-# Draws the datasheet's curves from the wrdata files of a signoff sim of cal, ac and noise at tt, and the
-# model's residual histogram. Every input is read and checked before gnuplot sees it; a missing, short or
-# garbled one stops the script. --check-only reads and checks them and draws nothing.
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -137,6 +133,8 @@ if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info scr
 }
 
 # ARGUMENTS
+# RUN_FOLDER is a signoff sim of cal, ac and noise at tt. Every input is read and checked before gnuplot
+# sees any; --check-only stops there.
 if {![llength $argv]} {
     fail "usage: tclsh scripts/plots.tcl RUN_FOLDER \[--histogram FILE\] \[--output-dir doc\] \[--check-only\]"
 }

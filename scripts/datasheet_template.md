@@ -54,7 +54,8 @@ Every figure comes from {{macro_run}}, at the five corners of the specification:
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
 was simulated: "extracted core" means the amplifier core gg_dda from its C-only extraction and the bias,
-feedback string, DAC and comparator from their schematics; "schematic" means the named block's schematic alone.
+feedback string, DAC and comparator from their schematics; "schematic" means that the bench reaches no drawn
+block.
 signoff's own table calls every row of the macro "schematic", because four of its blocks are not drawn; the mark
 here follows the blocks that each bench reaches and the configuration's layout keys.
 
@@ -96,6 +97,9 @@ figure.
 Each curve is from a `make plots` run at tt with the extracted core; its title names the bench and the run.
 
 ![Power-up calibration at tt](plot_calibration.png)
+
+The supply ramps from 0 to 1.2 V in 100 us and RST_N is released 100 us after it crosses 1.1 V. The short
+spike of the code at the first decision is bits 6 and 5 crossing in the same 10 ns edge, read mid-edge.
 
 ![Closed-loop gain and loop gain at tt](plot_gain.png)
 
