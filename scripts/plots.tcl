@@ -191,5 +191,5 @@ if {$histogram ne ""} {
     }
     close $channel
     gnuplot plot_histogram.gp [dict create data [file join $work histogram.dat] width $width \
-        heading "Residual offset over draws: $sweep_run, model"] [file join $output_dir plot_cal_sweep.png]
+        heading "Residual offset: $sweep_run, model"] [file join $output_dir plot_cal_sweep.png]
 }

@@ -119,14 +119,20 @@ expect_lines generator_known [generate $folder --without-model] {
 }
 
 set folder [lay_out full]
+write_file [file join $folder plot_cal_sweep.png] ""
 expect_lines generator_full [generate $folder [list --config tests/cases/datasheet_config_full.toml \
     --sweep tests/cases/datasheet_cal_sweep.md]] {
     "| model's final code against the transistors' | 5 corners | 0 | 0 | 1.000 | codes | <= 1, specification | met | model | R1 |"
     "| draws with the residual offset within +-0.75 mV | 99.50 | % |"
     "| nonlinearity over +-15,000 microstrain, of full scale | 0.120 | % |"
     "| R3 | make cal-sweep of 2026-12-23 10:00 UTC, model | | |"
+    "!\[Residual offset over the model's draws\](plot_cal_sweep.png)"
     "Every row of the configuration is in the table."
 }
+
+set folder [lay_out no_histogram]
+expect_failure generator_no_histogram [generate $folder [list --config tests/cases/datasheet_config_full.toml \
+    --sweep tests/cases/datasheet_cal_sweep.md]] "no picture plot_cal_sweep.png"
 
 set folder [lay_out no_sweep]
 expect_failure generator_no_sweep [generate $folder [list --config tests/cases/datasheet_config_full.toml \
