@@ -13,6 +13,7 @@ fi
 : "${FLOW_HOME:=/opt/orfs/flow}"
 rm -rf "$work"
 mkdir -p "$work"
+work=$(cd "$work" && pwd)
 
 # FLOW
 if ! TMPDIR=/tmp make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
