@@ -34,6 +34,8 @@ unit: rtl
 	tclsh tests/tone_figures.test.tcl
 	ngspice -b tests/cal_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
+	tclsh tests/logic_bench.test.tcl
+	tclsh tests/flow_figures.test.tcl
 
 test: unit gds
 	status=0; \
@@ -44,6 +46,16 @@ test: unit gds
 # Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
 crossings: rtl
 	tclsh crossings/crossings.tcl
+
+# CALIBRATION LOGIC
+# The logic bench and reset test in Icarus; the logic through the stock OpenROAD flow into build/flow
+.PHONY: logic flow
+
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

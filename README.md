@@ -115,6 +115,11 @@ make test     # the project's own measurement tests, the core's layout, signoff 
 temperature and process ranges that no locked corner holds (slow transistors with low passives, fast and cold,
 slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and stays out of CI.
 
+`make logic` runs the calibration logic's self-checking bench around the real-number model and its reset test
+in Icarus. `make flow` takes the logic through the stock OpenROAD flow on sky130hd into `build/flow` in about
+a minute and a quarter. Both are benches of `signoff/gimgauge.toml` too; the note "Calibration logic: bench,
+reset test and flow" gives their checks and figures.
+
 ## Tools
 
 The project needs the machine's ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog,
@@ -124,6 +129,9 @@ project's machines, which runs the benches of `signoff/gimgauge.toml` at every c
 the specification's limits, and for the drawn core also runs DRC, LVS and extraction. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, a clean run of the
 macro ends `SIGNOFF OPEN`.
+
+The logic's flow needs Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (`/opt/orfs/flow`),
+and the hd standard cells' Liberty in the kit.
 
 ## Layout of the repository
 
@@ -135,6 +143,7 @@ macro ends `SIGNOFF OPEN`.
 | `benches/` | ngspice decks, one per bench, and the harness they share |
 | `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group |
 | `signoff/` | the macro's and the drawn core's configurations, the specification's locked limits and the pending list |
+| `flow/` | the calibration logic's OpenROAD flow configuration, constraints and run script |
 | `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | design review, review figures, design failures |
