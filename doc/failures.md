@@ -119,3 +119,19 @@ Figures from `signoff extract signoff/gg_dda.toml gg_dda` and `signoff run signo
 - **The resized schematic failed LVS before any comparison.** The estimated wire loads in the core's schematic
   are ideal capacitors, which the LVS refuses. They were removed, as a drawn block's schematic should be, and
   the macro's benches simulate the core's extraction instead.
+
+## Calibration logic
+
+Bench faults met while writing the logic bench (`make logic`); the RTL needed no change.
+
+- **Every cmp_clk pulse read as early.** The bench placed the second half of a cycle at a rising edge plus
+  half the period, but the clock's half period is rounded to 1 ps, so that point fell 0.06 ps after the real
+  falling edge and each pulse seemed to start before it. The bench now records the falling edges and
+  compares with them.
+- **A falling cmp_clk before any pulse.** cmp_clk goes from X to 0 when the reset first acts, which Verilog
+  counts as a falling edge, and the pulse and edge lists fell out of step. A fall is now logged only after a
+  rise.
+- **Decisions 0.14 mV from MID.** The first imbalances, typed in as round values, put some decisions within
+  0.2 mV of MID at OUT, where a small change in the model's figures would flip a decision and the expected
+  code with it. The bench now centres each case between two codes from the model's own figures, and fails a
+  case whose decision lies within 1 mV.
