@@ -35,6 +35,8 @@ unit: rtl
 	ngspice -b tests/cal_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
 	tclsh tests/datasheet.test.tcl
+	tclsh tests/logic_bench.test.tcl
+	tclsh tests/flow_figures.test.tcl
 
 test: unit gds
 	status=0; \
@@ -59,6 +61,16 @@ plots: rtl gds
 # From the last whole sign-off runs of both configurations and the model's sweep
 datasheet:
 	tclsh scripts/datasheet.tcl --output doc/datasheet.md
+
+# CALIBRATION LOGIC
+# The logic bench and reset test in Icarus; the logic through the stock OpenROAD flow into build/flow
+.PHONY: logic flow
+
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
