@@ -1,26 +1,31 @@
 // gimgauge as real numbers: the behavioural view of the whole macro, calibration included.
 //
-//   OUT  = G(tap) (V(INP) - V(INN) + REF - Vos + vn[k]) through one pole at the closed-loop bandwidth
+//   L    = G(tap) (V(INP) - V(INN) + REF - Vos + vn[k])                the linear output
+//   OUT  = L + nl2 (L - MID)^2 + nl3 (L - MID)^3, through one pole at the closed-loop bandwidth
 //   REF  = VDD (ref0 + code (ref127 - ref0)/127)                      the offset DAC, a tap of VDD
 //   MID  = VDD mid                                                   the comparator's threshold, a tap of VDD
 //   Q    = (OUT - MID > Vos_cmp + vn_cmp[k]) at each rising edge of cmp_clk
 //   G(k) = G_ideal(k) T(k)/(1 + T(k)),  G_ideal(k) = G_ideal(4) beta(4)/beta(k),  T(k) = T0 beta(k)/beta(4)
 //
 // The logic is rtl/gg_cal.sv itself. Every analog figure is a plusarg, so one compiled model serves every
-// corner; the defaults are the typical corner's block runs on the extracted core (signoff run of
-// 2026-12-23 07:11, tt). +gg_NAME=value sets one:
-//   gg_gain      closed-loop gain at tap 4, V/V          (ac bench gain_1k)
-//   gg_t0        loop gain at low frequency, V/V         (ac bench t0)
-//   gg_bw_hz     closed-loop -3 dB bandwidth, Hz          (ac bench bw_khz)
-//   gg_vos       DDA input offset, V: the REF that puts OUT at MID with no input, less MID/G
-//   gg_vn        input-referred noise density, V/rtHz     (noise bench vn_1k_nv)
-//   gg_ref0      REF at code 0 over VDD                   (dac bench v_code0_mv)
-//   gg_ref127    REF at code 127 over VDD                 (dac bench v_code127_mv)
-//   gg_mid       MID over VDD                             (the DAC's MID tap)
-//   gg_cmp_vos   comparator input offset, V               (comp bench vos_mv)
-//   gg_cmp_vn    comparator input noise, V rms a decision (an estimate: ngspice's devices are silent in
-//                                                          transient)
+// corner. The model bench (scripts/model_bench.tcl) measures each one at its corner in block runs and
+// writes them to a plusargs file; the defaults are its typical-corner figures on the extracted core
+// (signoff sim of the model bench, 2026-12-23 08:46, tt). +gg_NAME=value sets one:
+//   gg_gain      closed-loop gain at tap 4 and 1 kHz, V/V  (offset.inc, at the REF that puts OUT at MID)
+//   gg_t0        loop gain at 1 Hz, V/V                    (parameters.inc, injection at the FB gate)
+//   gg_bw_hz     closed-loop -3 dB bandwidth, Hz           (offset.inc)
+//   gg_vos       DDA input offset, V: the REF that puts OUT at MID with the bridge balanced, less MID/G
+//   gg_vn        input-referred noise density at 1 kHz, V/rtHz (parameters.inc, .noise)
+//   gg_nl2       second-order output term, 1/V            (cubic fit of the DC transfer over +-9 mV)
+//   gg_nl3       third-order output term, 1/V^2           (the same fit)
+//   gg_ref0      REF at code 0 over VDD                    (parameters.inc)
+//   gg_ref127    REF at code 127 over VDD                  (parameters.inc)
+//   gg_mid       MID over VDD                              (parameters.inc)
+//   gg_cmp_vos   comparator input offset, V                (the comp bench's search, one nominal run)
+//   gg_cmp_vn    comparator input noise, V rms a decision  (an estimate: ngspice's devices are silent in
+//                                                           transient; comparator_noise.inc)
 //   gg_seed      seed of both noise sequences
+// The noise is white at the 1 kHz density; flicker noise is not modelled.
 // Outside the supply's working range (below gg_vdd_min) the output rests at VSS and Q at 0.
 
 `timescale 1ns / 1ps
@@ -38,16 +43,18 @@ module gg_macro (
 );
 
   // FIGURES
-  real gain    = 29.96;
-  real t0      = 33.66;
-  real bw_hz   = 36.69e3;
-  real vos     = -0.69e-3;
-  real vn      = 50.6e-9;
-  real ref0    = 4.000e-3 / 1.2;
-  real ref127  = 35.750e-3 / 1.2;
-  real mid     = 0.5 + 1.0 / 320.0;
-  real cmp_vos = -0.22e-3;
-  real cmp_vn  = 0.3e-3;
+  real gain    = 29.9774;
+  real t0      = 33.6592;
+  real bw_hz   = 36.7232e3;
+  real vos     = -0.686938e-3;
+  real vn      = 50.6206e-9;
+  real nl2     = -0.0075016;
+  real nl3     = -0.010137;
+  real ref0    = 0.00333333;
+  real ref127  = 0.0297916;
+  real mid     = 0.503125;
+  real cmp_vos = -0.107381e-3;
+  real cmp_vn  = 0.125e-3;
   real vdd_min = 0.9;
   integer seed = 1;
 
@@ -64,6 +71,8 @@ module gg_macro (
     void'($value$plusargs("gg_bw_hz=%f", bw_hz));
     void'($value$plusargs("gg_vos=%f", vos));
     void'($value$plusargs("gg_vn=%f", vn));
+    void'($value$plusargs("gg_nl2=%f", nl2));
+    void'($value$plusargs("gg_nl3=%f", nl3));
     void'($value$plusargs("gg_ref0=%f", ref0));
     void'($value$plusargs("gg_ref127=%f", ref127));
     void'($value$plusargs("gg_mid=%f", mid));
@@ -110,7 +119,7 @@ module gg_macro (
   // AMPLIFIER
   // White input noise over the step's Nyquist band: sigma = vn sqrt(1/(2 dt)). The pole is stepped exactly:
   // out += (target - out)(1 - exp(-2 pi bw dt)).
-  real target, noise_in;
+  real linear, deviation, target, noise_in;
   initial out = 0.0;
 
   always #(DtNs) begin
@@ -121,7 +130,9 @@ module gg_macro (
     if (vdd < vdd_min) begin
       out = 0.0;
     end else begin
-      target = closed_gain(gt) * (inp - inn + v_ref - vos + noise_in);
+      linear = closed_gain(gt) * (inp - inn + v_ref - vos + noise_in);
+      deviation = linear - v_mid;
+      target = linear + nl2 * deviation * deviation + nl3 * deviation * deviation * deviation;
       if (target < 0.0) target = 0.0;
       if (target > vdd) target = vdd;
       out = out + (target - out) * alpha;

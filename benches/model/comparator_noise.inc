@@ -1,0 +1,86 @@
+* COMPARATOR NOISE, AN ESTIMATE
+* ngspice's devices are silent in transient, so the noise of a decision is estimated from one
+* transient with no input. The pair integrates onto its drains for t_int, from CLK's edge until DP has
+* fallen to half the supply. Its channel noise in weak inversion, 2 q I_D a device, referred to the input
+* by gm and taken over the integrator's noise bandwidth 1/(2 t_int), gives
+*   vn^2 = 2 (2 q I_D / gm^2) / (2 t_int) = 2 q I_D / (gm^2 t_int),
+* with I_D and gm of one input device at the end of the integration. The latch's own noise is left out.
+* gg_comp is a schematic here, so its devices keep their names.
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* MID TAP, DAC AT CODE 64
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 {vdd}
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref inn gg_dac
+cgate ref 0 50f
+
+* AMPLIFIER OUTPUT
+* OUT's 5 kOhm into 20 pF, at MID's level
+vcm cm 0 {vdd * (0.5 + 1 / 320)}
+vdiff src cm 0
+rout src inp 5k
+cload inp 0 20p
+
+* CLOCK, ONE RISING EDGE AT 200 NS
+vclk ck0 0 pulse(0 {vdd} 200n 10n 10n 15.25u 30.52u)
+rclk ck0 cka 1k
+xbuf cka 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 clk inp inn q gg_comp
+cq q 0 5f
+
+.control
+setplot const
+let t_int = -1
+let drain_current = -1
+let pair_gm = -1
+
+save v(vdd) v(clk) v(xdut.dp) @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]
+tran 0.5n 600n
+let half = v(vdd)[0] / 2
+let found_edge = -1
+let found_half = -1
+let found_current = -1
+let found_gm = -1
+meas tran found_edge when v(clk)=$&half rise=1
+meas tran found_half when v(xdut.dp)=$&half fall=1
+if found_edge > 0
+  if found_half > found_edge
+    let const.t_int = found_half - found_edge
+    meas tran found_current find @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[id] at=$&found_half
+    meas tran found_gm find @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[gm] at=$&found_half
+    let const.drain_current = found_current
+    let const.pair_gm = found_gm
+  end
+end
+setplot const
+destroy all
+
+if t_int > 0
+  if drain_current > 0
+    if pair_gm > 0
+      let t_int_ns = 1e9 * t_int
+      let drain_current_ua = 1e6 * drain_current
+      let pair_gm_us = 1e6 * pair_gm
+      let cmp_vn_mv = 1e3 * sqrt(2 * 1.602177e-19 * drain_current / (pair_gm * pair_gm * t_int))
+      echo "t_int_ns = $&t_int_ns"
+      echo "drain_current_ua = $&drain_current_ua"
+      echo "pair_gm_us = $&pair_gm_us"
+      echo "cmp_vn_mv = $&cmp_vn_mv"
+    else
+      echo "comparator noise: no transconductance read"
+    end
+  else
+    echo "comparator noise: no drain current read"
+  end
+else
+  echo "comparator noise: no integration time read"
+end
+.endc
