@@ -34,6 +34,7 @@ unit: rtl
 	tclsh tests/tone_figures.test.tcl
 	ngspice -b tests/cal_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
+	tclsh tests/model_figures.test.tcl
 
 test: unit gds
 	status=0; \
@@ -44,6 +45,18 @@ test: unit gds
 # Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
 crossings: rtl
 	tclsh crossings/crossings.tcl
+
+# REAL-NUMBER MODEL
+# The model bench at tt: block runs, the model's calibration and the transistors', codes compared
+.PHONY: model cal-sweep
+model: rtl gds
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt
+
+# The model over offset and bridge draws at every corner, outside CI; writes doc/cal_sweep.md
+CAL_SWEEP_DRAWS ?= 1000
+CAL_SWEEP_SAMPLES ?= 10
+cal-sweep: rtl gds
+	tclsh scripts/cal_sweep.tcl $(CAL_SWEEP_DRAWS) $(CAL_SWEEP_SAMPLES) 2
 
 clean:
 	rm -rf $(BUILD)
