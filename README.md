@@ -80,8 +80,8 @@ benches first find the calibrated code as the logic does and measure there.
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
 `make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's
-+-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The real-number model, the logic bench and
-the OpenROAD flow are not built yet; `signoff/pending` lists every open item with its reason. signoff prints
++-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The logic bench and the OpenROAD flow are
+not built yet; `signoff/pending` lists every open item with its reason. signoff prints
 the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes name gg_dda as
 extracted. The Review figures give the figures behind each finding of the Design review, the noise split,
 the crossings and the run time of every bench.
@@ -95,6 +95,20 @@ signoff/gg_dda.toml` of 2026-12-23, which passed DRC, LVS and the core's own hea
 480/6 pair devices share one common-centroid array and n-well, the tails and the output-stage load are one
 interdigitated row, the 1600/4 mirror loads are common-centroid with the 1160/4 common-source device beside
 them at their finger width, and Cc is six 29 x 29 um MIM units over the NMOS. Every row ends in dummies.
+
+### The real-number model
+
+`model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
+measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
+DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
+with the cal deck's bridge and calibrates the macro on transistors. In the `signoff sim` of 2026-12-23 (08:46,
+extracted core) the final codes agreed at ss_cold, ss_hot, ff_hot and ff_hot_1v1 and differed by one code at tt
+(model 59, transistors 60), against the specification's one code. `make cal-sweep` runs the model over 1000
+draws a corner of the amplifier's and the comparator's offsets and the bridge's arms. Its run of 2026-12-23
+(09:03, 18 minutes) met the residual and done limits in every one of the 5000 draws, with residuals from -0.33 to
++0.30 mV, no cal_err, and an INL of at most 0.090 % over +-15,000 microstrain (model figures). The Real-number
+model note gives the equations and where each parameter comes from, and the generated Calibration sweep record
+gives the sweep's figures. `make model` runs the model bench at tt; `make cal-sweep` stays out of CI.
 
 ## Use
 
@@ -138,3 +152,5 @@ macro ends `SIGNOFF OPEN`.
 | `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | design review, review figures, design failures |
+| `model/` | the real-number model of the macro; its benches and block-run decks are in `benches/model/` |
+| `sweep/` | the configuration of the calibration sweep's block runs |

@@ -119,3 +119,22 @@ Figures from `signoff extract signoff/gg_dda.toml gg_dda` and `signoff run signo
 - **The resized schematic failed LVS before any comparison.** The estimated wire loads in the core's schematic
   are ideal capacitors, which the LVS refuses. They were removed, as a drawn block's schematic should be, and
   the macro's benches simulate the core's extraction instead.
+
+## Real-number model and its bench
+
+Figures from `signoff sim signoff/gimgauge.toml model` and `signoff sim sweep/sweep.toml` runs while building.
+
+- **The offset's REF sweep took 78 s at tt.** A `dc` sweep of REF from 0 to 60 mV passed through the clipped
+  output, where most points needed gmin stepping. A secant search of operating points from VDD/60 reaches
+  MID in three or four steps (12 s for the offset deck).
+- **The secant search stopped short at ff_hot in a mismatch draw.** It asked for OUT within 2 uV of MID, but
+  an operating point resolves OUT only to about reltol times its level, so two steps landed on the same
+  solution and the slope came out zero. The search now stops within 100 uV at OUT, 3 uV at REF.
+- **`.noise` saved nothing.** The amplifier's deck had a `.save` list, which leaves `.noise` without its
+  vectors ("no data saved for Noise analysis"). The deck saves everything; it is small.
+- **The comparator's noise from `.noise` at its balanced point was meaningless.** With CLK high the latch
+  settled balanced at two corners (0.93 and 7.1 mV rms) and latched at the other three. The estimate now
+  takes the input device's current and gm at the end of the integration from a transient, with the
+  integration time from the same run.
+- **The polynomial fit returned zero for whole-number inputs.** Tcl divided two integers when scaling x, so a
+  fit of {1 2 3} failed its test; the scale is now a double.
