@@ -37,6 +37,7 @@ unit: rtl
 	tclsh tests/datasheet.test.tcl
 	tclsh tests/logic_bench.test.tcl
 	tclsh tests/flow_figures.test.tcl
+	tclsh tests/model_figures.test.tcl
 
 test: unit gds
 	status=0; \
@@ -71,6 +72,18 @@ logic:
 
 flow:
 	sh flow/run.sh $(BUILD)/flow
+
+# REAL-NUMBER MODEL
+# The model bench at tt: block runs, the model's calibration and the transistors', codes compared
+.PHONY: model cal-sweep
+model: rtl gds
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt
+
+# The model over offset and bridge draws at every corner, outside CI; writes doc/cal_sweep.md
+CAL_SWEEP_DRAWS ?= 1000
+CAL_SWEEP_SAMPLES ?= 10
+cal-sweep: rtl gds
+	tclsh scripts/cal_sweep.tcl $(CAL_SWEEP_DRAWS) $(CAL_SWEEP_SAMPLES) 2
 
 clean:
 	rm -rf $(BUILD)
