@@ -82,8 +82,9 @@ model: rtl gds
 # The model over offset and bridge draws at every corner, outside CI; writes doc/cal_sweep.md
 CAL_SWEEP_DRAWS ?= 1000
 CAL_SWEEP_SAMPLES ?= 10
+CAL_SWEEP_JOBS ?= 2
 cal-sweep: rtl gds
-	tclsh scripts/cal_sweep.tcl $(CAL_SWEEP_DRAWS) $(CAL_SWEEP_SAMPLES) 2
+	tclsh scripts/cal_sweep.tcl $(CAL_SWEEP_DRAWS) $(CAL_SWEEP_SAMPLES) $(CAL_SWEEP_JOBS)
 
 clean:
 	rm -rf $(BUILD)

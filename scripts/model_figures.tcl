@@ -330,3 +330,26 @@ proc mean_sigma {values} {
     foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
+
+# Input-referred offset before trim of one draw, mV: (OUT at code 64 - VDD/2)/G with OUT = G (Vd + REF64 - Vos),
+# the bridge's Vd from its arms (INP low, INP high, INN low, INN high, relative), the output's square and
+# cube terms left out
+proc offset_before_trim {arms vexc vdd ref0 ref127 gain vos_mv} {
+    if {[llength $arms] != 4} { error "offset before trim: four arms needed, got [llength $arms]" }
+    if {$gain <= 0.0} { error "offset before trim: gain $gain" }
+    lassign [lmap arm $arms {expr {1.0 + $arm}}] inp_low inp_high inn_low inn_high
+    set vd [expr {$vexc * ($inp_low / ($inp_low + $inp_high) - $inn_low / ($inn_low + $inn_high))}]
+    set ref64 [expr {$vdd * ($ref0 + 64.0 * ($ref127 - $ref0) / 127.0)}]
+    return [expr {1e3 * ($vd + $ref64 - $vdd / 2.0 / $gain) - $vos_mv}]
+}
+
+# The value of one plusarg (+NAME=value) in a list of them
+proc plusarg_value {plusargs name} {
+    foreach entry $plusargs {
+        if {[regexp "^\\+$name=(\\S+)\$" $entry -> value]} {
+            if {![string is double -strict $value]} { error "plusarg $name = $value is not a number" }
+            return $value
+        }
+    }
+    error "no plusarg $name"
+}

@@ -1,7 +1,7 @@
 # Variables: data, output, heading, width
 set terminal pngcairo size 640,400 font "sans,9"
 set output output
-set title heading
+set title heading noenhanced
 set xlabel "residual input offset (mV)"
 set ylabel "draws"
 set style fill solid 0.6
