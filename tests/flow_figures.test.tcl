@@ -2,28 +2,12 @@
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts flow_figures.tcl]
 set cases [file join $here cases]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 proc figures {route finish} {
     global script cases
     set code [catch {exec tclsh $script [file join $cases $route] [file join $cases $finish] 2>@1} output]
-    set result [dict create status [expr {$code ? "error" : "ok"}] text $output]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
-    }
-    return $result
-}
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
+    return [command_result $code $output]
 }
 
 # KNOWN ANSWERS

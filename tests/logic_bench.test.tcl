@@ -4,8 +4,7 @@ set root [file dirname $here]
 set runner [file join $root benches logic run.sh]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] logic_bench.[pid]]
 file mkdir $scratch
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 # RUNS
 # A patched copy of the RTL in a folder of its own; the runner's exit status and its figures
@@ -20,22 +19,7 @@ proc run_bench {case} {
     set env(SIGNOFF_DIR) [file join $folder work]
     set code [catch {exec sh $runner [file join $folder rtl gg_cal.sv] 2>@1} output]
     unset env(SIGNOFF_DIR)
-    set result [dict create status [expr {$code ? "error" : "ok"}] text $output]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
-    }
-    return $result
-}
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
+    return [command_result $code $output]
 }
 
 proc figures_are {result failures unknown} {

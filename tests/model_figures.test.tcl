@@ -3,31 +3,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 set cases [file join $here cases]
 source [file join $root scripts model_figures.tcl]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-# Passes when the script errors out
-proc refuses {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr passed
-        puts "ok   $name ($message)"
-    } else {
-        incr failed
-        puts "FAIL $name: no error"
-    }
-}
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
@@ -190,6 +167,19 @@ lassign [linearity [dict get $square_sweep 0 inputs] [dict get $square_sweep 0 o
 check "bench, square term: INL 0.825 %" {[near $inl 0.825 0.002]}
 check "bench, square term: gain near 30" {[near $gain 30.0 0.1]}
 file delete -force $scratch
+
+
+# OFFSET BEFORE TRIM
+# The cal deck's bridge (+0.45 mV) with the tt block figures gives the ac bench's 1.12 mV at code 64.
+set arms {1.5e-3 -1.5e-3 -1.5e-3 1.5e-3}
+set before [offset_before_trim $arms 0.3 1.2 0.00333333 0.0297916 29.9774 -0.686938]
+check "offset before trim at tt, known answer" {[near $before 1.122 0.005]}
+check "offset before trim follows the amplifier's offset with its sign" {[near [offset_before_trim $arms 0.3 1.2 0.00333333 0.0297916 29.9774 0.313062] [expr {$before - 1.0}] 1e-9]}
+check "offset before trim: INN's imbalance enters with the opposite sign" {[offset_before_trim {0 0 1.5e-3 -1.5e-3} 0.3 1.2 0.00333333 0.0297916 29.9774 0] < [offset_before_trim {1.5e-3 -1.5e-3 0 0} 0.3 1.2 0.00333333 0.0297916 29.9774 0]}
+refuses "offset before trim with three arms" {offset_before_trim {0 0 0} 0.3 1.2 0.0033 0.0298 30 0}
+check "plusarg read" {[plusarg_value {+gg_gain=29.9 +gg_ref0=0.00333} gg_ref0] == 0.00333}
+refuses "missing plusarg" {plusarg_value {+gg_gain=29.9} gg_ref127}
+refuses "garbled plusarg" {plusarg_value {+gg_ref0=abc} gg_ref0}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -3,8 +3,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts tone_figures.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tone_figures.[pid]]
 file mkdir $scratch
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 # SYNTHETIC WAVEFORMS
 # Uneven steps, as ngspice writes them; out = dc + gain x in + harmonics of the output
@@ -34,22 +33,7 @@ proc write_tone {path gain {second 0.0} {third 0.0} {columns 3} {stop 4.2e-3}} {
 proc figures {args} {
     global script
     set code [catch {exec tclsh $script {*}$args 2>@1} output]
-    set result [dict create status [expr {$code ? "error" : "ok"}] text $output]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
-    }
-    return $result
-}
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
+    return [command_result $code $output]
 }
 
 proc near {value target tolerance} {
