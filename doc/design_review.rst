@@ -59,11 +59,11 @@ First review
    * - cal_err must clear on reset and fire only at an end code with the matching last decision.
      - lesser
      - Written into the logic.
-     - the logic bench (not built yet, pending)
+     - ``logic`` bench: both end codes and eight mid-range codes, reset mid-search (row logic_bench)
    * - The cancellation is ratiometric only at the supply present during calibration.
      - lesser
      - The datasheet states the residual versus supply after a calibration at 1.2 V.
-     - datasheet (not written yet, pending)
+     - ``supply`` bench (rows residual_offset_low_supply and residual_offset_high_supply); the datasheet
    * - About 16 whole-macro transients dominate CI time.
      - lesser
      - Only measured nodes saved; each bench's time recorded.
@@ -75,7 +75,7 @@ First review
    * - The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V.
      - lesser
      - None possible in the flow; the transistor-level calibration runs at 1.1 V are the evidence.
-     - ``cal`` at ss_cold and ss_hot
+     - ``cal`` at ss_cold, ss_hot and ff_hot_1v1; ``flow`` for the slow and fast hd corners; the datasheet says so
 
 Second review
 -------------

@@ -21,6 +21,10 @@ output crosses a mid-supply tap. It is meant for an energy-harvested wireless st
           |                          ^ CMP_CLK         | Q
    gg_cal (SystemVerilog) -----------+-----------------+      CLK 32.768 kHz, RST_N -> DONE, CAL_ERR
    gg_bias: constant-gm beta multiplier with start-up -> VBP (both tails, output-stage load)
+
+ model/gg_macro.sv: the same macro as real numbers (gain, offset, noise, one pole, DAC, comparator) with
+                    rtl/gg_cal.sv inside, parameters from each corner's block runs: the SoC's behavioural view
+ flow/:             rtl/gg_cal.sv through the stock OpenROAD flow on sky130hd (slow and fast corners)
 ```
 
 The closed-loop output is `OUT = (gm_s/gm_f) (V(INP) - V(INN) + V(REF) - Vos) / beta`. The two input pairs are
@@ -37,7 +41,8 @@ VDD, so the trimmed output sits at VDD/2 for the supply present during calibrati
 | offset DAC and mid-supply tap | `cells/gg_dac.spice` | VDD VSS D0 .. D6 REF MID |
 | comparator | `cells/gg_comp.spice` | VDD VSS CLK INP INN Q |
 | analog top | `cells/gg_analog.spice` | VDD VSS INP INN OUT GT0 GT1 GT2 D0 .. D6 CMP_CLK CMP_Q |
-| calibration logic | `rtl/gg_cal.sv` | clk rst_n cmp_q, code[6:0] cmp_clk done cal_err |
+| calibration logic | `rtl/gg_cal.sv`, `flow/` | clk rst_n cmp_q, code[6:0] cmp_clk done cal_err |
+| real-number model of the macro | `model/gg_macro.sv` | vdd inp inn (real) gt[2:0] clk rst_n, out (real) done cal_err |
 
 The calibration runs on reset: eight clock cycles of settling, then two cycles a bit from bit 6 down to bit 0,
 and `done` rises 24 cycles after `rst_n`. `cal_err` is set when the search ends at code 0 or 127 with the
@@ -45,46 +50,41 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 
 ## Results
 
-Every figure below is from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11; the clean-clone
-`.ci/run` at 07:41 gave the same figures and the row cmrr_cold_high_supply, added in between). The amplifier core
-is simulated from its C-only extraction ("extracted"); the bias, string, DAC and comparator are still
-schematics, with estimated wire loads. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot
-(1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The calibration, tone and
-supply-current rows run the whole macro on transistors with the logic in ngspice's d_cosim; the small-signal
-benches first find the calibrated code as the logic does and measure there.
+The datasheet (`doc/datasheet.md`) has every figure as min, typical and max over the five corners, each marked
+extracted core, schematic or model, with the area, the offset before trim, the residual against supply and the
+model's sweep. Its headline figures, from the `signoff run signoff/gimgauge.toml` of 2026-12-23 11:55 (the
+`make test` started at 11:45) and the `make cal-sweep` of 2026-12-23 12:11 (model), are below. "All corners"
+means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff,
+1.1 V, 70 C, passives high). The whole macro runs on transistors with the amplifier core from its C-only
+extraction and the logic in ngspice's d_cosim.
 
-| figure | limit | result (extracted core) | worst at |
+| figure | limit | result | from |
 |---|---|---|---|
-| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.162 to +0.045 mV | ff_hot |
-| done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | ff_hot |
-| supply current after calibration, 2 draws | <= 40 uA at tt | 33.4 to 34.3 uA | tt |
-| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.96 at tt, 29.80 to 30.04 | ff_hot_1v1 |
-| gain at 1 kHz over 10 draws (ac bench) | 28.8 to 31.2 | 29.49 to 30.29 at tt, 29.39 to 30.10 at ff_hot_1v1 | ff_hot_1v1 |
-| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.087 to 0.129 % | ss_cold |
-| phase margin into 20 pF | >= 55 deg | 83.7 to 86.1 deg | ff_hot |
-| closed-loop bandwidth into 20 pF | >= 20 kHz | 27.7 to 49.6 kHz | ss_cold |
-| loop gain T0 | >= 20 (project) | 25.1 to 35.9 | ff_hot_1v1 |
-| input noise at 1 kHz | <= 80 nV/rtHz | 50.4 to 57.1 nV/rtHz | ff_hot_1v1 |
-| input noise, 1 Hz to 2 kHz (stretch) | <= 6 uVrms | 2.67 to 2.93 uVrms | ff_hot_1v1 |
-| CMRR at 50 Hz, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.0 dB | tt |
-| CMRR at 50 Hz, nominal at every corner and at ss_cold with 1.3 V; worst of 10 draws at ss_hot and ff_hot_1v1 | >= 80 dB (project) | 94.0 to 102.8 dB; 84.5 dB | ss_hot |
-| CMRR at full-scale strain, +-9 mV after calibration (stretch) | >= 80 dB (project) | 60.2 to 68.0 dB | ss_cold |
-| mirror balance Y - X | within +-3.5 mV (project) | -2.96 to +0.09 mV | tt |
-| feedback-pair headroom, no input and +-9 mV | >= 140 mV (project) | 167 mV | ff_hot_1v1 |
-| sense-tail headroom, no input and +-9 mV | >= 150 mV (project) | 306 mV | ss_cold |
-| FB and REF Thevenin resistance | <= 10 kOhm (project) | 9.0 kOhm, 8.3 kOhm | ff_hot_1v1 |
-| comparator offset over 30 draws (schematic) | sigma <= 3 mV | sigma 1.65 mV, mean -0.22 mV | tt |
-| DAC code 0, code 127 (schematic) | 3.8 to 4.2 mV, 35.0 to 36.5 mV | 4.000 mV, 35.750 mV | tt |
-| DAC DNL (schematic) | <= 0.5 LSB | 5e-5 LSB | tt |
-| bias start-up, reference current (schematic) | >= 0.1 uA | 0.83 to 1.37 uA | ss_cold |
+| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.162 to +0.045 mV | extracted core |
+| residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model |
+| residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.180 to +0.176 mV | extracted core |
+| done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | extracted core |
+| supply current after calibration at tt, bridge excluded | <= 40 uA | 33.4 to 34.3 uA | extracted core |
+| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.96 at tt, 29.80 to 30.04 | extracted core |
+| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.087 to 0.129 % | extracted core |
+| nonlinearity over +-15,000 microstrain after calibration | | <= 0.090 % of full scale | model |
+| phase margin and bandwidth into 20 pF | >= 55 deg, >= 20 kHz | 83.7 to 86.1 deg, 27.7 to 49.6 kHz | extracted core |
+| input noise at 1 kHz | <= 80 nV/rtHz | 50.4 to 57.1 nV/rtHz | extracted core |
+| CMRR at 50 Hz at the calibrated code, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.0 dB | extracted core |
+| CMRR at full-scale strain (+-9 mV after calibration, stretch) | >= 80 dB (project) | 60.2 to 68.0 dB | extracted core |
+| model's final code against the transistors' | within 1 code | 0 at four corners, 1 at tt | model and extracted core |
+| calibration logic: bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL around the model |
+| routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.21 ns | OpenROAD flow |
+| area: drawn core (LVS), other blocks estimated | | 74,409 um^2; about 104,000 um^2 in all | layout and estimate |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
 `make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's
-+-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The logic bench and the OpenROAD flow are
-not built yet; `signoff/pending` lists every open item with its reason. signoff prints
-the macro's rows as "on the schematic" because four blocks are not drawn yet; its notes name gg_dda as
-extracted. The Review figures give the figures behind each finding of the Design review, the noise split,
-the crossings and the run time of every bench.
++-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. `signoff/pending` lists these three with their
+reasons and best figures. signoff prints the macro's rows as "on the schematic" because four blocks are not
+drawn yet; its notes name gg_dda as extracted. The hd Liberty's slowest corner is 1.28 V, so the flow's slack
+says nothing at 1.1 V; the transistor-level cal runs at the three 1.1 V corners are the evidence there. The
+Review figures give the figures behind each finding of the Design review, the noise split, the crossings and
+the run time of every bench.
 
 ### The drawn core
 
@@ -101,14 +101,25 @@ them at their finger width, and Cc is six 29 x 29 um MIM units over the NMOS. Ev
 `model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
 measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
 DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
-with the cal deck's bridge and calibrates the macro on transistors. In the `signoff sim` of 2026-12-23 (08:46,
-extracted core) the final codes agreed at ss_cold, ss_hot, ff_hot and ff_hot_1v1 and differed by one code at tt
-(model 59, transistors 60), against the specification's one code. `make cal-sweep` runs the model over 1000
-draws a corner of the amplifier's and the comparator's offsets and the bridge's arms. Its run of 2026-12-23
-(09:03, 18 minutes) met the residual and done limits in every one of the 5000 draws, with residuals from -0.33 to
-+0.30 mV, no cal_err, and an INL of at most 0.090 % over +-15,000 microstrain (model figures). The Real-number
-model note gives the equations and where each parameter comes from, and the generated Calibration sweep record
-gives the sweep's figures. `make model` runs the model bench at tt; `make cal-sweep` stays out of CI.
+with the cal deck's bridge and calibrates the macro on transistors. In the `signoff run` of 2026-12-23 11:55
+(extracted core) the final codes agreed at ss_cold, ss_hot, ff_hot and ff_hot_1v1 and differed by one code at tt
+(model 59, transistors 60), against the specification's one code: at tt the crossing lies 0.003 mV of REF from
+code 60. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
+and the bridge's arms. Its run of 2026-12-23 12:11 (11.6 minutes on six processes) met the residual and done limits in every one of the 5000
+draws, with residuals from -0.33 to +0.30 mV, no cal_err, and an INL of at most 0.090 % over +-15,000
+microstrain (model figures). The Real-number model note gives the equations and where each parameter comes
+from, and the generated Calibration sweep record gives the sweep's figures.
+
+### The calibration logic
+
+`benches/logic/` holds a self-checking bench of `rtl/gg_cal.sv` around the model (ten bridge imbalances
+against a reference search, both end codes with cal_err, done 24 cycles after reset, one comparator strobe a
+bit in the second half of its second cycle, a reset mid-search) and a reset test in Icarus that counts outputs
+still unknown after reset. `flow/` takes the logic through the stock OpenROAD flow on sky130hd at 32.768 kHz
+with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the `signoff run`
+of 2026-12-23 11:55 the bench found 0 failures and 0 unknown outputs, and the routed block (135 cells) had no
+DRC violation, 978 ns of setup slack and 0.21 ns of hold slack. The note Calibration logic: bench, reset test
+and flow gives their checks.
 
 ## Use
 
@@ -131,8 +142,14 @@ slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and s
 
 `make logic` runs the calibration logic's self-checking bench around the real-number model and its reset test
 in Icarus. `make flow` takes the logic through the stock OpenROAD flow on sky130hd into `build/flow` in about
-a minute and a quarter. Both are benches of `signoff/gimgauge.toml` too; the note "Calibration logic: bench,
-reset test and flow" gives their checks and figures.
+a minute and a quarter. `make model` runs the model bench at tt. All three are benches of
+`signoff/gimgauge.toml` too.
+
+`make cal-sweep` runs the model over 1000 draws a corner at every corner, after the block runs that give its
+parameters and the spread of the offsets (`sweep/sweep.toml`), and writes `doc/cal_sweep.md` and
+`doc/cal_sweep_histogram.txt`; it takes about 18 minutes on two cores (`CAL_SWEEP_JOBS` sets more) and stays
+out of CI. `make plots` redraws the datasheet's curves and `make datasheet` regenerates the datasheet (see
+Datasheet below).
 
 ## Tools
 
@@ -154,13 +171,13 @@ and the hd standard cells' Liberty in the kit.
 | `cells/` | hand-written SPICE of each analog block |
 | `layout/` | the core's layout script and its picture's generator |
 | `rtl/` | calibration logic |
-| `benches/` | ngspice decks, one per bench, and the harness they share |
-| `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group |
+| `benches/` | ngspice decks, one per bench, and the harness they share; `benches/model/` the model bench's block-run decks and the model's calibration and sweep benches; `benches/logic/` the logic bench and reset test |
+| `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group, the model bench and the sweep, the flow's figures, the datasheet's generator, its area estimate and its plots |
 | `signoff/` | the macro's and the drawn core's configurations, the specification's locked limits and the pending list |
 | `flow/` | the calibration logic's OpenROAD flow configuration, constraints and run script |
 | `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `doc/` | design review, review figures, design failures |
+| `doc/` | datasheet and its curves, design review, review figures, design failures, the model's and the logic's notes, the calibration sweep's record |
 | `model/` | the real-number model of the macro; its benches and block-run decks are in `benches/model/` |
 | `sweep/` | the configuration of the calibration sweep's block runs |
 

@@ -50,7 +50,7 @@ new reset.
 
 ## Electrical characteristics
 
-Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-23 09:01 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
+Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-23 11:55 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
@@ -77,6 +77,12 @@ here follows the blocks that each bench reaches and the configuration's layout k
 | gain at 1 kHz, tap 4 | tt | 29.96 | 29.96 | 29.96 | V/V | 29.4 to 30.6, specification | met | extracted core | R1 |
 | gain at 1 kHz, tap 4 | 5 corners | 29.80 | 29.96 | 30.04 | V/V | 28.8 to 31.2, specification | met | extracted core | R1 |
 | bias reference current after start-up | 5 corners | 0.826 | 1.038 | 1.369 | uA | >= 0.1, specification | met | extracted core | R1 |
+| model's final code against the transistors' | 5 corners | 0 | 1.000 | 1.000 | codes | <= 1, specification | met | model | R1 |
+| calibration logic bench, failures | tt | 0 | 0 | 0 | failures | <= 0, specification | met | RTL around the model | R1 |
+| logic outputs unknown after reset | tt | 0 | 0 | 0 | outputs | <= 0, specification | met | RTL around the model | R1 |
+| routed logic, DRC violations | tt | 0 | 0 | 0 | violations | <= 0, specification | met | routed logic | R1 |
+| routed logic, setup slack | tt | 978.4 | 978.4 | 978.4 | ns | >= 0, specification | met | routed logic | R1 |
+| routed logic, hold slack | tt | 0.209 | 0.209 | 0.209 | ns | >= 0, specification | met | routed logic | R1 |
 | input noise, 1 Hz to 2 kHz | 5 corners | 2.668 | 2.668 | 2.926 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted core | R1 |
 | CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 87.05 | 97.55 | 121.1 | dB | >= 95 (stretch), specification | missed (stretch) | extracted core | R1 |
 | feedback pair's source-drain headroom | 5 corners | 167.0 | 264.4 | 310.5 | mV | >= 140, project | met | extracted core | R1 |
@@ -99,7 +105,7 @@ here follows the blocks that each bench reaches and the configuration's layout k
 | input offset before trim, code 64 | 5 corners | 1.069 | 1.126 | 1.181 | mV | within +-15, project | met | extracted core | R1 |
 | input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | -0.017 | 1.123 | 1.988 | mV | within +-15, project | met | extracted core | R1 |
 
-Left out of this edition, because their benches are not built yet: model_code, logic_bench, logic_reset, flow_routed, flow_setup_slack, flow_hold_slack.
+Every row of the configuration is in the table.
 
 ## Offset before trim
 
@@ -175,11 +181,23 @@ placed by the digital flow and is not in this total.
 
 ## Model sweep
 
-The model's sweep is not in this edition: `make cal-sweep` has not run yet.
+From the model's sweep (R3).
+
+| figure | value | unit |
+|---|---|---|
+| amplifier and bridge draws | 5000.0 |  |
+| draws with the residual offset within +-0.75 mV | 100.0 | % |
+| residual offset after calibration, sigma | 0.095 | mV |
+| residual offset after calibration, largest | 0.325 | mV |
+| offset before trim, sigma | 0.509 | mV |
+| nonlinearity over +-15,000 microstrain, of full scale | 0.090 | % |
+
+![Residual offset over the model's draws](plot_cal_sweep.png)
 
 ## Runs
 
 | run | what | finished (UTC) | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-23 09:01 | OPEN |
-| R2 | `signoff run signoff/gg_dda.toml` | 2026-12-23 09:05 | PASS |
+| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-23 11:55 | PASS |
+| R2 | `signoff run signoff/gg_dda.toml` | 2026-12-23 11:46 | PASS |
+| R3 | make cal-sweep of 2026-12-23 12:11 UTC, model | | |

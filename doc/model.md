@@ -92,6 +92,7 @@ Calibration sweep of the real-number model, and the residuals' histogram beside 
 corner's nominal one, so the sweep's gain does not spread with mismatch; the `ac` bench's draws cover that on
 transistors.
 
-The run of 2026-12-23 (09:03) took 18 minutes of wall time and 28 CPU-minutes with two processes: 12 minutes
-of block runs (the parameters at five corners, then 10 mismatch samples of the offset deck and of the `comp`
-bench at each corner) and 6 minutes for the 5000 model draws. Every draw met the residual and done limits.
+The run of 2026-12-23 12:11 took 11.6 minutes of wall time and 28 CPU-minutes with six processes
+(`CAL_SWEEP_JOBS=6`); an earlier run at 09:03 with two processes took 18 minutes and gave the same figures.
+Every draw met the residual and done limits. The record also gives each draw's offset before trim, computed
+from its arms and amplifier offset: sigma 0.51 mV over the 5000 draws.

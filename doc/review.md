@@ -29,11 +29,14 @@ under `build/signoff/gimgauge/spec/`.
 | r3-4 noise bench aborts on an extracted core | `noise` on the extracted core; `tests/cases/amp_noise_renamed_dda.sp` | figures print at every corner with gg_dda extracted; the renamed-device case prints vn_1k_nv and vn_int_uv | met |
 | r3-5 a 10 pF MIM cannot be drawn as one device | `signoff run signoff/gg_dda.toml`, drc and lvs | Cc as six 29 x 29 um units, DRC clean, LVS matched | met |
 
-The lesser findings stand as follows. `cal_err` clears on reset and is set only at an end code in the logic;
-the bench that exercises both ends and a mid-range code is the logic bench, not built yet. The residual
-versus supply after a calibration at 1.2 V belongs in the datasheet, not written yet. The slow hd Liberty
-corner (1.28 V) says nothing at 1.1 V; the `cal` runs at ss_cold, ss_hot and ff_hot_1v1 (1.1 V) are the
-transistor-level evidence for the logic there, and they calibrated. FB's Thevenin resistance is 7.7 / 8.6 /
+The lesser findings stand as follows (figures from the `signoff run signoff/gimgauge.toml` of 2026-12-23
+11:45). `cal_err` clears on reset and is set only at an end code: the `logic` bench searches past both ends
+and at eight mid-range codes and resets mid-search, with 0 failures and 0 unknown outputs after reset. The
+residual after a calibration at 1.2 V is -0.006 to +0.176 mV with the supply moved to 1.1 V and -0.180 to
++0.060 mV at 1.3 V (`supply` bench, extracted core), and the datasheet states it. The slow hd Liberty corner
+(1.28 V) says nothing at 1.1 V; the `flow` bench's 978 ns setup and 0.21 ns hold slack hold at the slow and
+fast hd corners, and the `cal` runs at ss_cold, ss_hot and ff_hot_1v1 (1.1 V) are the transistor-level
+evidence for the logic there, and they calibrated. FB's Thevenin resistance is 7.7 / 8.6 /
 9.0 / 6.8 / 9.0 kOhm (row fb_thevenin). CMRR at full-scale strain (+-9 mV of DC input after calibration) is
 60.2 to 68.0 dB, printed as the stretch row cmrr_full_scale against 80 dB.
 
@@ -121,21 +124,24 @@ high. The specification bounds it at 1.2 V and 27 C only, where it is 33.4 to 34
 
 ## Bench run times
 
-From the same run on 8 cores, one ngspice thread a run, as the time between a run's deck and the end of its
-log. The whole run took 7 min 19 s of wall time and 50 min of CPU time, against a budget of 150 core-minutes;
-`signoff run signoff/gg_dda.toml` took 30 s of wall time and 1 min of CPU time. The whole `.ci/run` on a clean
-clone with an empty HOME (unit tests, the layout, both configurations) took 6 min 23 s of wall time and 38 min of
-CPU time on 8 cores. Eight runs at once slow each
-one down, so a single run takes less than the longest below (tone alone took 54 s before).
+From the `make test` of 2026-12-23 11:45 in the working tree (unit tests, the layout, `signoff run` on both
+configurations) on 8 cores, one ngspice thread a run, as the time between a run's deck and the end of its log.
+The whole target took 10 min 22 s of wall time and 54 min of CPU time, against a budget of 150 core-minutes:
+the macro's rows 370 s and its three planted faults 200 s of wall time. `signoff run signoff/gg_dda.toml`
+took under a minute. Eight runs at once slow each one down, so a single run takes less than the longest below.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| cal | 10 (2 draws at 5 corners) | 45 s | 394 s |
-| tone | 5 | 111 s | 512 s |
-| comp | 30 draws at tt | 43 s | 821 s |
-| ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 16 s | 278 s |
-| cmrr | 36 (5 corners, ff at 1.1 V, 10 draws at tt, ss_hot and ff_hot_1v1) | 11 s | 318 s |
-| dac | 5 | 56 s | 236 s |
-| startup | 5 | 44 s | 204 s |
-| noise | 5 | 9 s | 43 s |
-| faults (start-up fault, startup at 5 corners) | 1 | 53 s wall | |
+| cal | 10 (2 draws at 5 corners) | 37 s | 334 s |
+| tone | 5 | 86 s | 371 s |
+| comp | 30 draws at tt | 26 s | 564 s |
+| ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 10 s | 225 s |
+| cmrr | 37 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot and ff_hot_1v1) | 10 s | 312 s |
+| dac | 5 | 50 s | 239 s |
+| startup | 5 | 26 s | 121 s |
+| noise | 5 | 9 s | 41 s |
+| supply | 5 (calibrated at 1.2 V) | 32 s | 146 s |
+| model (block runs, model and transistor calibration) | 5 | 67 s | 324 s |
+| logic | 1 | 1 s | 1 s |
+| flow (OpenROAD, 2 cores) | 1 | 72 s | 72 s |
+| faults (start-up at 5 corners, model at 5 corners, logic once) | 3 | 200 s wall | |
