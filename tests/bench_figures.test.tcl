@@ -30,18 +30,7 @@ foreach cell {gg_comp gg_dac} {
     lappend real_cells ".include [file join $root cells $cell.spice]"
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 # RUN ONE CASE
 # Returns a dict of the figures the deck printed.
@@ -149,8 +138,6 @@ file delete -force $work
 file mkdir $work
 
 set results [dict create]
-set passed 0
-set failed 0
 foreach path $paths {
     set name [file rootname [file tail $path]]
     if {![file exists $path]} {

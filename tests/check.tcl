@@ -1,4 +1,4 @@
-# Shared by the project's Tcl tests: counts of passed and failed checks, and a script's printed figures.
+# Shared by the project's Tcl tests: counts of passed and failed checks, a script's printed figures, and file text.
 
 set passed 0
 set failed 0
@@ -33,4 +33,17 @@ proc command_result {code output} {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
     }
     return $result
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

@@ -5,21 +5,8 @@ set work [file join $root build tests datasheet]
 file delete -force $work
 file mkdir $work
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-set passed 0
-set failed 0
 proc report {name problems} {
     global passed failed
     if {[llength $problems]} {
