@@ -5,8 +5,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all rtl gds layout test unit crossings plots datasheet clean
 
 # MAIN JOB
-# The whole macro at tt: calibration, then the 1 kHz tone
-all: rtl
+# The whole macro at tt: calibration, then the 1 kHz tone. Its benches simulate the drawn blocks'
+# extractions, so every layout is drawn first.
+all: rtl gds
 	signoff sim $(SIGNOFF_CONFIG) tone --corner tt
 
 # RTL
@@ -22,11 +23,16 @@ $(BUILD)/gg_cal.vvp: rtl/gg_cal.sv
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# The leaves first; the macro's top reads their GDS.
+LEAF_SCRIPTS := $(filter-out layout/gg_analog.tcl,$(wildcard layout/gg_*.tcl))
+LAYOUT_SCRIPTS := $(LEAF_SCRIPTS) $(wildcard layout/gg_analog.tcl)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
+
 gds:
-	$(MAGIC) layout/gg_dda.tcl < /dev/null
+	for script in $(LAYOUT_SCRIPTS); do $(MAGIC) $$script < /dev/null || exit 1; done
 
 layout: gds
-	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/gg_dda.gds doc/gg_dda_layout.png
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # TESTS
 # The project's own measurements first, then a sign-off run of every configuration and the open items
