@@ -1,9 +1,10 @@
 * CALIBRATION FIGURES
-* The deck sets t_to, the end of the averaging window, before this block runs.
+* The deck sets t_to, the end of the averaging window, and ramp_time, the supply's ramp from zero, before
+* this block runs.
 .control
 let supply = v(vdd)[length(v(vdd)) - 1]
 let half = supply/2
-let t_cross = 100e-6*1.1/supply
+let t_cross = ramp_time*1.1/supply
 let figures_printed = 0
 
 let t_ready = -1

@@ -3,6 +3,7 @@
 .param t_ramp = 100u
 .param t_cross = {t_ramp*1.1/vdd}
 .param t_release = {t_cross + 100u}
+.csparam ramp_time = {t_ramp}
 .param clock_period = {1/32768}
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
 

@@ -8,7 +8,6 @@ vstrain strain 0 0
 * The macro calibrates at the corner's supply (the rows hold it at 1.2 V). The supply then steps to
 * 1.1 V and on to 1.3 V in 20 us each, and OUT is read over the last 20 us of each level.
 .csparam supply_cal = {vdd}
-.csparam ramp_end = {t_ramp}
 
 .save v(vdd) v(out) v(done) v(cal_err)
 
@@ -21,11 +20,11 @@ let t_end = 1.2e-3
 let level_low = 1.1
 let level_high = 1.3
 let ramp_ok = 0
-if ramp_end < move_low - window - 50e-6
+if ramp_time < move_low - window - 50e-6
   let ramp_ok = 1
   let t_low = move_low + slew_time
   let t_high = move_high + slew_time
-  alter @vsupply[pwl] = [ 0 0 $&ramp_end $&supply_cal $&move_low $&supply_cal $&t_low $&level_low $&move_high $&level_low $&t_high $&level_high ]
+  alter @vsupply[pwl] = [ 0 0 $&ramp_time $&supply_cal $&move_low $&supply_cal $&t_low $&level_low $&move_high $&level_low $&t_high $&level_high ]
 else
   echo "supply ramp ends too late for the schedule, no residual figure"
 end

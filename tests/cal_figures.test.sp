@@ -3,13 +3,15 @@ calibration figures on synthetic waveforms with known answers
 
 * SYNTHETIC MACRO
 .param supply = 1.2
+.param t_ramp = 100u
+.csparam ramp_time = {t_ramp}
 .param t_done = 0.9m
 .param out_level = 0.609
 .param err_level = 0
 .param load = 40k
 .param bits_low = 0
 .param bits_high = 1.2
-vsupply vdd 0 pwl(0 0 100u {supply})
+vsupply vdd 0 pwl(0 0 {t_ramp} {supply})
 rload vdd 0 {load}
 vdone done 0 pwl(0 0 {t_done} 0 {t_done + 10n} {supply})
 vout out 0 {out_level}
@@ -153,6 +155,23 @@ if figures_printed = 4 and vos_in_mv = 1e9
 else
   let failed = failed + 1
   echo "FAIL case 4 printed an offset without the output"
+end
+
+* CASE 5
+* A 200 us ramp: 1.1 V is crossed at 183.33 us, so done at 1.0 ms is 0.81667 ms after it.
+alterparam t_ramp = 200u
+alterparam t_done = 1.0m
+reset
+tran 1u 1.3m 0 2u
+let t_to = 1.3e-3
+.endc
+.include ../benches/cal_figures.inc
+.control
+if abs(t_done_ms - 0.816667) < 1e-3
+  let passed = passed + 1
+else
+  let failed = failed + 1
+  echo "FAIL case 5 t_done_ms with a 200 us ramp: $&t_done_ms"
 end
 
 echo "cal_figures: $&passed passed, $&failed failed"
