@@ -4,7 +4,6 @@ package require json
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts area.tcl]
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -22,59 +21,32 @@ proc read_text {path} {
 }
 
 # CONFIGURATION
-# The subset of TOML that the configurations use: tables, arrays of tables, and key = value on one line.
-# Returns a list of {table fields} in file order, an included file's entries where it is included.
+# Python's tomllib reads each file; an included file's entries come first. Returns a list of
+# {table fields}, each entry tagged with the file that it came from.
+set toml_reader {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
 proc read_config {path {depth 0}} {
-    global root
+    global root toml_reader
     if {$depth > 4} {
         fail "$path: includes nested too deep"
     }
+    read_text $path
+    if {[catch {exec python3 -c $toml_reader $path 2>@1} json]} {
+        fail "$path: unread configuration: [lindex [split $json \n] end]"
+    }
+    set data [json::json2dict $json]
     set entries {}
-    set table ""
-    set fields [dict create]
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
-            lappend entries [list $table $fields]
-            set table $name
-            set fields [dict create]
-        } elseif {[regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            set value [string trim $value]
-            if {[regexp {^"([^"]*)"$} $value -> text]} {
-                set value $text
-            } elseif {[string is double -strict $value] || $value in {true false}} {
-            } elseif {[regexp {^\[.*\]$} $value] || [regexp {^\{.*\}$} $value]} {
-            } else {
-                fail "$path:$number: unread value: $line"
-            }
-            if {$table eq "" && $key eq "include"} {
-                set entries [concat $entries [read_config [file join $root $value] [expr {$depth + 1}]]]
-                continue
-            }
-            dict set fields $key $value
-        } else {
-            fail "$path:$number: unread line: $line"
-        }
+    if {[dict exists $data include]} {
+        set entries [read_config [file join $root [dict get $data include]] [expr {$depth + 1}]]
     }
-    lappend entries [list $table $fields]
-    set tagged {}
-    foreach entry $entries {
-        lassign $entry table fields
-        if {$table eq ""} { continue }
-        if {![dict exists $fields source]} {
+    foreach table {library cell corner bench spec} {
+        if {![dict exists $data $table]} { continue }
+        set list [expr {$table eq "library" ? [list [dict get $data $table]] : [dict get $data $table]}]
+        foreach fields $list {
             dict set fields source [file tail $path]
+            lappend entries [list $table $fields]
         }
-        lappend tagged [list $table $fields]
     }
-    return $tagged
-}
-
-# Strings of an inline TOML array: ["tt", "ss_cold"] -> tt ss_cold
-proc toml_strings {value} {
-    return [regexp -all -inline {[^",\[\]\s]+} $value]
+    return $entries
 }
 
 # VALUES
@@ -92,7 +64,7 @@ proc read_values {path} {
             fail "$path: unread line: $line"
         }
         lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             fail "$path: $row at $where: $value is not a number"
         }
         set seen 0
@@ -115,86 +87,35 @@ proc read_values {path} {
     return $values
 }
 
-# NETLIST OF A BENCH
-# signoff's csv marks every row of a configuration with undrawn blocks "schematic". A bench whose deck
-# reaches a block with a layout key simulates that block's extraction, so the mark comes from the
-# configuration: the leaf blocks that the deck and its includes instantiate, and which of them are drawn.
-# Returns a dict: "" -> the deck's own instances, NAME -> the instances inside subcircuit NAME.
-proc deck_instances {path {instances {}} {depth 0}} {
-    global root
-    if {$depth > 6} {
-        fail "$path: includes nested too deep"
-    }
-    set current ""
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> include]} {
-            set include [string map [list {$ROOT} $root] $include]
-            if {[file pathtype $include] eq "relative"} {
-                set include [file join $root $include]
-            }
-            set instances [deck_instances $include $instances [expr {$depth + 1}]]
-        } elseif {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set current [string tolower $name]
-            dict lappend instances $current
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set current ""
-        } elseif {[regexp -nocase {^x\S*\s.*\s(\S+)$} $line -> name] && ![string match *=* $name]} {
-            dict lappend instances $current [string tolower $name]
-        }
-    }
-    return $instances
-}
-
-# The leaf blocks that a list of instances reaches, through the subcircuits defined beside them
-proc reached_leaves {instances names {depth 0}} {
-    global leaves
-    if {$depth > 10} {
-        fail "subcircuits nested too deep"
-    }
-    set reached {}
-    foreach name $names {
-        if {$name in $leaves} {
-            lappend reached $name
-        } elseif {[dict exists $instances $name]} {
-            set reached [concat $reached [reached_leaves $instances [dict get $instances $name] [expr {$depth + 1}]]]
-        }
-    }
-    return [lsort -unique $reached]
-}
-
-proc bench_netlist {bench} {
-    global benches leaves drawn command_marks root
-    if {![dict exists $benches $bench]} {
-        fail "no bench $bench in the configuration"
-    }
-    set fields [dict get $benches $bench]
-    if {[dict exists $fields command]} {
+# NETLIST OF A ROW
+# signoff's values.csv says for each value what was simulated: "layout" is the blocks' extractions.
+# Command benches run no deck, so their marks are the generator's.
+proc row_netlist {name} {
+    global rows benches command_marks values
+    set bench [lindex [split [dict get $rows $name figure] .] 0]
+    if {[dict exists $benches $bench command]} {
         if {![dict exists $command_marks $bench]} {
             fail "command bench $bench has no netlist mark in the generator"
         }
         return [dict get $command_marks $bench]
     }
-    set instances [deck_instances [file join $root [dict get $fields deck]]]
-    if {![dict exists $instances ""]} {
-        fail "bench $bench: its deck instantiates nothing"
+    set marks {}
+    foreach entry [dict get $values $name] {
+        set mark [lindex $entry 2]
+        if {![dict exists {layout extracted schematic schematic} $mark]} {
+            fail "row $name: unknown netlist \"$mark\""
+        }
+        lappend marks [dict get {layout extracted schematic schematic} $mark]
     }
-    set reached [reached_leaves $instances [dict get $instances ""]]
-    if {![llength $reached]} {
-        fail "bench $bench reaches none of the blocks"
-    }
-    set extracted [lmap name $reached { expr {$name in $drawn ? $name : [continue]} }]
-    if {![llength $extracted]} {
-        return "schematic"
-    } elseif {[llength $extracted] == [llength $reached]} {
-        return "extracted"
-    } elseif {$extracted eq {gg_dda}} {
-        return "extracted core"
-    }
-    return "extracted [join $extracted {, }]"
+    return [join [lsort -unique $marks] " and "]
 }
 
 # NUMBERS
+# A finite number: Tcl's double also takes nan and inf
+proc is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc number {value} {
     set size [expr {abs($value)}]
     if {$size == 0} {
@@ -217,6 +138,11 @@ proc with_commas {value} {
     return $text
 }
 
+# A nominal run at a corner: the corner alone, or with the row's own settings ("tt vdd=1.1", "tt temp=27")
+proc nominal_at {corner where} {
+    return [expr {$where eq $corner || [regexp "^${corner}( \\w+=\\S+)+\$" $where]}]
+}
+
 # ROW STATISTICS
 # min and max over every run of the row; typical is the nominal tt run (at the corner's own supply or
 # the row's), or the mean of the tt draws, or none when the row never runs at tt.
@@ -231,7 +157,7 @@ proc row_summary {row} {
     foreach entry [dict get $values $row] {
         lassign $entry where value
         lappend all $value
-        if {$where eq "tt" || [regexp {^tt vdd=} $where] || [regexp {^tt, (mean|sigma)} $where]} {
+        if {[nominal_at tt $where] || [regexp {^tt, (mean|sigma)} $where]} {
             set typical $value
         } elseif {[regexp {^tt sample \d+$} $where]} {
             lappend draws $value
@@ -358,7 +284,7 @@ proc electrical_table {} {
         set bench [lindex [split $figure .] 0]
         set unit [expr {[dict exists $fields unit] ? [dict get $fields unit] : ""}]
         lappend lines "| [dict get $labels $name] | $runs | [number $low] | $typical_text | [number $high] |\
-            $unit | [limit_text $fields], [row_owner $name] | [row_status $name] | [bench_netlist $bench] |\
+            $unit | [limit_text $fields], [row_owner $name] | [row_status $name] | [row_netlist $name] |\
             $run_key(macro) |"
     }
     return [join $lines \n]
@@ -378,7 +304,7 @@ proc corner_table {names} {
             set found ""
             foreach entry [dict get $::values $name] {
                 lassign $entry where value
-                if {$where eq $corner || [regexp "^$corner vdd=\\S+\$" $where]} {
+                if {[nominal_at $corner $where]} {
                     set found [number $value]
                 }
             }
@@ -390,7 +316,7 @@ proc corner_table {names} {
         set fields [dict get $rows $name]
         set bench [lindex [split [dict get $fields figure] .] 0]
         lappend lines "| [dict get $labels $name] | [join $cells { | }] | [dict get $fields unit] |\
-            [bench_netlist $bench] |"
+            [row_netlist $name] |"
     }
     return [join $lines \n]
 }
@@ -425,46 +351,99 @@ proc draws_table {names} {
         set fields [dict get $rows $name]
         set bench [lindex [split [dict get $fields figure] .] 0]
         lappend lines "| [dict get $labels $name] | [row_runs $name] | [number $low] | [number $mean] |\
-            [number $high] | [number $sigma] | [dict get $fields unit] | [bench_netlist $bench] |"
+            [number $high] | [number $sigma] | [dict get $fields unit] | [row_netlist $name] |"
     }
     return [join $lines \n]
 }
 
 # AREA
-# The core's area is its drawn outline from LVS. Each undrawn block is the outline of its devices
-# (scripts/area.tcl) times the core's own ratio of drawn area to device outline; MIM capacitors sit over
-# the devices, so a block counts the larger of its devices and its MIM.
+# Each block's outline and the macro's, from the LVS of its own sign-off run
+proc block_area {name} {
+    global block_reports
+    set report [dict get $block_reports $name]
+    if {![dict exists $report figures $name.area_um2]} {
+        fail "the run of $name has no $name.area_um2"
+    }
+    set area [dict get $report figures $name.area_um2]
+    if {![string is double -strict $area] || $area <= 0} {
+        fail "the run of $name: $name.area_um2 = $area"
+    }
+    return $area
+}
+
 proc area_table {} {
-    global core_area drawn leaves root run_key
-    set cells [dict create]
+    global leaves macro_cell run_key
+    set lines [list "| block | area (um^2) | from |" "|---|---|---|"]
+    set sum 0.0
     foreach leaf $leaves {
-        set path [file join $root cells $leaf.spice]
-        if {[catch {cell_area [read_subcircuits $path] $leaf} areas]} {
-            fail "area of $leaf: $areas"
+        set area [block_area $leaf]
+        set sum [expr {$sum + $area}]
+        lappend lines "| $leaf | [with_commas $area] | LVS, $run_key($leaf) |"
+    }
+    lappend lines "| the five blocks | [with_commas $sum] | their sum |"
+    lappend lines "| $macro_cell, the analog macro | [with_commas [block_area $macro_cell]] | LVS, $run_key($macro_cell) |"
+    return [join $lines \n]
+}
+
+# GAIN TAPS
+# Each corner's taps run prints gain_tap0 to gain_tap7 in its log.
+proc taps_table {} {
+    global corners run_folder run_key
+    set lines [list "| corner | [join [lmap tap {0 1 2 3 4 5 6 7} { string cat "tap $tap" }] { | }] | step min (%) | step max (%) |" \
+        "|---|[string repeat ---| 10]"]
+    foreach corner $corners {
+        set path [file join $run_folder spec taps $corner run.log]
+        set gains [dict create]
+        foreach line [split [read_text $path] \n] {
+            if {[regexp {^\s*gain_tap([0-7])\s*=\s*(\S+)\s*$} $line -> tap value]} {
+                if {![is_number $value]} {
+                    fail "$path: gain_tap$tap = $value is not a number"
+                }
+                dict set gains $tap $value
+            }
         }
-        dict set cells $leaf $areas
-    }
-    if {[llength $drawn] != 1 || [lindex $drawn 0] ne "gg_dda"} {
-        fail "the overhead is taken from the drawn core gg_dda alone, and the drawn blocks are: $drawn"
-    }
-    lassign [dict get $cells gg_dda] front mim
-    set overhead [expr {$core_area / max($front, $mim)}]
-    set lines [list "| block | devices (um^2) | MIM (um^2) | area (um^2) | from |" "|---|---|---|---|---|"]
-    set total 0.0
-    foreach leaf $leaves {
-        lassign [dict get $cells $leaf] front mim
-        if {$leaf in $drawn} {
-            set area $core_area
-            set from "LVS of the drawn block, $run_key(core)"
-        } else {
-            set area [expr {$overhead * max($front, $mim)}]
-            set from "estimate"
+        set cells {}
+        set steps {}
+        foreach tap {0 1 2 3 4 5 6 7} {
+            if {![dict exists $gains $tap]} {
+                fail "$path: no gain_tap$tap"
+            }
+            lappend cells [number [dict get $gains $tap]]
+            if {$tap} {
+                lappend steps [expr {100.0 * ([dict get $gains $tap] / [dict get $gains [expr {$tap - 1}]] - 1)}]
+            }
         }
-        set total [expr {$total + $area}]
-        lappend lines "| $leaf | [with_commas $front] | [with_commas $mim] | [with_commas $area] | $from |"
+        lappend lines "| $corner | [join $cells { | }] | [number [tcl::mathfunc::min {*}$steps]] |\
+            [number [tcl::mathfunc::max {*}$steps]] |"
     }
-    lappend lines "| analog blocks | | | [with_commas $total] | drawn core and estimates |"
-    return [list [join $lines \n] [format %.2f $overhead] [with_commas $total]]
+    return [join $lines \n]
+}
+
+# OFFSET DRIFT
+# The residual after a calibration at 27 C, read at 0 C and at 70 C with the code held; the drift is
+# the slope between the two.
+proc drift_table {cold hot} {
+    global corners values rows
+    set lines [list "| corner | at 0 C (mV) | at 70 C (mV) | drift (uV/C) |" "|---|---|---|---|"]
+    foreach corner $corners {
+        set pair {}
+        foreach name [list $cold $hot] {
+            if {![dict exists $values $name]} {
+                fail "row $name has no value in the run"
+            }
+            set found ""
+            foreach entry [dict get $values $name] {
+                if {[nominal_at $corner [lindex $entry 0]]} { set found [lindex $entry 1] }
+            }
+            if {$found eq ""} {
+                fail "row $name has no nominal run at $corner"
+            }
+            lappend pair $found
+        }
+        lassign $pair low high
+        lappend lines "| $corner | [number $low] | [number $high] | [number [expr {1000.0 * ($high - $low) / 70}]] |"
+    }
+    return [join $lines \n]
 }
 
 # MODEL SWEEP
@@ -551,6 +530,13 @@ set labels {
     residual_offset_high_supply     "residual offset, calibrated at 1.2 V, read at 1.3 V"
     offset_before_trim              "input offset before trim, code 64"
     offset_before_trim_mismatch     "input offset before trim, code 64"
+    gain_tap0                       "gain at 1 kHz, tap 0"
+    gain_tap7                       "gain at 1 kHz, tap 7"
+    gain_tap_step_min               "smallest step between adjacent taps"
+    gain_tap_step_max               "largest step between adjacent taps"
+    drift_residual_cold             "residual offset, calibrated at 27 C, read at 0 C"
+    drift_residual_hot              "residual offset, calibrated at 27 C, read at 70 C"
+    dac_dnl_mismatch                "DAC DNL over draws"
 }
 
 # Command benches run no deck, so their figures are marked here.
@@ -564,7 +550,7 @@ set command_marks {
 # Every path has a default. --without-model leaves out the rows of benches that the configuration does not
 # have yet, and the sweep, and says so in the datasheet; without it a missing input stops the generator.
 set options [dict create \
-    --config signoff/gimgauge.toml --run build/signoff/gimgauge --core-run build/signoff/gg_dda \
+    --config signoff/gimgauge.toml --run build/signoff/gimgauge --blocks build/signoff \
     --sweep doc/cal_sweep.md --template scripts/datasheet_template.md --output doc/datasheet.md]
 set without_model 0
 for {set index 0} {$index < [llength $argv]} {incr index} {
@@ -588,7 +574,6 @@ set config [read_config [option_path --config]]
 set rows [dict create]
 set benches [dict create]
 set leaves {}
-set drawn {}
 set corners {}
 foreach entry $config {
     lassign $entry table fields
@@ -600,10 +585,7 @@ foreach entry $config {
             dict set rows [dict get $fields name] $fields
         }
         bench { dict set benches [dict get $fields name] $fields }
-        library { set leaves [toml_strings [dict get $fields cells]] }
-        cell {
-            if {[dict exists $fields layout]} { lappend drawn [dict get $fields name] }
-        }
+        library { set leaves [dict get $fields cells] }
         corner { lappend corners [dict get $fields name] }
     }
 }
@@ -667,23 +649,21 @@ foreach line [split [read_text [file join $run_folder spec table.md]] \n] {
 set macro_time [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M" -timezone :UTC]
 set macro_verdict [dict get $report verdict]
 
-set core_report_path [file join [option_path --core-run] report.json]
-set core_report [json::json2dict [read_text $core_report_path]]
-if {![dict exists $core_report figures gg_dda.area_um2]} {
-    fail "$core_report_path: no gg_dda.area_um2"
-}
-set core_area [dict get $core_report figures gg_dda.area_um2]
-if {![string is double -strict $core_area] || $core_area <= 0} {
-    fail "$core_report_path: gg_dda.area_um2 = $core_area"
-}
-set core_time [clock format [file mtime $core_report_path] -format "%Y-%m-%d %H:%M" -timezone :UTC]
-
-set run_key(macro) R1
-set run_key(core) R2
-set run_key(sweep) R3
+# Each block's own sign-off run, and the analog macro's, in the folders that signoff names after them
+set macro_cell gg_analog
+set block_reports [dict create]
 set runs [list "| run | what | finished (UTC) | verdict |" "|---|---|---|---|" \
-    "| R1 | `signoff run [dict get $options --config]` | $macro_time | $macro_verdict |" \
-    "| R2 | `signoff run signoff/gg_dda.toml` | $core_time | [dict get $core_report verdict] |"]
+    "| R1 | `signoff run [dict get $options --config]` | $macro_time | $macro_verdict |"]
+set run_key(macro) R1
+foreach name [list $macro_cell {*}$leaves] {
+    set path [file join [option_path --blocks] $name report.json]
+    dict set block_reports $name [json::json2dict [read_text $path]]
+    set run_key($name) R[expr {[llength $runs] - 1}]
+    set time [clock format [file mtime $path] -format "%Y-%m-%d %H:%M" -timezone :UTC]
+    lappend runs "| $run_key($name) | `signoff run signoff/$name.toml` | $time |\
+        [dict get $block_reports $name verdict] |"
+}
+set run_key(sweep) R[expr {[llength $runs] - 1}]
 
 if {$without_model} {
     set sweep_text "The model's sweep is not in this edition: `make cal-sweep` has not run yet."
@@ -691,13 +671,12 @@ if {$without_model} {
     lassign [read_sweep [option_path --sweep]] sweep_table sweep_run
     set sweep_text "From the model's sweep ($run_key(sweep)).\n\n$sweep_table\n\n"
     append sweep_text "!\[Residual offset over the model's draws\](plot_cal_sweep.png)"
-    lappend runs "| R3 | $sweep_run | | |"
+    lappend runs "| $run_key(sweep) | $sweep_run | | |"
 }
 
 # TEMPLATE
 # Markers: {{electrical}}, {{area}}, {{runs}}, {{sweep}}, {{left_out}}, {{corners ROW ...}},
-# {{draws ROW ...}}, {{area_total}}, {{overhead}}, {{macro_run}}
-lassign [area_table] area_text overhead area_total
+# {{draws ROW ...}}, {{taps}}, {{drift COLD HOT}}, {{macro_area}}, {{macro_run}}
 if {[llength $left_out]} {
     set left_out_text "Left out of this edition, because their benches are not built yet: [join $left_out {, }]."
 } else {
@@ -713,9 +692,10 @@ foreach {match inner} [regexp -all -inline -indices {\{\{([^{}]+)\}\}} $text] {
     set marker [lindex $words 0]
     switch -- $marker {
         electrical { append output [electrical_table] }
-        area { append output $area_text }
-        area_total { append output $area_total }
-        overhead { append output $overhead }
+        area { append output [area_table] }
+        macro_area { append output [with_commas [block_area $macro_cell]] }
+        taps { append output [taps_table] }
+        drift { append output [drift_table {*}[lrange $words 1 end]] }
         runs { append output [join $runs \n] }
         sweep { append output $sweep_text }
         left_out { append output $left_out_text }

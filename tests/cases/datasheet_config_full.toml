@@ -30,6 +30,30 @@ reason = "a test"
 about = "gain over draws"
 
 [[bench]]
+name = "taps"
+deck = "benches/taps.sp"
+
+[[bench]]
+name = "drift"
+deck = "benches/drift.sp"
+
+[[spec]]
+name = "drift_residual_cold"
+figure = "drift.vos_0c_mv"
+min = -0.75
+max = 0.75
+unit = "mV"
+at = {temp = 27}
+
+[[spec]]
+name = "drift_residual_hot"
+figure = "drift.vos_70c_mv"
+min = -0.75
+max = 0.75
+unit = "mV"
+at = {temp = 27}
+
+[[bench]]
 name = "model"
 command = "true"
 cell = ["gg_dda"]

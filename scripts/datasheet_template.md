@@ -15,7 +15,7 @@ for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V an
 | VSS | ground | |
 | INP, INN | analog input | bridge outputs, common mode near half the excitation (0.15 V) |
 | OUT | analog output | VDD/2 with no strain after calibration, 30 V/V on INP - INN, 20 pF load |
-| GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, each tap 0.75 % apart |
+| GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, adjacent taps about 0.75 % apart (see Gain trim) |
 | CLK | input | 32.768 kHz calibration clock |
 | RST_N | input | active-low reset; its release starts a calibration |
 | DONE | output | high once the calibration has ended, until the next reset |
@@ -52,12 +52,9 @@ new reset.
 Every figure comes from {{macro_run}}, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
-mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
-was simulated: "extracted core" means the amplifier core gg_dda from its C-only extraction and the bias,
-feedback string, DAC and comparator from their schematics; "schematic" means that the bench reaches no drawn
-block.
-signoff's own table calls every row of the macro "schematic", because four of its blocks are not drawn; the mark
-here follows the blocks that each bench reaches and the configuration's layout keys.
+mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column is what
+signoff simulated: "extracted" means all five analog blocks from the C-only extractions of their drawn layouts;
+the model's, the logic's and the flow's rows run no transistor netlist.
 
 {{electrical}}
 
@@ -81,6 +78,22 @@ residual moves by about that offset times (VDD/1.2 V - 1), plus the amplifier's 
 limit is the specification's residual limit.
 
 {{corners residual_offset_low_supply residual_offset_high_supply}}
+
+## Offset drift
+
+The `drift` bench calibrates the whole macro at 27 C, holds the code and reads (OUT - VDD/2)/30 at 0 C and at
+70 C, at each corner's process and supply. The limit on each reading is the specification's offset limit; the
+drift is the slope between the two readings.
+
+{{drift drift_residual_cold drift_residual_hot}}
+
+## Gain trim
+
+GT2 to GT0 select one of eight taps of the feedback string. The `taps` bench calibrates on tap 4 and then
+reads the closed-loop gain at 1 kHz on every tap at that code, at every corner; the steps are the ratios of
+adjacent taps.
+
+{{taps}}
 
 ## Common-mode rejection
 
@@ -107,11 +120,9 @@ spike of the code at the first decision is bits 6 and 5 crossing in the same 10 
 
 ## Area
 
-The amplifier core is drawn, and its area is the outline from LVS. The bias, feedback string, DAC and comparator
-are not drawn yet: each is estimated as the outline of its devices as the kit's generators draw them, times the
-drawn core's own ratio of area to device outline ({{overhead}}), which covers wells, guard rings, dummies and
-routing. MIM capacitors sit over the devices, so a block counts the larger of the two. The calibration logic is
-placed by the digital flow and is not in this total.
+Every block is drawn, and each area is its layout's outline from the LVS of its own sign-off run; the
+analog macro's is the outline of gg_analog, which places and wires the five blocks, from the LVS of the
+whole macro. The calibration logic is placed by the digital flow and is not in this total.
 
 {{area}}
 

@@ -8,9 +8,13 @@
 
 {{draws gain_mismatch}}
 
-Overhead {{overhead}}, total {{area_total}} um^2.
+Macro {{macro_area}} um^2.
 
 {{area}}
+
+{{taps}}
+
+{{drift drift_residual_cold drift_residual_hot}}
 
 {{sweep}}
 
