@@ -9,9 +9,10 @@ set load_w 20;  set load_l 4;  set load_nf 10; set load_units 8
 # output device 1160/4 at the loads' finger width: 58 fingers as 2 x 29
 set cs_w $load_w;  set cs_l $load_l;  set cs_nf 29;  set cs_units 2
 set dummy_nf 2
-set cc_units 6;  set cc_side 29;  set cc_columns 3
-# MIM pitch leaves room for the OUT via2 between units (capm.8)
-set cc_pitch_x 32;  set cc_pitch_y 31
+# Cc in one row below the NMOS ring, clear of every matched device
+set cc_units 6;  set cc_side 29
+set cc_pitch 32
+set cc_clear 4.0
 
 set unit_gap 1.0
 set row_gap 2.4
@@ -57,8 +58,18 @@ set edge_pins {INP INN FB REF VBP}
 snap internal
 proc grid {um} { return [expr {round($um * 200)}] }
 proc microns {internal} { return [expr {$internal / 200.0}] }
+# A Tcl error leaves Magic's exit status at 0, so failures exit here.
+proc fail {message} {
+    puts stderr "gg_dda: $message"
+    exit 1
+}
 
+# Metal 3, metal 4 and MIM rectangles are kept for the cover report.
+set drawn {}
 proc rect {layer x1 y1 x2 y2} {
+    if {$layer in {metal3 metal4 mimcap}} {
+        lappend ::drawn [list $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    }
     box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
     paint $layer
 }
@@ -126,7 +137,7 @@ proc mirror_row {counts} {
     dict for {name count} $counts {
         if {$count == 1} { lappend middle $name }
     }
-    if {[llength $middle] > 1} { error "no common centroid for $counts" }
+    if {[llength $middle] > 1} { fail "no common centroid for $counts" }
     return [concat $half $middle [lreverse $half]]
 }
 
@@ -157,7 +168,7 @@ load gg_dda
 box values 0 0 0 0
 
 # ROWS
-if {$pair_units % 4 || $load_units % 8} { error "pair units come in fours and load units in eights" }
+if {$pair_units % 4 || $load_units % 8} { fail "pair units come in fours and load units in eights" }
 # Common centroid: each device has as many units in each row of a pair of rows,
 # placed mirror-wise about the row's middle, and the second row swaps the partners.
 set quarter [join [lrepeat [expr {$pair_units / 4}] {S1 F1 F2 S2}]]
@@ -273,7 +284,7 @@ foreach {below above gates} $channels {
 set pmos_top [expr {$y - $row_gap + 1.0}]
 
 # DEVICES
-# A unit's fingers alternate source and drain stripes on metal 1, sources at both ends.
+# A unit's fingers alternate source and drain stripes on metal 1, a source first.
 # Each stripe drops a via1 onto its net's metal 2 track over the row; the gate contacts
 # are strapped on metal 1 on the channel side and reach their track by a metal 1 stub.
 set tracks {}
@@ -307,6 +318,10 @@ proc draw_row {name} {
         set width [lindex $size($unit_cell) 0]
         set ux [expr {$x + $width / 2.0}]
         place $unit_cell $ux $y
+        if {$device ni {DP DN}} {
+            set height [lindex $size($unit_cell) 1]
+            lappend ::units [list $device [expr {$ux - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$ux + $width / 2.0}] [expr {$y + $height / 2.0}]]
+        }
         lassign $nets($device) source drain gate
         set pitch [expr {$l + $stripe_pitch}]
         set first [expr {$ux - $nf / 2.0 * $pitch}]
@@ -334,6 +349,7 @@ proc draw_row {name} {
     }
 }
 
+set units {}
 dict for {name row} $rows {
     draw_row $name
 }
@@ -367,44 +383,36 @@ foreach track $tracks {
 }
 
 # COMPENSATION
-# Cc over the output stage. Bottom plates (OUT) are joined on metal 3 between the units
-# and meet the output stage's OUT tracks by via2 there; top plates (Y) are joined on
-# metal 4 and leave over a bus above the array, so no via2 or foreign metal 3 comes near capm.
-set cc_rows [expr {($cc_units + $cc_columns - 1) / $cc_columns}]
+# Cc in one row below the NMOS ring, over no device. Bottom plates (OUT) are joined on metal 3
+# between the units and along the row's foot, which runs to OUT's spine; top plates (Y) are
+# joined on metal 4 over a bus above the row, which meets Y's spine by via3. X's spine reaches
+# as low as Y's, so the two carry the same metal 3.
 lassign $size(cc_unit) cc_bw cc_bh
-set cc_left [expr {$xc - ($cc_columns - 1) / 2.0 * $cc_pitch_x - $cc_bw / 2.0}]
-set cc_right [expr {$xc + ($cc_columns - 1) / 2.0 * $cc_pitch_x + $cc_bw / 2.0}]
-set cc_bottom $nmos_bottom
-set cc_top [expr {$cc_bottom + ($cc_rows - 1) * $cc_pitch_y + $cc_bh}]
-set placed 0
-for {set r 0} {$r < $cc_rows} {incr r} {
-    for {set c 0} {$c < $cc_columns && $placed < $cc_units} {incr c; incr placed} {
-        set cx [expr {$xc + ($c - ($cc_columns - 1) / 2.0) * $cc_pitch_x}]
-        set cy [expr {$cc_bottom + $cc_bh / 2.0 + $r * $cc_pitch_y}]
-        place cc_unit $cx $cy
-        set top_left [expr {$cx - $cc_bw / 2.0 + $plate_left}]
-        set top_right [expr {$cx + $cc_bw / 2.0 - $plate_right}]
-        set reach [expr {$r < $cc_rows - 1 ? $cy + $cc_pitch_y : $cc_top + 1.5}]
-        rect metal4 $top_left $cy $top_right $reach
+set cc_left [expr {$xc - ($cc_units - 1) / 2.0 * $cc_pitch - $cc_bw / 2.0}]
+set cc_right [expr {$xc + ($cc_units - 1) / 2.0 * $cc_pitch + $cc_bw / 2.0}]
+set bus_y [expr {$nmos_bottom - 1.0 - $ring_band - $cc_clear}]
+set cc_top [expr {$bus_y - 1.0}]
+set cc_bottom [expr {$cc_top - $cc_bh}]
+set cc_boxes {}
+for {set c 0} {$c < $cc_units} {incr c} {
+    set cx [expr {$xc + ($c - ($cc_units - 1) / 2.0) * $cc_pitch}]
+    set cy [expr {$cc_bottom + $cc_bh / 2.0}]
+    place cc_unit $cx $cy
+    lappend cc_boxes [list [expr {$cx - $cc_bw / 2.0}] $cc_bottom [expr {$cx + $cc_bw / 2.0}] $cc_top]
+    rect metal4 [expr {$cx - $cc_bw / 2.0 + $plate_left}] $cy [expr {$cx + $cc_bw / 2.0 - $plate_right}] [expr {$bus_y + 0.5}]
+    if {$c < $cc_units - 1} {
+        rect metal3 [expr {$cx + $cc_bw / 2.0 - 0.05}] $cc_bottom [expr {$cx + $cc_pitch - $cc_bw / 2.0 + 0.05}] $cc_top
     }
 }
-for {set c 0} {$c < $cc_columns - 1} {incr c} {
-    set gx [expr {$xc + ($c + 0.5 - ($cc_columns - 1) / 2.0) * $cc_pitch_x}]
-    rect metal3 [expr {$gx - $cc_pitch_x / 2.0 + $cc_bw / 2.0 - 0.05}] $cc_bottom [expr {$gx + $cc_pitch_x / 2.0 - $cc_bw / 2.0 + 0.05}] $cc_top
-    foreach track $tracks {
-        lassign $track net y
-        if {$net eq "OUT" && $y > $cc_bottom + 1.0 && $y < $cc_top - 1.0} { via via2 $gx $y 0.4 0.4 }
-    }
-}
-for {set r 0} {$r < $cc_rows - 1} {incr r} {
-    set gy [expr {$cc_bottom + $cc_bh + $r * $cc_pitch_y}]
-    rect metal3 $cc_left [expr {$gy - 0.05}] $cc_right [expr {$gy + $cc_pitch_y - $cc_bh + 0.05}]
-}
-set bus_y [expr {$cc_top + 1.0}]
+set out_y [expr {$cc_bottom - 1.0}]
+set out_spine [dict get $spine_x OUT]
+rect metal3 [expr {$out_spine - $spine_width / 2.0}] [expr {$out_y - 0.5}] $cc_right [expr {$cc_bottom + 0.05}]
+dict lappend spans OUT $out_y
 set y_spine [dict get $spine_x Y]
 rect metal4 [expr {$cc_left + $plate_left}] [expr {$bus_y - 0.5}] [expr {$y_spine + 0.3}] [expr {$bus_y + 0.5}]
 via via3 $y_spine $bus_y 0.4 0.4
 dict lappend spans Y $bus_y
+dict lappend spans X $bus_y
 
 dict for {net list} $spans {
     set x [dict get $spine_x $net]
@@ -458,6 +466,86 @@ foreach tap $taps {
 rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
 pin VDD metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]
 pin VSS metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($nmos_bottom + $nmos_top) / 2.0}]
+
+# COVER
+# MIM, metal 3 and metal 4 over each matched device's units, from the script's rectangles and
+# the MIM units' boxes (each counted whole on all three layers). Magic then looks under each
+# unit's box itself; where the two disagree the report fails.
+proc union_area {boxes} {
+    set xs {}; set ys {}
+    foreach b $boxes { lassign $b x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
+    set area 0.0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set xa [lindex $xs $i]; set xb [lindex $xs $i+1]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set ya [lindex $ys $j]; set yb [lindex $ys $j+1]
+            foreach b $boxes {
+                lassign $b x1 y1 x2 y2
+                if {$x1 <= $xa && $xb <= $x2 && $y1 <= $ya && $yb <= $y2} {
+                    set area [expr {$area + ($xb - $xa) * ($yb - $ya)}]
+                    break
+                }
+            }
+        }
+    }
+    return $area
+}
+proc clip {box unit} {
+    lassign $box x1 y1 x2 y2
+    lassign $unit u1 v1 u2 v2
+    set a1 [expr {max($x1, $u1)}]; set b1 [expr {max($y1, $v1)}]
+    set a2 [expr {min($x2, $u2)}]; set b2 [expr {min($y2, $v2)}]
+    if {$a2 <= $a1 || $b2 <= $b1} { return {} }
+    return [list $a1 $b1 $a2 $b2]
+}
+set cover_layers {mimcap metal3 metal4}
+# Magic selects paint only in expanded cells.
+select top cell
+expand
+select clear
+foreach box $cc_boxes {
+    foreach layer $cover_layers { lappend drawn [list $layer {*}$box] }
+}
+array set expected [list S1 $pair_units S2 $pair_units F1 $pair_units F2 $pair_units \
+    TS $tail_units TF $tail_units TO $load_out_units LX $load_units LY $load_units MO $cs_units]
+foreach device {S1 S2 F1 F2 TS TF TO LX LY MO} {
+    set boxes {}
+    foreach u $units {
+        if {[lindex $u 0] eq $device} { lappend boxes [lrange $u 1 4] }
+    }
+    if {[llength $boxes] != $expected($device)} {
+        fail "cover: $device has [llength $boxes] units drawn, $expected($device) expected"
+    }
+    set line "cover $device ([llength $boxes] units):"
+    set total 0.0
+    foreach layer $cover_layers {
+        set area 0.0
+        foreach unit $boxes {
+            set parts {}
+            foreach r $drawn {
+                if {[lindex $r 0] ne $layer} continue
+                set part [clip [lrange $r 1 4] $unit]
+                if {[llength $part]} { lappend parts $part }
+            }
+            set here [union_area $parts]
+            lassign $unit u1 v1 u2 v2
+            box values [grid $u1] [grid $v1] [grid $u2] [grid $v2]
+            select clear
+            select area $layer
+            set seen [llength [lindex [what -list] 0]]
+            select clear
+            if {($here > 0) != ($seen > 0)} {
+                fail "cover: $device's unit at ($u1, $v1): $layer [expr {$seen ? {seen by Magic} : {not seen by Magic}}], [format %.3f $here] um^2 from the rectangles"
+            }
+            set area [expr {$area + $here}]
+        }
+        append line [format " %s %.3f um^2" [expr {$layer eq "mimcap" ? "capm" : $layer}] $area]
+        set total [expr {$total + $area}]
+    }
+    puts $line
+    if {$total > 0} { fail "cover: $device lies under MIM or metal 3/4" }
+}
 
 # OUTPUT
 select top cell
