@@ -39,7 +39,7 @@ if trim_ok = 1
 
   * STRING RESISTORS
   * The poly resistors must be noisy, or the string's share is silently lost. The script finds them
-  * by the string's instance (gg_fbstring stays a schematic), so no DDA device is named here.
+  * under the string's instance, in its schematic or its extraction alike, so no DDA device is named here.
   set filetype = ascii
   write noise_1k.raw
   setplot const

@@ -45,34 +45,18 @@ xin2 GB2 GT2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 
 * SWITCH TREE
 * lvt, W/L 16/0.15: under 100 Ohm each at ss, so three in series add little to FB's Thevenin
-xa0 A0 GB0 TAP0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa1 A0 GT0 TAP1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa2 A1 GB0 TAP2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa3 A1 GT0 TAP3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa4 A2 GB0 TAP4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa5 A2 GT0 TAP5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa6 A3 GB0 TAP6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xa7 A3 GT0 TAP7 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xb0 B0 GB1 A0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xb1 B0 GT1 A1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xb2 B1 GB1 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xb3 B1 GT1 A3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xc0 FB GB2 B0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-xc1 FB GT2 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.812 ps=16.812
-
-* estimated wire load
-cw0 TAP0 VSS 2f
-cw1 TAP1 VSS 2f
-cw2 TAP2 VSS 2f
-cw3 TAP3 VSS 2f
-cw4 TAP4 VSS 2f
-cw5 TAP5 VSS 2f
-cw6 TAP6 VSS 2f
-cw7 TAP7 VSS 2f
-cw8 A0 VSS 2f
-cw9 A1 VSS 2f
-cw10 A2 VSS 2f
-cw11 A3 VSS 2f
-cw12 B0 VSS 2f
-cw13 B1 VSS 2f
+xa0 A0 GB0 TAP0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa1 A0 GT0 TAP1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa2 A1 GB0 TAP2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa3 A1 GT0 TAP3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa4 A2 GB0 TAP4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa5 A2 GT0 TAP5 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa6 A3 GB0 TAP6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa7 A3 GT0 TAP7 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb0 B0 GB1 A0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb1 B0 GT1 A1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb2 B1 GB1 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb3 B1 GT1 A3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc0 FB GB2 B0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc1 FB GT2 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends gg_fbstring

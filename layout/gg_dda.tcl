@@ -406,7 +406,9 @@ for {set c 0} {$c < $cc_units} {incr c} {
 }
 set out_y [expr {$cc_bottom - 1.0}]
 set out_spine [dict get $spine_x OUT]
-rect metal3 [expr {$out_spine - $spine_width / 2.0}] [expr {$out_y - 0.5}] $cc_right [expr {$cc_bottom + 0.05}]
+# the foot runs on to the left edge, where OUT's port sits
+rect metal3 $edge_left [expr {$out_y - 0.5}] $cc_right [expr {$cc_bottom + 0.05}]
+pin OUT metal3 [expr {$edge_left + 0.3}] [expr {$out_y - 0.2}]
 dict lappend spans OUT $out_y
 set y_spine [dict get $spine_x Y]
 rect metal4 [expr {$cc_left + $plate_left}] [expr {$bus_y - 0.5}] [expr {$y_spine + 0.3}] [expr {$bus_y + 0.5}]
@@ -419,7 +421,7 @@ dict for {net list} $spans {
     set y1 [expr {[tcl::mathfunc::min {*}$list] - 0.4}]
     set y2 [expr {[tcl::mathfunc::max {*}$list] + 0.4}]
     rect metal3 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
-    pin $net metal3 $x [expr {($y1 + $y2) / 2.0}]
+    if {$net ne "OUT"} { pin $net metal3 $x [expr {($y1 + $y2) / 2.0}] }
 }
 
 # RINGS
@@ -464,8 +466,11 @@ foreach tap $taps {
     tap_stripe $type [expr {$type eq "psd" ? "psc" : "nsc"}] $ring_inner_left $ring_inner_right $y
 }
 rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
-pin VDD metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]
-pin VSS metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($nmos_bottom + $nmos_top) / 2.0}]
+# the rails' ports on metal 1 stubs from the rings to the left edge
+foreach {net y} [list VDD [expr {($pmos_bottom + $pmos_top) / 2.0}] VSS [expr {($nmos_bottom + $nmos_top) / 2.0}]] {
+    rect metal1 $edge_left [expr {$y - 0.5}] $ring_left [expr {$y + 0.5}]
+    pin $net metal1 [expr {$edge_left + 0.3}] $y
+}
 
 # COVER
 # MIM, metal 3 and metal 4 over each matched device's units, from the script's rectangles and
@@ -557,4 +562,79 @@ foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $b
 puts "size: [box width] x [box height]"
 file mkdir [file dirname $gds_file]
 gds write $gds_file
+
+# MIRROR LOADS
+# Magic's flat C-only extraction, as the sign-off's: X's and Y's capacitance to each net, and OUT's
+# coupling to each. X's and Y's couplings to mirror partners (INP and INN, FB and REF, SS and SF,
+# VDD) must agree within 10 %; a pair outside is marked (LVS, not this report, refuses a miswired
+# core). X carries the gates of both loads and Y the
+# output device's and Cc, so their couplings to VSS and OUT are printed beside them; a second
+# extraction with Cc's units taken out splits OUT's coupling to Y, and the top cell's own
+# wires give OUT's coupling to X and Y through the routes alone.
+set ext_dir [file join [file dirname $gds_file] gg_dda_ext]
+proc extract_caps {dir} {
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    select top cell
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice -o gg_dda.spice
+    cd $here
+    set caps [dict create]
+    set handle [open [file join $dir gg_dda.spice] r]
+    while {[gets $handle line] >= 0} {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([afpn]?)} $line -> a b value prefix]} continue
+        set femto [expr {$value * [dict get {a 1e-3 f 1.0 p 1e3 n 1e6 {} 1e15} $prefix]}]
+        set a [string toupper $a]; set b [string toupper $b]
+        if {$a eq "VSUBS"} { set a VSS }
+        if {$b eq "VSUBS"} { set b VSS }
+        foreach {p q} [list $a $b $b $a] {
+            set before [expr {[dict exists $caps $p $q] ? [dict get $caps $p $q] : 0.0}]
+            dict set caps $p $q [expr {$before + $femto}]
+        }
+    }
+    close $handle
+    if {![dict exists $caps X] || ![dict exists $caps Y]} { fail "mirror loads: X or Y missing from the extraction" }
+    return $caps
+}
+proc coupling {caps a b} { return [expr {[dict exists $caps $a $b] ? [dict get $caps $a $b] : 0.0}] }
+proc total {caps net} {
+    set sum 0.0
+    foreach value [dict values [dict get $caps $net]] { set sum [expr {$sum + $value}] }
+    return $sum
+}
+set caps [extract_caps [file join $ext_dir whole]]
+puts [format "mirror loads: X %.1f fF, Y %.1f fF in all; OUT to X %.2f fF, to Y %.1f fF" \
+    [total $caps X] [total $caps Y] [coupling $caps OUT X] [coupling $caps OUT Y]]
+foreach {x_net y_net} {INN INP FB REF SS SF SF SS INP INN REF FB VDD VDD} {
+    set cx [coupling $caps X $x_net]
+    set cy [coupling $caps Y $y_net]
+    set spread [expr {abs($cx - $cy) / max($cx, $cy, 1e-9)}]
+    puts [format "  X to %s %.2f fF, Y to %s %.2f fF: %.1f %%%s" $x_net $cx $y_net $cy [expr {100 * $spread}] \
+        [expr {$spread > 0.10 ? ", OUTSIDE 10 %" : ""}]]
+}
+puts [format "  X to VSS %.1f fF (with the gates of both loads), Y to VSS %.1f fF (with the output device's gates)" \
+    [coupling $caps X VSS] [coupling $caps Y VSS]]
+for {set c 0} {$c < $cc_units} {incr c} {
+    select cell cc_unit_$c
+    delete
+}
+set routes [extract_caps [file join $ext_dir routes]]
+puts [format "  OUT to Y: Cc's units and their fringe %.1f fF; with them taken out %.2f fF, the output device's own wiring and the routes" \
+    [expr {[coupling $caps OUT Y] - [coupling $routes OUT Y]}] [coupling $routes OUT Y]]
+# the top cell's own wires alone: its .ext lists their couplings in aF between top-level nets
+set wires [dict create]
+set handle [open [file join $ext_dir whole gg_dda.ext] r]
+while {[gets $handle line] >= 0} {
+    if {[regexp {^cap "(OUT|X|Y)" "(OUT|X|Y)" ([0-9.eE+-]+)} $line -> a b value]} {
+        dict set wires [lsort [list $a $b]] [expr {$value / 1000.0}]
+    }
+}
+close $handle
+puts [format "  the top cell's wires alone: OUT to X %.2f fF, OUT to Y %.2f fF, X to Y %.1f fF" \
+    [expr {[dict exists $wires {OUT X}] ? [dict get $wires {OUT X}] : 0.0}] \
+    [expr {[dict exists $wires {OUT Y}] ? [dict get $wires {OUT Y}] : 0.0}] \
+    [expr {[dict exists $wires {X Y}] ? [dict get $wires {X Y}] : 0.0}]]
 quit -noprompt
