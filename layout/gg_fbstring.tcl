@@ -1,10 +1,13 @@
 # PARAMETERS
-# The string's units stand in one row, bottoms aligned: a dummy, the ten top units, the seven steps
+# The string's units stand in one row, tops aligned: a dummy, the ten top units, the seven steps
 # of two units each, the bottom unit, a dummy. Top and bottom units share the 1.41 um width.
+# The switch tree lies under the steps, beside the top units' lower part.
 set top_l 100;   set top_units 10
 set bottom_l 31.6
 set step_l 0.8;  set step_units 7
 set res_gap 2.0
+# the gap where TAP0 turns is wider, keeping its switch and the inverters clear of the top units
+set tap0_gap 6.0
 # switches 16/0.15 as one finger: at l 0.15 the generator alternates the gate contacts of two
 # fingers top and bottom, and the top ones would meet the source stripes; inverters 1/0.15 PMOS, 0.5/0.15 NMOS
 set switch_w 16; set switch_l 0.15; set switch_nf 1
@@ -126,8 +129,10 @@ load gg_fbstring
 box values 0 0 0 0
 
 # FLOORPLAN
-# Bottom to top: the VDD line, the inverters, the gate tracks, the switch row with its tracks,
-# the source bars of the first switches, the string. The ring's inside starts at 0, 0.
+# The top units reach from the bottom of the ring's inside to the row's top. Beside them, under the
+# steps, bottom to top: the VDD line, the inverters, the gate tracks, the switch row with its
+# tracks, the source bars of the first switches, then the steps and the bottom unit. The ring's
+# inside starts at 0, 0.
 set res_list [list D1 r_top]
 for {set k 0} {$k < $top_units} {incr k} { lappend res_list RT$k r_top }
 for {set j 0} {$j < $step_units} {incr j} { lappend res_list RS${j}a r_step RS${j}b r_step }
@@ -155,7 +160,7 @@ set res_x [dict create]
 foreach {name cell} $res_list {
     set w [lindex $size($cell) 0]
     dict set res_x $name [expr {$x + $w / 2.0}]
-    set x [expr {$x + $w + $res_gap}]
+    set x [expr {$x + $w + ($name eq "RT[expr {$top_units - 1}]" ? $tap0_gap : $res_gap)}]
 }
 set res_right [expr {$x - $res_gap}]
 # taps sit in the gaps where the string turns from one step to the next
@@ -176,10 +181,12 @@ set switch_x(c0) [expr {([lindex $tap_x 1] + [lindex $tap_x 2]) / 2.0}]
 set switch_x(c1) [expr {([lindex $tap_x 5] + [lindex $tap_x 6]) / 2.0}]
 
 # INVERTERS
-# NMOS on the left, PMOS in one well on the right, in the order of their bits
-set inv_n_x {4.0 7.0 10.0}
-set inv_p_x {17.0 20.0 23.0}
-set tap_n_x 26.0
+# Under the gate tracks at the switch tree's left: NMOS on the left, PMOS in one well on the
+# right, in the order of their bits
+set inv_left [expr {[lindex $tap_x 0] - 1.0}]
+set inv_n_x [lmap dx {0.0 3.0 6.0} { expr {$inv_left + $dx} }]
+set inv_p_x [lmap dx {13.0 16.0 19.0} { expr {$inv_left + $dx} }]
+set tap_n_x [expr {$inv_left + 22.0}]
 
 # SWITCHES
 # Stripes: source on the left, drain on the right. A first-level switch's source rises on metal 1
@@ -233,15 +240,21 @@ set sw_right [expr {$switch_x(a7) + 2.0}]
 # STRING
 # Heads are found on the drawn units; neighbours' heads are joined on metal 1 where the string
 # turns, the two units of a step at both ends.
-set y_res [expr {$y_bar + 3.0}]
+set lowest_right [expr {$y_bar + 3.0}]
+set right_height 0.0
+foreach {name cell} $res_list {
+    if {$cell ne "r_top"} { set right_height [expr {max($right_height, [lindex $size($cell) 1])}] }
+}
+set y_top [expr {max(3.0 + [lindex $size(r_top) 1], $lowest_right + $right_height)}]
 array set head {}
 foreach {name cell} $res_list {
     lassign $size($cell) w h
     set ux [dict get $res_x $name]
-    place $cell $ux [expr {$y_res + $h / 2.0}]
+    set y0 [expr {$y_top - $h}]
+    place $cell $ux [expr {$y0 + $h / 2.0}]
     set reach [expr {min(2.5, $h / 2.0)}]
-    set head($name,b) [paint_box metal1 [expr {$ux - $w / 2.0}] $y_res [expr {$ux + $w / 2.0}] [expr {$y_res + $reach}]]
-    set head($name,t) [paint_box metal1 [expr {$ux - $w / 2.0}] [expr {$y_res + $h - $reach}] [expr {$ux + $w / 2.0}] [expr {$y_res + $h}]]
+    set head($name,b) [paint_box metal1 [expr {$ux - $w / 2.0}] $y0 [expr {$ux + $w / 2.0}] [expr {$y0 + $reach}]]
+    set head($name,t) [paint_box metal1 [expr {$ux - $w / 2.0}] [expr {$y_top - $reach}] [expr {$ux + $w / 2.0}] $y_top]
     if {![llength $head($name,b)] || ![llength $head($name,t)]} { fail "no head found on $name" }
 }
 proc join_heads {left right end} {
@@ -251,23 +264,23 @@ proc join_heads {left right end} {
     rect metal1 $a1 [expr {max($b1, $d1)}] $c2 [expr {min($b2, $d2)}]
     return [list [expr {max($b1, $d1)}] [expr {min($b2, $d2)}]]
 }
-# top units: OUT enters RT0 at the bottom, each next unit is joined at the other end
+# top units: OUT enters RT0 at the top, each next unit is joined at the other end
 for {set k 0} {$k < $top_units - 1} {incr k} {
-    join_heads RT$k RT[expr {$k + 1}] [expr {$k % 2 ? "b" : "t"}]
+    join_heads RT$k RT[expr {$k + 1}] [expr {$k % 2 ? "t" : "b"}]
 }
-# RT9 leaves at the bottom: TAP0
-set tap_strap [list [join_heads RT[expr {$top_units - 1}] RS0a b]]
+# RT9 leaves at the top: TAP0
+set tap_strap [list [join_heads RT[expr {$top_units - 1}] RS0a t]]
 for {set j 0} {$j < $step_units} {incr j} {
     join_heads RS${j}a RS${j}b b
     join_heads RS${j}a RS${j}b t
     if {$j > 0} {
-        lappend tap_strap [join_heads RS[expr {$j - 1}]b RS${j}a [expr {$j % 2 ? "t" : "b"}]]
+        lappend tap_strap [join_heads RS[expr {$j - 1}]b RS${j}a [expr {$j % 2 ? "b" : "t"}]]
     }
 }
-# the last step leaves at its top, the bottom unit starts at its bottom: TAP7 turns in the gap
+# the last step leaves at its bottom, the bottom unit starts at its bottom: TAP7 turns in the gap
 set g [lindex $tap_x 7]
 set last_step RS[expr {$step_units - 1}]b
-lassign $head($last_step,t) a1 b1 a2 b2
+lassign $head($last_step,b) a1 b1 a2 b2
 lassign $head(RB,b) c1 d1 c2 d2
 rect metal1 [expr {$g - 0.25}] $d1 [expr {$g + 0.25}] $b2
 rect metal1 $a1 $b1 [expr {$g + 0.25}] $b2
@@ -338,7 +351,7 @@ rect nwell [expr {[lindex $inv_p_x 0] - 1.5}] [expr {$y_inv - $p_height / 2.0 - 
 
 # RING AND TRACKS
 set inner_right [expr {max($res_right, $sw_right) + 3.0}]
-set inner_top [expr {$y_res + [lindex $size(r_top) 1] + 3.0}]
+set inner_top [expr {$y_top + 3.0}]
 set edge_left [expr {-$ring_band - $pin_reach}]
 set edge_right [expr {$inner_right + $ring_band + $pin_reach}]
 foreach net $row_tracks {
@@ -347,17 +360,18 @@ foreach net $row_tracks {
     rect metal2 $sw_left [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
 }
 pin FB metal2 [expr {$edge_right - 0.3}] [dict get $row_y FB]
+# GT and VDD leave at the right edge, so that no track crosses the top units
 foreach net $gate_tracks {
     set y [dict get $gate_y $net]
-    set x1 [expr {[string match GT* $net] ? $edge_left : [lindex $inv_n_x 0] - 1.0}]
-    rect metal2 $x1 [expr {$y - $gate_track / 2.0}] $sw_right [expr {$y + $gate_track / 2.0}]
-    if {[string match GT* $net]} { pin $net metal2 [expr {$edge_left + 0.3}] $y }
+    set x2 [expr {[string match GT* $net] ? $edge_right : $sw_right}]
+    rect metal2 [expr {[lindex $inv_n_x 0] - 1.0}] [expr {$y - $gate_track / 2.0}] $x2 [expr {$y + $gate_track / 2.0}]
+    if {[string match GT* $net]} { pin $net metal2 [expr {$edge_right - 0.3}] $y }
 }
-rect metal2 $edge_left [expr {$y_vdd - 0.25}] [expr {$tap_n_x + 0.2}] [expr {$y_vdd + 0.25}]
-pin VDD metal2 [expr {$edge_left + 0.3}] $y_vdd
+rect metal2 [expr {[lindex $inv_p_x 0] - 0.5}] [expr {$y_vdd - 0.25}] $edge_right [expr {$y_vdd + 0.25}]
+pin VDD metal2 [expr {$edge_right - 0.3}] $y_vdd
 
-# OUT enters RT0 at its bottom head; the dummies' heads go to the ring.
-lassign $head(RT0,b) a1 b1 a2 b2
+# OUT enters RT0 at its top head; the dummies' heads go to the ring.
+lassign $head(RT0,t) a1 b1 a2 b2
 set oy [expr {($b1 + $b2) / 2.0}]
 via via1 [expr {($a1 + $a2) / 2.0}] $oy 0.26 0.26
 rect metal2 $edge_left [expr {$oy - 0.25}] [expr {($a1 + $a2) / 2.0 + 0.19}] [expr {$oy + 0.25}]
@@ -398,10 +412,12 @@ proc ring {tap contact x1 y1 x2 y2} {
     }
 }
 ring psd psc 0 0 $inner_right $inner_top
+# the stripes start beside the top units and meet the ring on the right
+set stripe_left [expr {[lindex $tap_x 0] - 1.5}]
 foreach ys [list $y_tap_low [expr {$y_bar + 1.5}]] {
-    rect psd 0 [expr {$ys - $ring_band / 2.0}] $inner_right [expr {$ys + $ring_band / 2.0}]
-    rect locali [expr {-$ring_band / 2.0}] [expr {$ys - 0.085}] [expr {$inner_right + $ring_band / 2.0}] [expr {$ys + 0.085}]
-    rect psc 1.0 [expr {$ys - 0.085}] [expr {$inner_right - 1.0}] [expr {$ys + 0.085}]
+    rect psd $stripe_left [expr {$ys - $ring_band / 2.0}] $inner_right [expr {$ys + $ring_band / 2.0}]
+    rect locali $stripe_left [expr {$ys - 0.085}] [expr {$inner_right + $ring_band / 2.0}] [expr {$ys + 0.085}]
+    rect psc [expr {$stripe_left + 1.0}] [expr {$ys - 0.085}] [expr {$inner_right - 1.0}] [expr {$ys + 0.085}]
 }
 # VSS's port on a metal 1 stub from the ring to the left edge
 set y [expr {$inner_top / 2.0}]
