@@ -431,11 +431,11 @@ proc draws_table {names} {
 }
 
 # AREA
-# The core's area is its drawn outline from LVS. Each undrawn block is the outline of its devices
+# A drawn block's area is its drawn outline from LVS. Each undrawn block is the outline of its devices
 # (scripts/area.tcl) times the core's own ratio of drawn area to device outline; MIM capacitors sit over
 # the devices, so a block counts the larger of its devices and its MIM.
 proc area_table {} {
-    global core_area drawn leaves root run_key
+    global core_area block_area drawn leaves root run_key
     set cells [dict create]
     foreach leaf $leaves {
         set path [file join $root cells $leaf.spice]
@@ -444,8 +444,8 @@ proc area_table {} {
         }
         dict set cells $leaf $areas
     }
-    if {[llength $drawn] != 1 || [lindex $drawn 0] ne "gg_dda"} {
-        fail "the overhead is taken from the drawn core gg_dda alone, and the drawn blocks are: $drawn"
+    if {"gg_dda" ni $drawn} {
+        fail "the overhead is taken from the drawn core gg_dda, and the drawn blocks are: $drawn"
     }
     lassign [dict get $cells gg_dda] front mim
     set overhead [expr {$core_area / max($front, $mim)}]
@@ -453,9 +453,12 @@ proc area_table {} {
     set total 0.0
     foreach leaf $leaves {
         lassign [dict get $cells $leaf] front mim
-        if {$leaf in $drawn} {
+        if {$leaf eq "gg_dda"} {
             set area $core_area
             set from "LVS of the drawn block, $run_key(core)"
+        } elseif {$leaf in $drawn} {
+            set area [dict get $block_area $leaf]
+            set from "LVS of the drawn block, $run_key($leaf)"
         } else {
             set area [expr {$overhead * max($front, $mim)}]
             set from "estimate"
@@ -463,7 +466,7 @@ proc area_table {} {
         set total [expr {$total + $area}]
         lappend lines "| $leaf | [with_commas $front] | [with_commas $mim] | [with_commas $area] | $from |"
     }
-    lappend lines "| analog blocks | | | [with_commas $total] | drawn core and estimates |"
+    lappend lines "| analog blocks | | | [with_commas $total] | drawn [expr {[llength $drawn] > 1 ? {blocks} : {core}}] and estimates |"
     return [list [join $lines \n] [format %.2f $overhead] [with_commas $total]]
 }
 
@@ -565,6 +568,7 @@ set command_marks {
 # have yet, and the sweep, and says so in the datasheet; without it a missing input stops the generator.
 set options [dict create \
     --config signoff/gimgauge.toml --run build/signoff/gimgauge --core-run build/signoff/gg_dda \
+    --block-runs build/signoff \
     --sweep doc/cal_sweep.md --template scripts/datasheet_template.md --output doc/datasheet.md]
 set without_model 0
 for {set index 0} {$index < [llength $argv]} {incr index} {
@@ -692,6 +696,27 @@ if {$without_model} {
     set sweep_text "From the model's sweep ($run_key(sweep)).\n\n$sweep_table\n\n"
     append sweep_text "!\[Residual offset over the model's draws\](plot_cal_sweep.png)"
     lappend runs "| R3 | $sweep_run | | |"
+}
+
+# Every other drawn block's area comes from its own run, build/signoff/NAME by default.
+set block_area [dict create]
+set key 4
+foreach leaf $drawn {
+    if {$leaf eq "gg_dda"} continue
+    set block_report_path [file join [option_path --block-runs] $leaf report.json]
+    set block_report [json::json2dict [read_text $block_report_path]]
+    if {![dict exists $block_report figures $leaf.area_um2]} {
+        fail "$block_report_path: no $leaf.area_um2"
+    }
+    set area [dict get $block_report figures $leaf.area_um2]
+    if {![string is double -strict $area] || $area <= 0} {
+        fail "$block_report_path: $leaf.area_um2 = $area"
+    }
+    dict set block_area $leaf $area
+    set run_key($leaf) R$key
+    set block_time [clock format [file mtime $block_report_path] -format "%Y-%m-%d %H:%M" -timezone :UTC]
+    lappend runs "| R$key | `signoff run signoff/$leaf.toml` | $block_time | [dict get $block_report verdict] |"
+    incr key
 }
 
 # TEMPLATE

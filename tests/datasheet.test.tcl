@@ -99,11 +99,39 @@ expect_lines generator_known [generate $folder --without-model] {
     "| gain at 1 kHz, tap 4 | 30.00 | 29.50 | 30.50 | 29.90 | 30.10 | V/V | extracted core |"
     "| gain at 1 kHz over draws | 3 draws at tt | 29.50 | 29.90 | 30.30 | 0.400 | V/V | extracted core |"
     "Left out of this edition, because their benches are not built yet: model_code."
-    "Overhead 2.14, total 103,978 um^2."
+    "Overhead 2.14, total 104,036 um^2."
     "| gg_dda | 34,775 | 5,444 | 74,409 | LVS of the drawn block, R2 |"
     "| gg_dac | 10,726 | 10,971 | 23,474 | estimate |"
     "The model's sweep is not in this edition"
 }
+
+# A second drawn block takes its area from its own run, which the runs table lists.
+set folder [lay_out drawn_string]
+write_file [file join $folder config.toml] "[read_file [file join $cases datasheet_config.toml]]
+\[\[cell\]\]
+name = \"gg_fbstring\"
+layout = \"build/layout/gg_fbstring.gds\"
+parasitics = \"c\"
+"
+file mkdir [file join $folder blocks gg_fbstring]
+file copy [file join $cases datasheet_string_report.json] [file join $folder blocks gg_fbstring report.json]
+expect_lines generator_drawn_string [generate $folder [list --config [file join $folder config.toml] \
+    --block-runs [file join $folder blocks] --without-model]] {
+    "| gg_fbstring | 2,097 | 0 | 18,499 | LVS of the drawn block, R4 |"
+    "| R4 | `signoff run signoff/gg_fbstring.toml` |"
+    "| gg_dda | 34,775 | 5,444 | 74,409 | LVS of the drawn block, R2 |"
+    "drawn blocks and estimates"
+}
+
+set folder [lay_out no_string_run]
+write_file [file join $folder config.toml] "[read_file [file join $cases datasheet_config.toml]]
+\[\[cell\]\]
+name = \"gg_fbstring\"
+layout = \"build/layout/gg_fbstring.gds\"
+parasitics = \"c\"
+"
+expect_failure generator_no_string_run [generate $folder [list --config [file join $folder config.toml] \
+    --block-runs [file join $folder blocks] --without-model]] "gg_fbstring"
 
 set folder [lay_out full]
 write_file [file join $folder plot_cal_sweep.png] ""

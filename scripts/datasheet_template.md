@@ -53,10 +53,10 @@ Every figure comes from {{macro_run}}, at the five corners of the specification:
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
-was simulated: "extracted core" means the amplifier core gg_dda from its C-only extraction and the bias,
-feedback string, DAC and comparator from their schematics; "schematic" means that the bench reaches no drawn
-block.
-signoff's own table calls every row of the macro "schematic", because four of its blocks are not drawn; the mark
+was simulated: "extracted" names the drawn blocks that the bench reaches, each from its C-only extraction, the
+other blocks coming from their schematics ("extracted core" is the amplifier core gg_dda alone); "schematic"
+means that the bench reaches no drawn block.
+signoff's own table calls every row of the macro "schematic", because some of its blocks are not drawn; the mark
 here follows the blocks that each bench reaches and the configuration's layout keys.
 
 {{electrical}}
@@ -107,10 +107,9 @@ spike of the code at the first decision is bits 6 and 5 crossing in the same 10 
 
 ## Area
 
-The amplifier core is drawn, and its area is the outline from LVS. The bias, feedback string, DAC and comparator
-are not drawn yet: each is estimated as the outline of its devices as the kit's generators draw them, times the
-drawn core's own ratio of area to device outline ({{overhead}}), which covers wells, guard rings, dummies and
-routing. MIM capacitors sit over the devices, so a block counts the larger of the two. The calibration logic is
+A drawn block's area is its outline from LVS, in its own sign-off run. Each block not drawn yet is estimated
+as the outline of its devices as the kit's generators draw them, times the drawn core's own ratio of area to
+device outline ({{overhead}}), which covers wells, guard rings, dummies and routing. MIM capacitors sit over the devices, so a block counts the larger of the two. The calibration logic is
 placed by the digital flow and is not in this total.
 
 {{area}}
