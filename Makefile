@@ -28,8 +28,13 @@ LEAF_SCRIPTS := $(filter-out layout/gg_analog.tcl,$(wildcard layout/gg_*.tcl))
 LAYOUT_SCRIPTS := $(LEAF_SCRIPTS) $(wildcard layout/gg_analog.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
 
+# Magic exits 0 after an uncaught Tcl error, so each script's GDS is removed first and must be there after.
 gds:
-	for script in $(LAYOUT_SCRIPTS); do $(MAGIC) $$script < /dev/null || exit 1; done
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f $(BUILD)/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
+	  test -s $(BUILD)/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no $(BUILD)/layout/$$cell.gds"; exit 1; }; \
+	done
 
 layout: gds
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -429,6 +429,13 @@ pin VSS metal1 [expr {$edge_left + 0.3}] $y
 # the kit's output style writes no RPM, and the resistors would come back as generic poly.
 select top cell
 cif ostyle gdsii
+# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
+# all the blocks' GDS into one library without two cells of one name.
+foreach cell [cellname list allcells] {
+    if {$cell ne "gg_fbstring" && ![string match sky130_* $cell] && ![string match gg_fbstring_* $cell] && $cell ne "(UNNAMED)"} {
+        cellname rename $cell gg_fbstring_$cell
+    }
+}
 file mkdir [file dirname $gds_file]
 gds write $gds_file
 drc style drc(full)
