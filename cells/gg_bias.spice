@@ -34,8 +34,4 @@ xk S VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 * regular Vt: little leakage from VBP once off
 xs VBP S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-cw1 VN VSS 5f
-cw2 RS VSS 5f
-cw3 S VSS 2f
 .ends gg_bias

@@ -36,18 +36,6 @@ xbn2 RN XNB VDD VSS gg_comp_inv
 xnq Q SN QB VDD VSS gg_comp_nand
 xnqb QB RN Q VDD VSS gg_comp_nand
 
-* estimated wire load
-cwt TAIL VSS 2f
-cwdp DP VSS 2f
-cwdn DN VSS 2f
-cwxp XP VSS 2f
-cwxn XN VSS 2f
-cwpb XPB VSS 1f
-cwnb XNB VSS 1f
-cwsn SN VSS 1f
-cwrn RN VSS 1f
-cwq Q VSS 2f
-cwqb QB VSS 2f
 .ends gg_comp
 
 * NAND
