@@ -39,7 +39,14 @@ xfb vdd 0 out fb gt0 gt1 gt2 gg_fbstring
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 cload out 0 20p
 
-.save v(vdd) v(vbp) v(out) @m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+* REFERENCE READ
+* The bench's own copy of the bias's mirror pair: a 12.5/8 PMOS from VBP, as xp2, into a 10/1 NMOS
+* diode, as xn1. It carries the reference current at the output branch's own drain voltage, and its
+* name is the bench's, so the reading survives the extraction of the bias.
+xpref dref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xnref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.save v(vdd) v(vbp) v(out) @m.xpref.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 * Results live in the constants plot, since every tran opens a plot of its own.
@@ -50,21 +57,21 @@ let iref_held = 0
 
 * SLOW RAMP, 1 MS
 tran 5u 1.3m uic
-let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xpref.msky130_fd_pr__pfet_01v8_lvt[id])
 let const.iref_slow = iref[length(iref) - 1]
 
 * FAST RAMP, 1 US
 alterparam t_ramp = 1u
 reset
 tran 100n 300u uic
-let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xpref.msky130_fd_pr__pfet_01v8_lvt[id])
 let const.iref_fast = iref[length(iref) - 1]
 
 * HELD IN THE ZERO STATE
 alterparam held = 1
 reset
 tran 1u 300u uic
-let iref = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xpref.msky130_fd_pr__pfet_01v8_lvt[id])
 let const.iref_held = iref[length(iref) - 1]
 
 setplot const

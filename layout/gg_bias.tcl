@@ -51,6 +51,10 @@ set inner_spines {}
 set tap_channels {}
 set ports {VDD VSS VBP}
 set labels {VN RS S}
+# EDGE PINS
+# A signal port leaves on its metal 2 track for the cell's edge.
+set edge_pins {{below_mirror VBP} right}
+set pin_reach 2.0
 
 # DEGENERATION
 # The two 70 um units lie side by side under the pair, RM joined at their right ends: RS leaves the
@@ -188,6 +192,8 @@ set spine_reach [expr {[tcl::mathfunc::max {*}[lmap k [concat {*}[dict values $s
 set inner [expr {$half_width + $spine_reach + $ring_margin}]
 set ring_left [expr {-$inner - $ring_band}]
 set ring_right [expr {$inner + $ring_band}]
+set edge_left [expr {$ring_left - $pin_reach}]
+set edge_right [expr {$ring_right + $pin_reach}]
 
 set slot_y [dict create]
 set row_y [dict create]
@@ -305,6 +311,12 @@ dict for {key xs} $reach {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     }
+    if {[dict exists $edge_pins $key]} {
+        set side [dict get $edge_pins $key]
+        if {$side in {left both}} { set x1 $edge_left }
+        if {$side in {right both}} { set x2 $edge_right }
+        if {$side eq "right"} { pin $net metal2 [expr {$edge_right - 0.3}] $y } else { pin $net metal2 [expr {$edge_left + 0.3}] $y }
+    }
     rect metal2 $x1 [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
 }
 set labelled {}
@@ -314,7 +326,7 @@ dict for {key list} $spans {
     set y1 [expr {[tcl::mathfunc::min {*}$list] - 0.4}]
     set y2 [expr {[tcl::mathfunc::max {*}$list] + 0.4}]
     rect metal3 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
-    if {($net in $ports || $net in $labels) && $net ni $labelled} {
+    if {$net in $labels && $net ni $labelled} {
         pin $net metal3 $x [expr {($y1 + $y2) / 2.0}]
         lappend labelled $net
     }
@@ -355,8 +367,11 @@ foreach y $taps {
     rect psc [expr {$ring_inner_left + 1.0}] [expr {$y - 0.085}] [expr {$ring_inner_right - 1.0}] [expr {$y + 0.085}]
 }
 rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
-pin VDD metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]
-pin VSS metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($nmos_bottom + $nmos_top) / 2.0}]
+# the rails leave their rings for the left edge on metal 1
+foreach {net y} [list VDD [expr {($pmos_bottom + $pmos_top) / 2.0}] VSS [expr {($nmos_bottom + $nmos_top) / 2.0}]] {
+    rect metal1 $edge_left [expr {$y - $ring_band / 2.0}] $ring_left [expr {$y + $ring_band / 2.0}]
+    pin $net metal1 [expr {$edge_left + 0.3}] $y
+}
 
 # OUTPUT
 # The GDS is written before the full DRC style is chosen, which changes the GDS output style and

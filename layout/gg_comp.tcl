@@ -76,6 +76,11 @@ set inner_spines {TAIL Q QB}
 set tap_channels {pair_a_pair_b}
 set ports {VDD VSS CLK INP INN Q}
 set labels {TAIL DP DN XP XN}
+# EDGE PINS
+# A signal port leaves on its metal 2 track for the cell's edge: INP and INN from their
+# first gate track, mirror images; CLK across the whole cell, so both sides load it alike.
+set edge_pins {{tail_pair_a INP} left {tail_pair_a INN} right {logic_n_tail CLK} both {logic_n_tail Q} right}
+set pin_reach 2.0
 
 set unit_gap 1.0
 set track_pitch 0.7
@@ -190,6 +195,8 @@ set spine_reach [expr {[tcl::mathfunc::max {*}[lmap k [concat {*}[dict values $s
 set inner [expr {$half_width + $spine_reach + $ring_margin}]
 set ring_left [expr {-$inner - $ring_band}]
 set ring_right [expr {$inner + $ring_band}]
+set edge_left [expr {$ring_left - $pin_reach}]
+set edge_right [expr {$ring_right + $pin_reach}]
 
 set slot_y [dict create]
 set row_y [dict create]
@@ -293,6 +300,12 @@ dict for {key xs} $reach {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     }
+    if {[dict exists $edge_pins $key]} {
+        set side [dict get $edge_pins $key]
+        if {$side in {left both}} { set x1 $edge_left }
+        if {$side in {right both}} { set x2 $edge_right }
+        if {$side eq "right"} { pin $net metal2 [expr {$edge_right - 0.3}] $y } else { pin $net metal2 [expr {$edge_left + 0.3}] $y }
+    }
     rect metal2 $x1 [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
 }
 set labelled {}
@@ -302,7 +315,7 @@ dict for {key list} $spans {
     set y1 [expr {[tcl::mathfunc::min {*}$list] - 0.4}]
     set y2 [expr {[tcl::mathfunc::max {*}$list] + 0.4}]
     rect metal3 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
-    if {($net in $ports || $net in $labels) && $net ni $labelled} {
+    if {$net in $labels && $net ni $labelled} {
         pin $net metal3 $x [expr {($y1 + $y2) / 2.0}]
         lappend labelled $net
     }
@@ -343,8 +356,11 @@ foreach y $taps {
     rect psc [expr {$ring_inner_left + 1.0}] [expr {$y - 0.085}] [expr {$ring_inner_right - 1.0}] [expr {$y + 0.085}]
 }
 rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
-pin VDD metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]
-pin VSS metal1 [expr {$ring_left + $ring_band / 2.0}] [expr {($nmos_bottom + $nmos_top) / 2.0}]
+# the rails leave their rings for the left edge on metal 1
+foreach {net y} [list VDD [expr {($pmos_bottom + $pmos_top) / 2.0}] VSS [expr {($nmos_bottom + $nmos_top) / 2.0}]] {
+    rect metal1 $edge_left [expr {$y - $ring_band / 2.0}] $ring_left [expr {$y + $ring_band / 2.0}]
+    pin $net metal1 [expr {$edge_left + 0.3}] $y
+}
 
 # OUTPUT
 # The GDS is written before the full DRC style is chosen, which changes the GDS output style and
