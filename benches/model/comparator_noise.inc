@@ -5,7 +5,8 @@
 * by gm and taken over the integrator's noise bandwidth 1/(2 t_int), gives
 *   vn^2 = 2 (2 q I_D / gm^2) / (2 t_int) = 2 q I_D / (gm^2 t_int),
 * with I_D and gm of one input device at the end of the integration. The latch's own noise is left out.
-* gg_comp is a schematic here, so its devices keep their names.
+* gg_comp is its drawn cell's extraction here, whose devices are renumbered: I_D and gm are read from the
+* bench's own copy of an input device, held at the voltages of INP, TAIL and DP at that moment.
 
 * SUPPLY
 vsup vdd 0 {vdd}
@@ -36,32 +37,65 @@ xbuf cka 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xdut vdd 0 clk inp inn q gg_comp
 cq q 0 5f
 
+* PAIR READ
+* A 16/2 NMOS as xmip, apart from the comparator, at ground through the transient. Its gate, source and
+* drain are then set to INP, TAIL and DP at the end of the integration, and one operating point gives
+* its I_D and gm there. Its name is the bench's, so the reading survives the extraction.
+vrg rg 0 0
+vrs rs 0 0
+vrd rd 0 0
+xmrep rd rg rs 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 .control
 setplot const
 let t_int = -1
 let drain_current = -1
 let pair_gm = -1
+let gate_v = 0
+let source_v = 0
+let drain_v = 0
 
-save v(vdd) v(clk) v(xdut.dp) @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]
+save v(vdd) v(clk) v(inp) v(xdut.dp) v(xdut.tail) @m.xmrep.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmrep.msky130_fd_pr__nfet_01v8_lvt[gm]
 tran 0.5n 600n
 let half = v(vdd)[0] / 2
 let found_edge = -1
 let found_half = -1
-let found_current = -1
-let found_gm = -1
+let found_gate = -1e3
+let found_source = -1e3
+let found_drain = -1e3
 meas tran found_edge when v(clk)=$&half rise=1
 meas tran found_half when v(xdut.dp)=$&half fall=1
 if found_edge > 0
   if found_half > found_edge
-    let const.t_int = found_half - found_edge
-    meas tran found_current find @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[id] at=$&found_half
-    meas tran found_gm find @m.xdut.xmip.msky130_fd_pr__nfet_01v8_lvt[gm] at=$&found_half
-    let const.drain_current = found_current
-    let const.pair_gm = found_gm
+    meas tran found_gate find v(inp) at=$&found_half
+    meas tran found_source find v(xdut.tail) at=$&found_half
+    meas tran found_drain find v(xdut.dp) at=$&found_half
+    if found_gate > -1
+      if found_source > -1
+        if found_drain > -1
+          let const.t_int = found_half - found_edge
+          let const.gate_v = found_gate
+          let const.source_v = found_source
+          let const.drain_v = found_drain
+        end
+      end
+    end
   end
 end
 setplot const
 destroy all
+
+* OPERATING POINT OF THE COPY
+if t_int > 0
+  alter vrg dc = $&gate_v
+  alter vrs dc = $&source_v
+  alter vrd dc = $&drain_v
+  op
+  let const.drain_current = @m.xmrep.msky130_fd_pr__nfet_01v8_lvt[id]
+  let const.pair_gm = @m.xmrep.msky130_fd_pr__nfet_01v8_lvt[gm]
+  setplot const
+  destroy all
+end
 
 if t_int > 0
   if drain_current > 0
