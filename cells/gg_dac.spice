@@ -17,22 +17,22 @@ xi6 VDD VSS D6 D6B gg_dac_inv
 * REF's Thevenin at 1 kHz, every code, REF on a 50 fF gate, is worst at code 127: 7.1 kOhm at tt, 8.0 at
 * ss_cold, 8.3 at ss_hot, 6.3 at ff_hot, 8.3 at ff_hot_1v1, against the noise budget's 10 kOhm.
 * Code 0 rests on the bottom alone, so it is four strings of four units: a quarter of one unit's mismatch.
-xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb3 BA2 BA3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb4 BA3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb5 T0 BB1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb6 BB1 BB2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb7 BB2 BB3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb8 BB3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb9 T0 BC1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb10 BC1 BC2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb11 BC2 BC3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb12 BC3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb13 T0 BD1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb14 BD1 BD2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb15 BD2 BD3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xb16 BD3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb3 BA2 BA3 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb4 BA3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb5 T0 BB1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb6 BB1 BB2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb7 BB2 BB3 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb8 BB3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb9 T0 BC1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb10 BC1 BC2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb11 BC2 BC3 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb12 BC3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb13 T0 BD1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb14 BD1 BD2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb15 BD2 BD3 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xb16 BD3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xo0 VSS T0 T7 D0 D0B D1 D1B D2 D2B Y0 gg_dac_oct
 xs7 T8 T7 VSS gg_dac_step
 xo1 VSS T8 T15 D0 D0B D1 D1B D2 D2B Y1 gg_dac_oct
@@ -80,8 +80,8 @@ xl11 L11 L10 VSS gg_dac_chain
 xl12 L12 L11 VSS gg_dac_chain
 xl13 L13 L12 VSS gg_dac_chain
 xl14 L14 L13 VSS gg_dac_chain
-xl15 L15 L14 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xl16 MID L15 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xl15 L15 L14 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xl16 MID L15 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 
 * 2385 steps from MID to VDD: 149 units and one step
 xu1 U1 MID VSS gg_dac_chain
@@ -98,15 +98,15 @@ xu11 U11 U10 VSS gg_dac_chain
 xu12 U12 U11 VSS gg_dac_chain
 xu13 U13 U12 VSS gg_dac_chain
 xu14 U14 U13 VSS gg_dac_chain
-xu15 U15 U14 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu16 U16 U15 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu17 U17 U16 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu18 U18 U17 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu19 U19 U18 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xu15 U15 U14 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu16 U16 U15 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu17 U17 U16 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu18 U18 U17 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu19 U19 U18 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xu24 VDD U23 VSS gg_dac_step
 
 * TREE, D3 TO D6
@@ -127,91 +127,21 @@ xm51 VSS W2 W3 D5 D5B V1 gg_dac_mux
 xm60 VSS V0 V1 D6 D6B REF gg_dac_mux
 
 * MID DECOUPLING
-* Ten 32 x 32 um plates, 21 pF, placed over the string. MID then moves with the comparator's
-* kick-back as far as OUT does on its 20 pF load, so the kick-back adds little offset.
-xc1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc5 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc6 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc7 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc8 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc9 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xc10 MID VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
-* estimated wire load
-cw_t8 T8 VSS 2f
-cw_t16 T16 VSS 2f
-cw_t24 T24 VSS 2f
-cw_t32 T32 VSS 2f
-cw_t40 T40 VSS 2f
-cw_t48 T48 VSS 2f
-cw_t56 T56 VSS 2f
-cw_t64 T64 VSS 2f
-cw_t72 T72 VSS 2f
-cw_t80 T80 VSS 2f
-cw_t88 T88 VSS 2f
-cw_t96 T96 VSS 2f
-cw_t104 T104 VSS 2f
-cw_t112 T112 VSS 2f
-cw_t120 T120 VSS 2f
-cw_t0 T0 VSS 2f
-cw_t7 T7 VSS 2f
-cw_t15 T15 VSS 2f
-cw_t23 T23 VSS 2f
-cw_t31 T31 VSS 2f
-cw_t39 T39 VSS 2f
-cw_t47 T47 VSS 2f
-cw_t55 T55 VSS 2f
-cw_t63 T63 VSS 2f
-cw_t71 T71 VSS 2f
-cw_t79 T79 VSS 2f
-cw_t87 T87 VSS 2f
-cw_t95 T95 VSS 2f
-cw_t103 T103 VSS 2f
-cw_t111 T111 VSS 2f
-cw_t119 T119 VSS 2f
-cw_t127 T127 VSS 2f
-cw_y0 Y0 VSS 2f
-cw_y1 Y1 VSS 2f
-cw_y2 Y2 VSS 2f
-cw_y3 Y3 VSS 2f
-cw_y4 Y4 VSS 2f
-cw_y5 Y5 VSS 2f
-cw_y6 Y6 VSS 2f
-cw_y7 Y7 VSS 2f
-cw_y8 Y8 VSS 2f
-cw_y9 Y9 VSS 2f
-cw_y10 Y10 VSS 2f
-cw_y11 Y11 VSS 2f
-cw_y12 Y12 VSS 2f
-cw_y13 Y13 VSS 2f
-cw_y14 Y14 VSS 2f
-cw_y15 Y15 VSS 2f
-cw_z0 Z0 VSS 2f
-cw_z1 Z1 VSS 2f
-cw_z2 Z2 VSS 2f
-cw_z3 Z3 VSS 2f
-cw_z4 Z4 VSS 2f
-cw_z5 Z5 VSS 2f
-cw_z6 Z6 VSS 2f
-cw_z7 Z7 VSS 2f
-cw_w0 W0 VSS 2f
-cw_w1 W1 VSS 2f
-cw_w2 W2 VSS 2f
-cw_w3 W3 VSS 2f
-cw_v0 V0 VSS 2f
-cw_v1 V1 VSS 2f
-cw_ref REF VSS 5f
-cw_mid MID VSS 5f
-cw_d0b D0B VSS 10f
-cw_d1b D1B VSS 10f
-cw_d2b D2B VSS 10f
-cw_d3b D3B VSS 10f
-cw_d4b D4B VSS 10f
-cw_d5b D5B VSS 10f
-cw_d6b D6B VSS 10f
+* Twelve 30 x 30 um units (Magic draws none larger), 21.9 pF, over the switch tree clear of the string.
+* MID then moves with the comparator's kick-back as far as OUT does on its 20 pF load, so the
+* kick-back adds little offset.
+xc1 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc6 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc7 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc8 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc9 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc10 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc11 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc12 MID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends gg_dac
 
 
@@ -231,19 +161,6 @@ xm03 VSS T6 T7 D0 D0B A3 gg_dac_mux
 xm10 VSS A0 A1 D1 D1B B0 gg_dac_mux
 xm11 VSS A2 A3 D1 D1B B1 gg_dac_mux
 xm20 VSS B0 B1 D2 D2B Y gg_dac_mux
-* estimated wire load
-cw1 T1 VSS 2f
-cw2 T2 VSS 2f
-cw3 T3 VSS 2f
-cw4 T4 VSS 2f
-cw5 T5 VSS 2f
-cw6 T6 VSS 2f
-cwa0 A0 VSS 2f
-cwa1 A1 VSS 2f
-cwa2 A2 VSS 2f
-cwa3 A3 VSS 2f
-cwb0 B0 VSS 2f
-cwb1 B1 VSS 2f
 .ends gg_dac_oct
 
 * TWO-WAY SWITCH: A when S is low, B when S is high
@@ -262,34 +179,34 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * STEP: 16 units in parallel, 48 Ohm
 .subckt gg_dac_step T B VSS
-xr1 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr2 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr3 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr4 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr5 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr6 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr7 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr8 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr9 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr10 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr11 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr12 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr13 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr14 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr15 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr16 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr1 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr2 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr3 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr4 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr5 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr6 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr7 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr8 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr9 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr10 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr11 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr12 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr13 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr14 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr15 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr16 T B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 .ends gg_dac_step
 
 * CHAIN: 10 units in series
 .subckt gg_dac_chain T B VSS
-xr1 T n1 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr2 n1 n2 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr3 n2 n3 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr4 n3 n4 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr5 n4 n5 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr6 n5 n6 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr7 n6 n7 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr8 n7 n8 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr9 n8 n9 VSS sky130_fd_pr__res_high_po_0p69 l=0.5
-xr10 n9 B VSS sky130_fd_pr__res_high_po_0p69 l=0.5
+xr1 T n1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr2 n1 n2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr3 n2 n3 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr4 n3 n4 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr5 n4 n5 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr6 n5 n6 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr7 n6 n7 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr8 n7 n8 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr9 n8 n9 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
+xr10 n9 B VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 .ends gg_dac_chain
