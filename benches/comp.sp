@@ -12,7 +12,8 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 {vdd}
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref inn gg_dac
-cgate ref 0 50f
+* the drawn core's extracted REF capacitance: the DDA's V-- gate and its route
+cref ref 0 4.4p
 
 * AMPLIFIER OUTPUT
 * The closed-loop output stage seen from the comparator: 5 kOhm into the 20 pF load.

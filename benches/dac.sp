@@ -12,8 +12,9 @@ vd6 d6 0 0
 
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 
-* REF sees the DDA's V-- gate only
-cgate ref 0 50f
+* REF LOAD
+* the drawn core's extracted REF capacitance: the DDA's V-- gate and its route
+cref ref 0 4.4p
 
 * REF PROBE
 * AC current into REF, whose voltage is then REF's Thevenin impedance

@@ -19,7 +19,8 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 {vdd}
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref inn gg_dac
-cgate ref 0 50f
+* the drawn core's extracted REF capacitance: the DDA's V-- gate and its route
+cref ref 0 4.4p
 
 * AMPLIFIER OUTPUT
 * OUT's 5 kOhm into 20 pF, at MID's level
