@@ -361,9 +361,9 @@ pin VSS metal1 -2.5 $rail_low
 set x_vdd [expr {[level_x 7] + 2.0}]
 via via1 [head [expr {$last_column - 1}]] $vdd_y
 hwire metal2 [head [expr {$last_column - 1}]] [expr {$x_vdd + 0.4}] $vdd_y 0.8
-vwire metal2 $x_vdd [expr {$vdd_y - 0.4}] [expr {$vdd_top + 0.4}] 0.8
+vwire metal2 $x_vdd [expr {$vdd_y - 0.4}] $pin_y 0.8
 hwire metal2 [expr {[level_x 0] + 15.0}] [expr {$x_vdd + 0.4}] $vdd_top 0.8
-pin VDD metal2 $x_vdd $vdd_top
+pin VDD metal2 $x_vdd [expr {$pin_y - 0.2}]
 
 # MID DECOUPLING
 # MIM units over the switch tree, clear of the string. Bottom plates (VSS) are joined on metal 3

@@ -19,6 +19,7 @@ while not layer.at_end():
         view.set_layer_properties(layer, properties)
     layer.next()
 view.set_config("background-color", "#ffffff")
+# The longer side 1000 pixels, so a tall cell's picture stays small.
 bounds = view.cellview(0).layout().top_cell().dbbox()
-width = 1000
-view.save_image(png, width, round(width * bounds.height() / bounds.width()) + 40)
+scale = 1000 / max(bounds.width(), bounds.height())
+view.save_image(png, round(scale * bounds.width()), round(scale * bounds.height()) + 40)
