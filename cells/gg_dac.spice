@@ -14,8 +14,8 @@ xi6 VDD VSS D6 D6B gg_dac_inv
 * units in parallel (1/4800 of the string), the bottom 16 steps one unit's worth. 2355 units are drawn.
 * unit 0.69 x 0.5 um, the kit's shortest: 0.76 kOhm, over half of it the heads, which every unit shares alike
 * string 300 units end to end, 228 kOhm, 5.3 uA at 1.2 V (6.4 uA at ff_hot)
-* REF's Thevenin at 1 kHz, every code, REF on a 50 fF gate, is worst at code 127: 7.1 kOhm at tt, 8.0 at
-* ss_cold, 8.3 at ss_hot, 6.3 at ff_hot, 8.3 at ff_hot_1v1, against the noise budget's 10 kOhm.
+* REF's Thevenin at 1 kHz, every code, REF on the core's 4.4 pF, is worst at code 127: on the extraction
+* 7.17 kOhm at tt, 8.01 at ss_cold, 8.34 at ff_hot_1v1, against the noise budget's 10 kOhm.
 * Code 0 rests on the bottom alone, so it is four strings of four units: a quarter of one unit's mismatch.
 xb1 T0 BA1 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xb2 BA1 BA2 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
