@@ -377,6 +377,13 @@ foreach {net y} [list VDD [expr {($pmos_bottom + $pmos_top) / 2.0}] VSS [expr {(
 # The GDS is written before the full DRC style is chosen, which changes the GDS output style and
 # drops the resistors' RPM implant.
 select top cell
+# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
+# all the blocks' GDS into one library without two cells of one name.
+foreach cell [cellname list allcells] {
+    if {$cell ne "gg_bias" && ![string match sky130_* $cell] && ![string match gg_bias_* $cell] && $cell ne "(UNNAMED)"} {
+        cellname rename $cell gg_bias_$cell
+    }
+}
 file mkdir [file dirname $gds_file]
 gds write $gds_file
 drc style drc(full)

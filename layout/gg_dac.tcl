@@ -422,6 +422,13 @@ drc catchup
 puts "magic drc: [drc list count total]"
 foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
 puts "size: [box width] x [box height]"
+# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
+# all the blocks' GDS into one library without two cells of one name.
+foreach cell [cellname list allcells] {
+    if {$cell ne "gg_dac" && ![string match sky130_* $cell] && ![string match gg_dac_* $cell] && $cell ne "(UNNAMED)"} {
+        cellname rename $cell gg_dac_$cell
+    }
+}
 file mkdir [file dirname $gds_file]
 gds write $gds_file
 quit -noprompt
