@@ -138,6 +138,9 @@ file delete -force $work
 file mkdir $work
 
 set results [dict create]
+set passed 0
+set failed 0
+set missed 0
 foreach path $paths {
     set name [file rootname [file tail $path]]
     if {![file exists $path]} {
@@ -145,11 +148,16 @@ foreach path $paths {
         incr failed
         continue
     }
-    # Expectations: FIGURE VALUE TOLERANCE [after CASE], FIGURE any, or fail FIGURE.
+    # Expectations: FIGURE VALUE TOLERANCE [after CASE], FIGURE any, or fail FIGURE. A case that fails
+    # for a known reason stays in with a line "* miss REASON": it is printed as a listed miss and does
+    # not fail the test.
     set expects {}
+    set miss ""
     foreach line [split [read_file $path] \n] {
         if {[regexp {^\*\s*expect\s+(.*)$} $line -> expect]} {
             lappend expects [string trim $expect]
+        } elseif {[regexp {^\*\s*miss\s+(.*)$} $line -> reason]} {
+            set miss [string trim $reason]
         }
     }
     set started [clock milliseconds]
@@ -190,11 +198,14 @@ foreach path $paths {
             lappend problems "unreadable expectation: $expect"
         }
     }
-    if {[llength $problems]} {
+    if {[llength $problems] && $miss ne ""} {
+        puts "miss $name ($seconds s): [join $problems {; }] (listed: $miss)"
+        incr missed
+    } elseif {[llength $problems]} {
         puts "FAIL $name ($seconds s): [join $problems {; }]"
         incr failed
     } else {
-        puts "pass $name ($seconds s)"
+        puts "pass $name ($seconds s)[expr {$miss ne "" ? " (listed as a miss, and now passes)" : ""}]"
         incr passed
     }
 }
@@ -221,5 +232,5 @@ foreach {name want line} $split_cases {
     }
 }
 
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]

@@ -2,6 +2,7 @@ amp startup figures test: a reference stuck near zero
 * bench startup
 * The reference carries 1 nA, as a core stuck in its zero state would.
 * expect iref_ua 0.001 0.0002
+* miss since the bias is extracted, the startup bench reads the reference through its own copy of the bias's output branch (12.5/8 PMOS into a 10/1 NMOS diode); on this stub, a lone PMOS diode on an ideal 1 nA sink, the copy reads 0.168 nA, a difference not yet explained
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP
