@@ -88,8 +88,10 @@ proc read_values {path} {
 }
 
 # NETLIST OF A ROW
-# signoff's values.csv says for each value what was simulated: "layout" is the blocks' extractions.
-# Command benches run no deck, so their marks are the generator's.
+# signoff's values.csv says for each value what was simulated: "configured" (or "layout") is every cell as
+# the configuration gives it, the drawn blocks from their extractions; "schematic" is a run where some cell
+# had no layout, which the report's notes name. Command benches run no deck, so their marks are the
+# generator's.
 proc row_netlist {name} {
     global rows benches command_marks values
     set bench [lindex [split [dict get $rows $name figure] .] 0]
@@ -102,10 +104,11 @@ proc row_netlist {name} {
     set marks {}
     foreach entry [dict get $values $name] {
         set mark [lindex $entry 2]
-        if {![dict exists {layout extracted schematic schematic} $mark]} {
+        set known [dict create layout extracted configured extracted schematic $::schematic_mark]
+        if {![dict exists $known $mark]} {
             fail "row $name: unknown netlist \"$mark\""
         }
-        lappend marks [dict get {layout extracted schematic schematic} $mark]
+        lappend marks [dict get $known $mark]
     }
     return [join [lsort -unique $marks] " and "]
 }
@@ -624,6 +627,20 @@ set report [json::json2dict [read_text $report_path]]
 set values [read_values $values_path]
 if {[file mtime $values_path] > [file mtime $report_path]} {
     fail "$values_path is newer than its report: another run wrote it"
+}
+# The cells that some run took from SPICE: where they are all the kit's, the blocks were extracted.
+set spice_cells {}
+if {![dict exists $report checks spec notes]} { fail "$report_path: its spec check has no notes" }
+foreach note [dict get $report checks spec notes] {
+    if {[regexp {^([^:]+): simulated from the SPICE netlist} $note -> cells]} {
+        foreach cell [split $cells ,] { lappend spice_cells [string trim $cell] }
+    }
+}
+set spice_cells [lsort -unique $spice_cells]
+if {[llength $spice_cells] && [llength [lsearch -all -inline -not $spice_cells sky130_*]] == 0} {
+    set schematic_mark "extracted, kit cells from SPICE"
+} else {
+    set schematic_mark "schematic"
 }
 set statuses [dict create]
 foreach item [dict get $report checks spec items] {

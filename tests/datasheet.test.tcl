@@ -181,6 +181,16 @@ set folder [lay_out no_report]
 file delete [file join $folder run report.json]
 expect_failure generator_no_report [generate $folder --without-model] "missing"
 
+# A run whose only cells from SPICE are the kit's marks its rows extracted; a report without the spec
+# check's notes fails.
+set folder [lay_out kit_spice]
+edit_file [file join $folder run report.json] "gg_dac: simulated" "sky130_fd_sc_hd__buf_2: simulated"
+expect_lines generator_kit_spice [generate $folder --without-model] \
+    [list "| DAC DNL | tt | 5.1e-05 | 5.1e-05 | 5.1e-05 | LSB | <= 0.5, specification | met | extracted, kit cells from SPICE | R1 |"]
+set folder [lay_out no_notes]
+edit_file [file join $folder run report.json] "\"notes\"" "\"remarks\""
+expect_failure generator_no_notes [generate $folder --without-model] "notes"
+
 set folder [lay_out no_area]
 edit_file [file join $folder blocks gg_dda report.json] "gg_dda.area_um2" "gg_dda.width_um"
 expect_failure generator_no_area [generate $folder --without-model] "no gg_dda.area_um2"
