@@ -164,3 +164,77 @@ Held on the first circuit at the four corners it was built for, with signoff run
      - lesser
      - ``make crossings``, outside CI, through a configuration that includes the project's.
      - the Crossings section of the Review figures
+
+Fourth review
+-------------
+
+Held after the specification was built, on the landed macro with the core extracted: each finding below, and
+the plan's own item of drawing the other blocks, with its fix. Their runs are those of the clean-clone
+``.ci/run`` of 2026-12-24 00:10 UTC (commit 1100273) (``make``, then ``make test``), in which all five blocks are drawn and the macro's
+benches simulate their extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ``make`` on a clean clone stopped at once: ``tone tt: layout of gg_dda: there is no file
+       build/layout/gg_dda.gds``. The main job built the logic but not the layout its benches simulate.
+     - serious
+     - ``make`` draws every layout (``make gds``: the blocks first, the macro last) before it simulates;
+       ``make gds`` fails where a script wrote no GDS. ``.ci/run`` runs ``make`` on its clean checkout, then
+       ``make test``.
+     - the clean-clone ``.ci/run`` of 2026-12-24 00:10 UTC (commit 1100273) with an empty HOME: ``make`` drew six layouts and ran ``tone``
+       at tt (gain 29.947), then ``make test`` passed
+   * - Cc's MIM units reached over the first mirror-load row: the two Y-side load units lay about 65 % under
+       MIM and metal 3/4, the X side only at its edges, and OUT's plate coupled 48.8 fF to X.
+     - serious
+     - Cc beside the arrays, below the NMOS ring; no matched device under MIM or under metal 3/4. The core's
+       script reports the cover of MIM, metal 3 and metal 4 over every unit of every matched device and
+       fails where it cannot measure; it also extracts X and Y and their couplings.
+     - ``make gds``: cover 0.000 um^2 of capm, metal 3 and metal 4 on S1, S2, F1, F2, TS, TF, TO, LX, LY and
+       MO; ``signoff run signoff/gg_dda.toml``: drc, lvs, its planted fault caught; X and Y in the Review
+       figures (OUT to X 6.2 fF, from 48.8); every locked row met on the new extraction. X's and Y's totals
+       (1257.6 and 1486.7 fF) do not agree within 10 %, by what each node drives: listed in
+       ``signoff/pending`` as xy_capacitance_balance
+   * - The four other blocks were schematics with estimated wire loads, the nets between blocks had no
+       parasitics, and the macro had no layout, no abstract and an estimated area.
+     - serious
+     - ``layout/gg_bias.tcl``, ``gg_fbstring.tcl``, ``gg_dac.tcl`` and ``gg_comp.tcl`` in the core's style,
+       with the matching each needs; each block's own configuration and row on its extraction;
+       ``layout/gg_analog.tcl`` places and wires the five, with rings, shielded FB and REF and every port
+       at the edge, and Magic writes its LEF.
+     - ``signoff run`` of gg_bias (bias_reference_drawn), gg_comp (comparator_offset_mean_drawn, its
+       cross-couple fault caught), gg_dac (dnl_drawn, code0_drawn, code127_drawn, its tap-via fault
+       caught), gg_fbstring (fb_thevenin_string, its tap-gate fault caught) and gg_analog (drc, lvs, lef,
+       offset_after_trim_macro 0.109 mV at tt on the macro's own extraction); every locked row met with
+       the five blocks extracted
+   * - ``dac`` and ``comp`` loaded REF with 50 fF, where the extracted core presents 4.4 pF.
+     - lesser
+     - 4.4 pF on REF in ``dac``, ``comp`` and the comparator-noise deck.
+     - ``dac``: ref_thevenin, dac_code0, dac_code127; ``comp``: comparator_offset_sigma and _mean
+   * - No bench ran a gain tap other than 4, though the datasheet stated 0.75 % steps.
+     - lesser
+     - ``taps``: every tap's closed-loop gain at the code calibrated on tap 4, at every corner; the datasheet's
+       tap table reads those runs.
+     - rows gain_tap0, gain_tap7, gain_tap_step_min, gain_tap_step_max (tap 0 28.98 to 29.20 V/V, tap 7 30.46 to 30.72 V/V, steps 0.698 to 0.752 % over the five corners)
+   * - The cal bench's figures hard-coded the 100 us supply ramp.
+     - lesser
+     - The deck passes its ramp time to the figures (``.csparam ramp_time``).
+     - ``tests/cal_figures.test.sp``; row done_time
+   * - ``dac_dnl`` ran at tt without mismatch (5e-5 LSB), so it could not fail for an analog reason.
+     - lesser
+     - dac_dnl_mismatch: the DNL over ten fixed-seed draws at tt, against the same 0.5 LSB.
+     - row dac_dnl_mismatch (0.027 to 0.038 LSB over the ten draws)
+   * - A "five times smaller drift" row would be fragile; the drift was not measured.
+     - lesser
+     - A calibration at 27 C with the code then held and the macro read at 0 C and 70 C, bounded by the
+       specification's +-0.75 mV, and the drift in uV/C in the datasheet.
+     - ``drift``: rows drift_residual_cold and drift_residual_hot (-0.106 to +0.072 mV at 0 C and -0.009 to +0.167 mV at 70 C over the five corners)
+   * - A comment in ``layout/gg_dda.tcl`` said "sources at both ends", false for odd finger counts.
+     - lesser
+     - The comment went.
+     - ``grep`` of ``layout/gg_dda.tcl`` finds no such comment

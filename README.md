@@ -4,10 +4,10 @@ gimgauge is a 1.2 V strain-gauge instrumentation amplifier macro for SKY130 (sky
 At power-up it cancels its own offset and its Wheatstone bridge's imbalance together: a successive-approximation
 search moves a ratiometric 7-bit DAC on the V-- input of a differential difference amplifier (DDA) until the
 output crosses a mid-supply tap. It is meant for an energy-harvested wireless strain sensor and draws about
-34 uA at 1.2 V.
+32 uA at 1.2 V. All five analog blocks are drawn, and the analog macro is a 747.5 x 527.5 um block with its LEF.
 
 ```
- bridge 4 x 1 kOhm, vexc 0.3 V        +--------------------- gg_dda (drawn) ----------------------+
+ bridge 4 x 1 kOhm, vexc 0.3 V        +-------------------------- gg_dda --------------------------+
  INP (0.15 V) ---------------------->| V++  sense pair     pfet_01v8_lvt, own tail               |
  INN (0.15 V) ---------------------->| V+-                          > nfet_01v8_lvt mirror -> CS -+--> OUT (20 pF)
  FB  (about VDD/60) ---------------->| V-+  feedback pair  pfet_01v8_lvt, own tail   Cc (MIM)     |
@@ -33,14 +33,18 @@ VDD, so the trimmed output sits at VDD/2 for the supply present during calibrati
 
 ## Blocks
 
-| block | file | ports |
+Every analog block is drawn by a short Magic script beside its schematic and signed off on its own
+(`signoff/gg_NAME.toml`: DRC, LVS, its C-only extraction and one row of its own); the macro's benches simulate
+those extractions.
+
+| block | schematic, layout | ports |
 |---|---|---|
-| bias | `cells/gg_bias.spice` | VDD VSS VBP |
-| amplifier (drawn) | `cells/gg_dda.spice`, `layout/gg_dda.tcl` | VDD VSS INP INN FB REF OUT VBP |
-| feedback string and gain trim | `cells/gg_fbstring.spice` | VDD VSS OUT FB GT0 GT1 GT2 |
-| offset DAC and mid-supply tap | `cells/gg_dac.spice` | VDD VSS D0 .. D6 REF MID |
-| comparator | `cells/gg_comp.spice` | VDD VSS CLK INP INN Q |
-| analog top | `cells/gg_analog.spice` | VDD VSS INP INN OUT GT0 GT1 GT2 D0 .. D6 CMP_CLK CMP_Q |
+| bias | `cells/gg_bias.spice`, `layout/gg_bias.tcl` | VDD VSS VBP |
+| amplifier | `cells/gg_dda.spice`, `layout/gg_dda.tcl` | VDD VSS INP INN FB REF OUT VBP |
+| feedback string and gain trim | `cells/gg_fbstring.spice`, `layout/gg_fbstring.tcl` | VDD VSS OUT FB GT0 GT1 GT2 |
+| offset DAC and mid-supply tap | `cells/gg_dac.spice`, `layout/gg_dac.tcl` | VDD VSS D0 .. D6 REF MID |
+| comparator | `cells/gg_comp.spice`, `layout/gg_comp.tcl` | VDD VSS CLK INP INN Q |
+| analog macro | `cells/gg_analog.spice`, `layout/gg_analog.tcl`, LEF in `build/lef/` | VDD VSS INP INN OUT GT0 GT1 GT2 D0 .. D6 CMP_CLK CMP_Q |
 | calibration logic | `rtl/gg_cal.sv`, `flow/` | clk rst_n cmp_q, code[6:0] cmp_clk done cal_err |
 | real-number model of the macro | `model/gg_macro.sv` | vdd inp inn (real) gt[2:0] clk rst_n, out (real) done cal_err |
 
@@ -51,60 +55,77 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 ## Results
 
 The datasheet (`doc/datasheet.md`) has every figure as min, typical and max over the five corners, each marked
-extracted core, schematic or model, with the area, the offset before trim, the residual against supply and the
-model's sweep. Its headline figures, from the `signoff run signoff/gimgauge.toml` of 2026-12-23 11:55 (the
-`make test` started at 11:45) and the `make cal-sweep` of 2026-12-23 12:11 (model), are below. "All corners"
-means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff,
-1.1 V, 70 C, passives high). The whole macro runs on transistors with the amplifier core from its C-only
-extraction and the logic in ngspice's d_cosim.
+with the netlist signoff simulated, with the area, the offset before trim, the residual against supply, the
+drift, the gain taps and the model's sweep. Its headline figures, from the clean-clone `.ci/run` of 2026-12-24
+started at 00:10 UTC (its `signoff run` of each configuration) and the `make cal-sweep` of 2026-12-23 12:11
+(model), are below. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot
+(1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The whole macro runs on transistors with all five
+analog blocks from their C-only extractions and the logic in ngspice's d_cosim; the kit's logic buffers that
+drive the pins in the benches come from the kit's SPICE.
 
 | figure | limit | result | from |
 |---|---|---|---|
-| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.162 to +0.045 mV | extracted core |
+| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.093 to +0.144 mV | extracted blocks |
+| the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | +0.109 mV | extracted macro |
 | residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model |
-| residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.180 to +0.176 mV | extracted core |
-| done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | extracted core |
-| supply current after calibration at tt, bridge excluded | <= 40 uA | 33.4 to 34.3 uA | extracted core |
-| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.96 at tt, 29.80 to 30.04 | extracted core |
-| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.087 to 0.129 % | extracted core |
+| residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.190 to +0.167 mV | extracted blocks |
+| residual offset after calibrating at 27 C, read at 0 C and 70 C (project) | within +-0.75 mV | -0.106 to +0.167 mV; drift 1.26 to 1.38 uV/C | extracted blocks |
+| done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | extracted blocks |
+| supply current after calibration at tt, bridge excluded | <= 40 uA | 31.7 to 32.1 uA | extracted blocks |
+| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.95 at tt, 29.78 to 30.03 | extracted blocks |
+| gain taps 0 to 7 (project) | steps 0.38 to 1.14 % | 28.98 to 30.72 V/V, steps 0.698 to 0.752 % | extracted blocks |
+| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.091 to 0.136 % | extracted blocks |
 | nonlinearity over +-15,000 microstrain after calibration | | <= 0.090 % of full scale | model |
-| phase margin and bandwidth into 20 pF | >= 55 deg, >= 20 kHz | 83.7 to 86.1 deg, 27.7 to 49.6 kHz | extracted core |
-| input noise at 1 kHz | <= 80 nV/rtHz | 50.4 to 57.1 nV/rtHz | extracted core |
-| CMRR at 50 Hz at the calibrated code, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 87.0 dB | extracted core |
-| CMRR at full-scale strain (+-9 mV after calibration, stretch) | >= 80 dB (project) | 60.2 to 68.0 dB | extracted core |
-| model's final code against the transistors' | within 1 code | 0 at four corners, 1 at tt | model and extracted core |
+| phase margin and bandwidth into 20 pF | >= 55 deg, >= 20 kHz | 83.7 to 86.1 deg, 27.3 to 49.1 kHz | extracted blocks |
+| input noise at 1 kHz | <= 80 nV/rtHz | 50.7 to 57.5 nV/rtHz | extracted blocks |
+| CMRR at 50 Hz at the calibrated code, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 90.0 dB | extracted blocks |
+| CMRR at full-scale strain (+-9 mV after calibration, stretch) | >= 80 dB (project) | 60.3 to 68.3 dB | extracted blocks |
+| model's final code against the transistors' | within 1 code | 0 at every corner | model and extracted blocks |
 | calibration logic: bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL around the model |
 | routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.21 ns | OpenROAD flow |
-| area: drawn core (LVS), other blocks estimated | | 74,409 um^2; about 104,000 um^2 in all | layout and estimate |
+| area of the analog macro, from its LVS | | 394,303 um^2 (747.5 x 527.5 um); the five blocks 249,679 um^2 | layout |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
-`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V), Y - X reaches -5.4 mV, outside the project's
-+-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. `signoff/pending` lists these three with their
-reasons and best figures. signoff prints the macro's rows as "on the schematic" because four blocks are not
-drawn yet; its notes name gg_dda as extracted. The hd Liberty's slowest corner is 1.28 V, so the flow's slack
-says nothing at 1.1 V; the transistor-level cal runs at the three 1.1 V corners are the evidence there. The
-Review figures give the figures behind each finding of the Design review, the noise split, the crossings and
-the run time of every bench.
+`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V, before the other blocks were drawn), Y - X reaches
+-5.4 mV, outside the project's +-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The core's
+mirror nodes X and Y, extracted, do not agree within 10 % in total (1257.6 and 1486.7 fF), by what each drives.
+`signoff/pending` lists these four with their reasons and best figures. signoff prints some of the macro's rows
+as "on the schematic" because the kit's logic buffers in those benches have no layout; its notes name them.
+The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V; the transistor-level cal
+runs at the three 1.1 V corners are the evidence there. The Review figures give the figures behind each finding
+of the Design review, the noise split, the drawn blocks, the crossings and the run time of every bench.
 
-### The drawn core
+### The drawn macro
 
-![gg_dda layout](doc/gg_dda_layout.png)
+![gg_analog layout](doc/gg_analog_layout.png)
 
-The core is 313 x 237 um, 74,409 um^2 (gg_dda.area_um2 from signoff's LVS in the `signoff run
-signoff/gg_dda.toml` of 2026-12-23, which passed DRC, LVS and the core's own headroom row). Four identical
-480/6 pair devices share one common-centroid array and n-well, the tails and the output-stage load are one
-interdigitated row, the 1600/4 mirror loads are common-centroid with the 1160/4 common-source device beside
-them at their finger width, and Cc is six 29 x 29 um MIM units over the NMOS. Every row ends in dummies.
+`layout/gg_analog.tcl` places the five drawn blocks and wires them with straight routes inside a VSS ring and a
+VDD ring on metal 4: the DAC across the top, turned so that REF drops into a 24 um gap beside the core; the
+feedback string, flipped, with FB and VDD level with the core's; the bias above the string; the comparator
+under it. FB and REF, the core's inputs, run short between VSS plates and guards; MID goes round the DAC (never
+over its resistor array) and enters the comparator's INN at one edge as OUT enters INP at the other. The code,
+gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies on the lower edge, and Magic
+writes the LEF (`build/lef/gg_analog.lef`). The macro is 747.5 x 527.5 um, 394,303 um^2 (gg_analog.area_um2 from
+signoff's LVS in the `signoff run signoff/gg_analog.toml` of the clean-clone `.ci/run` of 2026-12-24 00:10, which passed DRC, LVS, the LEF check and the calibration on the macro's own extraction).
+
+| block | area (um^2, from its own LVS in the same `.ci/run`) | matching drawn |
+|---|---|---|
+| core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row, 1600/4 mirror loads common-centroid beside the 1160/4 common-source device, Cc as six 29 x 29 um MIM units beside the arrays; no matched device under MIM or metal 3/4 |
+| feedback string gg_fbstring | 18,499 | the string's units in one row with dummies, taps in order, switch tree under the steps |
+| offset DAC gg_dac | 137,643 | one resistor array with a dummy ring, each step's parallel units spread across it, MID's divider interleaved with the string, MID's MIM in units |
+| comparator gg_comp | 3,081 | input pair cross-coupled common-centroid with dummies, latch and reset mirror images, INP and INN routed alike |
+| bias gg_bias | 4,833 | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated |
 
 ### The real-number model
 
 `model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
 measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
 DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
-with the cal deck's bridge and calibrates the macro on transistors. In the `signoff run` of 2026-12-23 11:55
-(extracted core) the final codes agreed at ss_cold, ss_hot, ff_hot and ff_hot_1v1 and differed by one code at tt
-(model 59, transistors 60), against the specification's one code: at tt the crossing lies 0.003 mV of REF from
-code 60. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
+with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of 2026-12-24 00:10
+(every block extracted) the final codes agreed at every corner (60, 59, 59, 60 and 59), against the
+specification's one code; in the run of 2026-12-23 11:55, with only the core extracted, they had differed by one
+code at tt, where the crossing lies 0.003 mV of REF from code 60. The sweep below ran on the model's parameters
+of 2026-12-23, before the other blocks were drawn. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
 and the bridge's arms. Its run of 2026-12-23 12:11 (11.6 minutes on six processes) met the residual and done limits in every one of the 5000
 draws, with residuals from -0.33 to +0.30 mV, no cal_err, and an INL of at most 0.090 % over +-15,000
 microstrain (model figures). The Real-number model note gives the equations and where each parameter comes
@@ -116,8 +137,8 @@ from, and the generated Calibration sweep record gives the sweep's figures.
 against a reference search, both end codes with cal_err, done 24 cycles after reset, one comparator strobe a
 bit in the second half of its second cycle, a reset mid-search) and a reset test in Icarus that counts outputs
 still unknown after reset. `flow/` takes the logic through the stock OpenROAD flow on sky130hd at 32.768 kHz
-with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the `signoff run`
-of 2026-12-23 11:55 the bench found 0 failures and 0 unknown outputs, and the routed block (135 cells) had no
+with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the clean-clone run
+of 2026-12-24 00:10 the bench found 0 failures and 0 unknown outputs, and the routed block had no
 DRC violation, 978 ns of setup slack and 0.21 ns of hold slack. The note Calibration logic: bench, reset test
 and flow gives their checks.
 
@@ -127,15 +148,19 @@ Two commands, from a clone on a machine with the kit and tools below:
 
 ```
 make          # the whole macro at tt: calibration, then the 1 kHz tone
-make test     # the project's own measurement tests, the core's layout, signoff run on every configuration
+make test     # the project's own measurement tests, the layouts, signoff run on every configuration
 ```
 
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
-`make test` is what `.ci/run` calls. It draws the core (`make gds`), runs `signoff run` on
-`signoff/gg_dda.toml` (the drawn core: DRC, LVS, extraction and its own row) and on `signoff/gimgauge.toml`
-(the macro, on the extracted core), and prints `signoff/pending`.
+`make` draws every layout first (`make gds`), since its benches simulate the blocks' extractions. `make test`
+is what `.ci/run` calls, after `make`. It draws the layouts, runs `signoff run` on each block's configuration
+(`signoff/gg_bias.toml`, `gg_comp.toml`, `gg_dac.toml`, `gg_dda.toml`, `gg_fbstring.toml`: DRC, LVS, extraction,
+the block's own row and its planted fault), on `signoff/gg_analog.toml` (the whole macro: DRC, LVS, its LEF and
+the calibration on its own extraction at tt) and on `signoff/gimgauge.toml` (the macro at every corner, on the
+blocks' extractions), and prints `signoff/pending`.
 
-`make layout` writes the core's GDS to `build/layout/` and redraws its picture, `doc/gg_dda_layout.png`.
+`make layout` writes every GDS to `build/layout/` and the macro's LEF to `build/lef/`, and redraws the pictures
+`doc/gg_NAME_layout.png`.
 `make crossings` runs each block's shortest bench once at the crossings of the specification's supply,
 temperature and process ranges that no locked corner holds (slow transistors with low passives, fast and cold,
 slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and stays out of CI.
@@ -157,7 +182,7 @@ The project needs the machine's ngspice 45 with XSPICE and its Icarus bridge (`i
 tclsh, GNU make, Magic, netgen, KLayout (the layout picture uses its Python module, `$PYTHON_EXE`) and the
 sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this
 project's machines, which runs the benches of `signoff/gimgauge.toml` at every corner and holds each figure to
-the specification's limits, and for the drawn core also runs DRC, LVS and extraction. Its last line is the
+the specification's limits, and for the drawn blocks and the macro also runs DRC, LVS, extraction and the LEF check. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, a clean run of the
 macro ends `SIGNOFF OPEN`.
 
@@ -169,11 +194,11 @@ and the hd standard cells' Liberty in the kit.
 | folder | contents |
 |---|---|
 | `cells/` | hand-written SPICE of each analog block |
-| `layout/` | the core's layout script and its picture's generator |
+| `layout/` | each block's layout script, the macro's, and the pictures' generator |
 | `rtl/` | calibration logic |
 | `benches/` | ngspice decks, one per bench, and the harness they share; `benches/model/` the model bench's block-run decks and the model's calibration and sweep benches; `benches/logic/` the logic bench and reset test |
-| `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group, the model bench and the sweep, the flow's figures, the datasheet's generator, its area estimate and its plots |
-| `signoff/` | the macro's and the drawn core's configurations, the specification's locked limits and the pending list |
+| `scripts/` | the tone bench's gain and THD from its waveform, the noise bench's split by device group, the model bench and the sweep, the flow's figures, the datasheet's generator and its plots |
+| `signoff/` | the macro's configuration (`gimgauge.toml`), each drawn block's, the drawn macro's (`gg_analog.toml`), the specification's locked limits and the pending list |
 | `flow/` | the calibration logic's OpenROAD flow configuration, constraints and run script |
 | `crossings/` | the configuration of the crossings, the script behind `make crossings` and its last table |
 | `tests/` | tests of the project's own measurements; their inputs in `tests/cases/`; planted faults in `tests/faults/` |

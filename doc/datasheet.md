@@ -16,7 +16,7 @@ for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V an
 | VSS | ground | |
 | INP, INN | analog input | bridge outputs, common mode near half the excitation (0.15 V) |
 | OUT | analog output | VDD/2 with no strain after calibration, 30 V/V on INP - INN, 20 pF load |
-| GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, each tap 0.75 % apart |
+| GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, adjacent taps about 0.75 % apart (see Gain trim) |
 | CLK | input | 32.768 kHz calibration clock |
 | RST_N | input | active-low reset; its release starts a calibration |
 | DONE | output | high once the calibration has ended, until the next reset |
@@ -50,60 +50,66 @@ new reset.
 
 ## Electrical characteristics
 
-Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-23 11:55 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
+Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-24 00:47 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
-mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column says what
-was simulated: "extracted core" means the amplifier core gg_dda from its C-only extraction and the bias,
-feedback string, DAC and comparator from their schematics; "schematic" means that the bench reaches no drawn
-block.
-signoff's own table calls every row of the macro "schematic", because four of its blocks are not drawn; the mark
-here follows the blocks that each bench reaches and the configuration's layout keys.
+mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column is what
+signoff simulated: "extracted" means all five analog blocks from the C-only extractions of their drawn layouts,
+and "extracted, kit cells from SPICE" the same with the kit's logic buffers (sky130_fd_sc_hd__buf_2, which
+drive the code and clock pins in the benches) from the kit's SPICE; the model's, the logic's and the flow's
+rows run no transistor netlist.
 
 | figure | runs | min | typ | max | unit | limit | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|
-| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.162 | -0.083 | 0.045 | mV | within +-0.75, specification | met | extracted core | R1 |
-| done after the supply crosses 1.1 V | 2 draws at each of 5 corners (typ: mean of the draws) | 0.816 | 0.824 | 0.831 | ms | <= 1.5, specification | met | extracted core | R1 |
-| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 33.35 | 33.81 | 34.26 | uA | <= 40, specification | met | extracted core | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 87.05 | 97.55 | 121.1 | dB | >= 80, specification | met | extracted core | R1 |
-| input noise density at 1 kHz | 5 corners | 50.41 | 50.59 | 57.06 | nV/rtHz | <= 80, specification | met | extracted core | R1 |
-| phase margin into 20 pF | 5 corners | 83.72 | 84.42 | 86.11 | deg | >= 55, specification | met | extracted core | R1 |
-| THD, 18 mV peak-to-peak at 1 kHz | 5 corners | 0.087 | 0.108 | 0.129 | % | <= 1.0, specification | met | extracted core | R1 |
-| closed-loop bandwidth into 20 pF | 5 corners | 27.66 | 36.69 | 49.57 | kHz | >= 20, specification | met | extracted core | R1 |
-| comparator offset, sigma | sigma of 30 draws at tt | 1.650 | 1.650 | 1.650 | mV | <= 3, specification | met | schematic | R1 |
-| DAC output at code 0 | tt | 4.000 | 4.000 | 4.000 | mV | 3.8 to 4.2, specification | met | schematic | R1 |
-| DAC output at code 127 | tt | 35.75 | 35.75 | 35.75 | mV | 35.0 to 36.5, specification | met | schematic | R1 |
-| DAC DNL | tt | 5.1e-05 | 5.1e-05 | 5.1e-05 | LSB | <= 0.5, specification | met | schematic | R1 |
-| gain at 1 kHz, tap 4 | tt | 29.96 | 29.96 | 29.96 | V/V | 29.4 to 30.6, specification | met | extracted core | R1 |
-| gain at 1 kHz, tap 4 | 5 corners | 29.80 | 29.96 | 30.04 | V/V | 28.8 to 31.2, specification | met | extracted core | R1 |
-| bias reference current after start-up | 5 corners | 0.826 | 1.038 | 1.369 | uA | >= 0.1, specification | met | extracted core | R1 |
-| model's final code against the transistors' | 5 corners | 0 | 1.000 | 1.000 | codes | <= 1, specification | met | model | R1 |
+| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.093 | -0.019 | 0.144 | mV | within +-0.75, specification | met | extracted, kit cells from SPICE | R1 |
+| done after the supply crosses 1.1 V | 2 draws at each of 5 corners (typ: mean of the draws) | 0.816 | 0.824 | 0.831 | ms | <= 1.5, specification | met | extracted, kit cells from SPICE | R1 |
+| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 31.71 | 31.89 | 32.07 | uA | <= 40, specification | met | extracted, kit cells from SPICE | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.98 | 104.3 | 122.2 | dB | >= 80, specification | met | extracted | R1 |
+| input noise density at 1 kHz | 5 corners | 50.69 | 50.89 | 57.51 | nV/rtHz | <= 80, specification | met | extracted | R1 |
+| phase margin into 20 pF | 5 corners | 83.68 | 84.40 | 86.12 | deg | >= 55, specification | met | extracted | R1 |
+| THD, 18 mV peak-to-peak at 1 kHz | 5 corners | 0.091 | 0.114 | 0.136 | % | <= 1.0, specification | met | extracted, kit cells from SPICE | R1 |
+| closed-loop bandwidth into 20 pF | 5 corners | 27.30 | 36.29 | 49.09 | kHz | >= 20, specification | met | extracted | R1 |
+| comparator offset, sigma | sigma of 30 draws at tt | 1.388 | 1.388 | 1.388 | mV | <= 3, specification | met | extracted, kit cells from SPICE | R1 |
+| DAC output at code 0 | tt | 4.000 | 4.000 | 4.000 | mV | 3.8 to 4.2, specification | met | extracted | R1 |
+| DAC output at code 127 | tt | 35.75 | 35.75 | 35.75 | mV | 35.0 to 36.5, specification | met | extracted | R1 |
+| DAC DNL | tt | 5.2e-05 | 5.2e-05 | 5.2e-05 | LSB | <= 0.5, specification | met | extracted | R1 |
+| gain at 1 kHz, tap 4 | tt | 29.95 | 29.95 | 29.95 | V/V | 29.4 to 30.6, specification | met | extracted, kit cells from SPICE | R1 |
+| gain at 1 kHz, tap 4 | 5 corners | 29.78 | 29.95 | 30.03 | V/V | 28.8 to 31.2, specification | met | extracted, kit cells from SPICE | R1 |
+| bias reference current after start-up | 5 corners | 0.809 | 1.023 | 1.353 | uA | >= 0.1, specification | met | extracted | R1 |
+| model's final code against the transistors' | 5 corners | 0 | 0 | 0 | codes | <= 1, specification | met | model | R1 |
 | calibration logic bench, failures | tt | 0 | 0 | 0 | failures | <= 0, specification | met | RTL around the model | R1 |
 | logic outputs unknown after reset | tt | 0 | 0 | 0 | outputs | <= 0, specification | met | RTL around the model | R1 |
 | routed logic, DRC violations | tt | 0 | 0 | 0 | violations | <= 0, specification | met | routed logic | R1 |
 | routed logic, setup slack | tt | 978.4 | 978.4 | 978.4 | ns | >= 0, specification | met | routed logic | R1 |
 | routed logic, hold slack | tt | 0.209 | 0.209 | 0.209 | ns | >= 0, specification | met | routed logic | R1 |
-| input noise, 1 Hz to 2 kHz | 5 corners | 2.668 | 2.668 | 2.926 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted core | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 87.05 | 97.55 | 121.1 | dB | >= 95 (stretch), specification | missed (stretch) | extracted core | R1 |
-| feedback pair's source-drain headroom | 5 corners | 167.0 | 264.4 | 310.5 | mV | >= 140, project | met | extracted core | R1 |
-| feedback pair's source-drain headroom | ff_hot at 1.1 V | 169.6 | no tt run | 169.6 | mV | >= 140, project | met | extracted core | R1 |
-| sense tail's source-drain headroom | 5 corners | 306.0 | 488.5 | 692.0 | mV | >= 150, project | met | extracted core | R1 |
-| comparator offset, mean | mean of 30 draws at tt | -0.216 | -0.216 | -0.216 | mV | within +-1.5, project | met | schematic | R1 |
-| gain at 1 kHz over draws | 10 draws at tt (typ: mean of the draws) | 29.49 | 29.93 | 30.28 | V/V | 28.8 to 31.2, project | met | extracted core | R1 |
-| CMRR at 50 Hz, at the calibrated code | 5 corners | 94.02 | 102.8 | 102.8 | dB | >= 80, project | met | extracted core | R1 |
-| CMRR at 50 Hz, at the calibrated code | ff_hot at 1.1 V | 94.81 | no tt run | 94.81 | dB | >= 80, project | met | extracted core | R1 |
-| gain at 1 kHz over draws | 10 draws at ff_hot_1v1 | 29.39 | no tt run | 30.10 | V/V | 28.8 to 31.2, project | met | extracted core | R1 |
-| loop gain T0 at 1 Hz | 5 corners | 25.07 | 33.66 | 35.92 | V/V | >= 20, project | met | extracted core | R1 |
-| mirror balance Y - X | 5 corners | -2.957 | -2.957 | 0.088 | mV | within +-3.5, project | met | extracted core | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 84.46 | no tt run | 113.3 | dB | >= 80, project | met | extracted core | R1 |
-| CMRR at 50 Hz, +-9 mV of DC input after calibration | 5 corners | 60.19 | 63.52 | 68.04 | dB | >= 80 (stretch), project | missed (stretch) | extracted core | R1 |
-| FB's Thevenin resistance at 1 kHz | 5 corners | 6.787 | 7.705 | 9.044 | kOhm | <= 10, project | met | extracted core | R1 |
-| REF's Thevenin resistance at 1 kHz, worst code | 5 corners | 6.336 | 7.128 | 8.290 | kOhm | <= 10, project | met | schematic | R1 |
-| CMRR at 50 Hz, at the calibrated code | ss_cold at 1.3 V | 99.90 | no tt run | 99.90 | dB | >= 80, project | met | extracted core | R1 |
-| residual offset, calibrated at 1.2 V, read at 1.1 V | 5 corners at 1.2 V | -0.006 | 0.176 | 0.176 | mV | within +-0.75, project | met | extracted core | R1 |
-| residual offset, calibrated at 1.2 V, read at 1.3 V | 5 corners at 1.2 V | -0.180 | 0.060 | 0.060 | mV | within +-0.75, project | met | extracted core | R1 |
-| input offset before trim, code 64 | 5 corners | 1.069 | 1.126 | 1.181 | mV | within +-15, project | met | extracted core | R1 |
-| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | -0.017 | 1.123 | 1.988 | mV | within +-15, project | met | extracted core | R1 |
+| input noise, 1 Hz to 2 kHz | 5 corners | 2.679 | 2.679 | 2.943 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.98 | 104.3 | 122.2 | dB | >= 95 (stretch), specification | missed (stretch) | extracted | R1 |
+| feedback pair's source-drain headroom | 5 corners | 166.9 | 264.4 | 310.5 | mV | >= 140, project | met | extracted | R1 |
+| feedback pair's source-drain headroom | ff_hot at 1.1 V | 169.5 | no tt run | 169.5 | mV | >= 140, project | met | extracted | R1 |
+| sense tail's source-drain headroom | 5 corners | 306.8 | 489.2 | 692.9 | mV | >= 150, project | met | extracted | R1 |
+| comparator offset, mean | mean of 30 draws at tt | 0.124 | 0.124 | 0.124 | mV | within +-1.5, project | met | extracted, kit cells from SPICE | R1 |
+| gain at 1 kHz over draws | 10 draws at tt (typ: mean of the draws) | 29.80 | 30.01 | 30.17 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 5 corners | 92.53 | 105.1 | 108.3 | dB | >= 80, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | ff_hot at 1.1 V | 99.08 | no tt run | 99.08 | dB | >= 80, project | met | extracted | R1 |
+| gain at 1 kHz over draws | 10 draws at ff_hot_1v1 | 29.65 | no tt run | 30.00 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
+| loop gain T0 at 1 Hz | 5 corners | 24.58 | 33.05 | 35.32 | V/V | >= 20, project | met | extracted | R1 |
+| mirror balance Y - X | 5 corners | -3.219 | -3.219 | -0.142 | mV | within +-3.5, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 90.76 | no tt run | 128.0 | dB | >= 80, project | met | extracted | R1 |
+| CMRR at 50 Hz, +-9 mV of DC input after calibration | 5 corners | 60.30 | 63.61 | 68.33 | dB | >= 80 (stretch), project | missed (stretch) | extracted | R1 |
+| FB's Thevenin resistance at 1 kHz | 5 corners | 6.786 | 7.705 | 9.044 | kOhm | <= 10, project | met | extracted | R1 |
+| DAC DNL over draws | 10 draws at tt (typ: mean of the draws) | 0.027 | 0.032 | 0.038 | LSB | <= 0.5, project | met | extracted | R1 |
+| REF's Thevenin resistance at 1 kHz, worst code | 5 corners | 6.372 | 7.168 | 8.338 | kOhm | <= 10, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | ss_cold at 1.3 V | 100.6 | no tt run | 100.6 | dB | >= 80, project | met | extracted | R1 |
+| residual offset, calibrated at 1.2 V, read at 1.1 V | 5 corners at 1.2 V | -0.018 | 0.167 | 0.167 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
+| residual offset, calibrated at 1.2 V, read at 1.3 V | 5 corners at 1.2 V | -0.190 | 0.053 | 0.053 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
+| input offset before trim, code 64 | 5 corners | 1.061 | 1.118 | 1.171 | mV | within +-15, project | met | extracted | R1 |
+| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | 0.238 | 0.898 | 1.541 | mV | within +-15, project | met | extracted | R1 |
+| gain at 1 kHz, tap 0 | 5 corners | 28.98 | 29.11 | 29.20 | V/V | 27.95 to 30.28, project | met | extracted | R1 |
+| gain at 1 kHz, tap 7 | 5 corners | 30.46 | 30.64 | 30.72 | V/V | 29.47 to 31.93, project | met | extracted | R1 |
+| smallest step between adjacent taps | 5 corners | 0.698 | 0.718 | 0.721 | % | >= 0.38, project | met | extracted | R1 |
+| largest step between adjacent taps | 5 corners | 0.727 | 0.749 | 0.752 | % | <= 1.14, project | met | extracted | R1 |
+| residual offset, calibrated at 27 C, read at 0 C | 5 corners | -0.106 | 0.072 | 0.072 | mV | within +-0.75, project | met | extracted | R1 |
+| residual offset, calibrated at 27 C, read at 70 C | 5 corners | -0.009 | 0.167 | 0.167 | mV | within +-0.75, project | met | extracted | R1 |
 
 Every row of the configuration is in the table.
 
@@ -115,11 +121,11 @@ of +0.45 mV. The DAC can cancel -15.75 to +16 mV.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, code 64 | 1.126 | 1.069 | 1.166 | 1.181 | 1.150 | mV | extracted core |
+| input offset before trim, code 64 | 1.118 | 1.061 | 1.159 | 1.171 | 1.136 | mV | extracted |
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, code 64 | 10 draws at tt | -0.017 | 1.123 | 1.988 | 0.642 | mV | extracted core |
+| input offset before trim, code 64 | 10 draws at tt | 0.238 | 0.898 | 1.541 | 0.420 | mV | extracted |
 
 ## Residual offset against supply
 
@@ -130,8 +136,36 @@ limit is the specification's residual limit.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| residual offset, calibrated at 1.2 V, read at 1.1 V | 0.176 | 0.145 | 0.007 | -0.006 | 0.004 | mV | extracted core |
-| residual offset, calibrated at 1.2 V, read at 1.3 V | 0.060 | 0.029 | -0.146 | -0.180 | -0.164 | mV | extracted core |
+| residual offset, calibrated at 1.2 V, read at 1.1 V | 0.167 | 0.137 | 6.6e-04 | -0.018 | -0.009 | mV | extracted, kit cells from SPICE |
+| residual offset, calibrated at 1.2 V, read at 1.3 V | 0.053 | 0.023 | -0.151 | -0.190 | -0.175 | mV | extracted, kit cells from SPICE |
+
+## Offset drift
+
+The `drift` bench calibrates the whole macro at 27 C, holds the code and reads (OUT - VDD/2)/30 at 0 C and at
+70 C, at each corner's process and supply. The limit on each reading is the specification's offset limit; the
+drift is the slope between the two readings.
+
+| corner | at 0 C (mV) | at 70 C (mV) | drift (uV/C) |
+|---|---|---|---|
+| tt | 0.072 | 0.167 | 1.355 |
+| ss_cold | -0.094 | 6.6e-04 | 1.348 |
+| ss_hot | -0.094 | 6.6e-04 | 1.348 |
+| ff_hot | -0.006 | 0.082 | 1.264 |
+| ff_hot_1v1 | -0.106 | -0.009 | 1.381 |
+
+## Gain trim
+
+GT2 to GT0 select one of eight taps of the feedback string. The `taps` bench calibrates on tap 4 and then
+reads the closed-loop gain at 1 kHz on every tap at that code, at every corner; the steps are the ratios of
+adjacent taps.
+
+| corner | tap 0 | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 | step min (%) | step max (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 29.11 | 29.32 | 29.53 | 29.74 | 29.96 | 30.18 | 30.41 | 30.64 | 0.718 | 0.749 |
+| ss_cold | 28.99 | 29.20 | 29.42 | 29.63 | 29.85 | 30.07 | 30.30 | 30.52 | 0.721 | 0.753 |
+| ss_hot | 29.20 | 29.41 | 29.62 | 29.83 | 30.05 | 30.27 | 30.49 | 30.72 | 0.713 | 0.744 |
+| ff_hot | 29.10 | 29.31 | 29.52 | 29.73 | 29.95 | 30.17 | 30.39 | 30.62 | 0.713 | 0.744 |
+| ff_hot_1v1 | 28.98 | 29.18 | 29.39 | 29.60 | 29.81 | 30.02 | 30.24 | 30.46 | 0.698 | 0.728 |
 
 ## Common-mode rejection
 
@@ -141,13 +175,13 @@ figure.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| CMRR at 50 Hz, at the calibrated code | 102.8 | 95.73 | 94.02 | 94.18 | 99.01 | dB | extracted core |
-| CMRR at 50 Hz, +-9 mV of DC input after calibration | 63.52 | 60.19 | 63.42 | 66.32 | 68.04 | dB | extracted core |
+| CMRR at 50 Hz, at the calibrated code | 105.1 | 96.39 | 94.74 | 92.53 | 108.3 | dB | extracted |
+| CMRR at 50 Hz, +-9 mV of DC input after calibration | 63.61 | 60.30 | 63.51 | 66.32 | 68.33 | dB | extracted |
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 87.05 | 97.55 | 121.1 | 10.75 | dB | extracted core |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 84.46 | 94.60 | 113.3 | 8.230 | dB | extracted core |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 89.98 | 104.3 | 122.2 | 10.91 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 90.76 | 101.7 | 128.0 | 9.504 | dB | extracted |
 
 ## Curves
 
@@ -164,24 +198,23 @@ spike of the code at the first decision is bits 6 and 5 crossing in the same 10 
 
 ## Area
 
-The amplifier core is drawn, and its area is the outline from LVS. The bias, feedback string, DAC and comparator
-are not drawn yet: each is estimated as the outline of its devices as the kit's generators draw them, times the
-drawn core's own ratio of area to device outline (2.14), which covers wells, guard rings, dummies and
-routing. MIM capacitors sit over the devices, so a block counts the larger of the two. The calibration logic is
-placed by the digital flow and is not in this total.
+Every block is drawn, and each area is its layout's outline from the LVS of its own sign-off run; the
+analog macro's is the outline of gg_analog, which places and wires the five blocks, from the LVS of the
+whole macro. The calibration logic is placed by the digital flow and is not in this total.
 
-| block | devices (um^2) | MIM (um^2) | area (um^2) | from |
-|---|---|---|---|---|
-| gg_bias | 604 | 0 | 1,293 | estimate |
-| gg_dda | 34,775 | 5,444 | 74,409 | LVS of the drawn block, R2 |
-| gg_fbstring | 2,070 | 0 | 4,428 | estimate |
-| gg_dac | 10,726 | 10,971 | 23,474 | estimate |
-| gg_comp | 175 | 0 | 374 | estimate |
-| analog blocks | | | 103,978 | drawn core and estimates |
+| block | area (um^2) | from |
+|---|---|---|
+| gg_bias | 4,833 | LVS, R3 |
+| gg_dda | 85,623 | LVS, R4 |
+| gg_fbstring | 18,499 | LVS, R5 |
+| gg_dac | 137,643 | LVS, R6 |
+| gg_comp | 3,081 | LVS, R7 |
+| the five blocks | 249,679 | their sum |
+| gg_analog, the analog macro | 394,303 | LVS, R2 |
 
 ## Model sweep
 
-From the model's sweep (R3).
+From the model's sweep (R8).
 
 | figure | value | unit |
 |---|---|---|
@@ -198,6 +231,11 @@ From the model's sweep (R3).
 
 | run | what | finished (UTC) | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-23 11:55 | PASS |
-| R2 | `signoff run signoff/gg_dda.toml` | 2026-12-23 11:46 | PASS |
-| R3 | make cal-sweep of 2026-12-23 12:11 UTC, model | | |
+| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-24 00:47 | PASS |
+| R2 | `signoff run signoff/gg_analog.toml` | 2026-12-24 00:18 | PASS |
+| R3 | `signoff run signoff/gg_bias.toml` | 2026-12-24 00:18 | PASS |
+| R4 | `signoff run signoff/gg_dda.toml` | 2026-12-24 00:27 | PASS |
+| R5 | `signoff run signoff/gg_fbstring.toml` | 2026-12-24 00:29 | PASS |
+| R6 | `signoff run signoff/gg_dac.toml` | 2026-12-24 00:25 | PASS |
+| R7 | `signoff run signoff/gg_comp.toml` | 2026-12-24 00:21 | PASS |
+| R8 | make cal-sweep of 2026-12-23 12:11 UTC, model | | |

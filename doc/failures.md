@@ -120,6 +120,58 @@ Figures from `signoff extract signoff/gg_dda.toml gg_dda` and `signoff run signo
   are ideal capacitors, which the LVS refuses. They were removed, as a drawn block's schematic should be, and
   the macro's benches simulate the core's extraction instead.
 
+## Whole macro drawn
+
+Met while drawing `layout/gg_analog.tcl`, each found by the script's own Magic DRC or by `signoff run
+signoff/gg_analog.toml` (lvs) in a working copy.
+
+- **Two blocks named a unit cell alike.** The comparator, the string and the bias each drew cells called
+  `inv_n` or `pair`; read into one library, Magic kept the first and placed it for the second ("cell
+  definition inv_n reused"), so the top would have held the wrong devices. Each block's script now gives every
+  cell it draws the block's name in front before it writes its GDS; only the kit's generated devices, alike in
+  name and content, are shared.
+- **The bias's resistor became res_generic_po.** The top read each block's GDS as editable cells and wrote them
+  again after its own DRC check, which loads a CIF style of its own, after which Magic writes no RPM layer
+  (as the string's note below found): LVS of the top counted the bias's resistor as res_generic_po. The top
+  reads every block readonly, so Magic writes each back as it was drawn, and writes its GDS before the check.
+- **Labels painted into the comparator.** The first script looked up each block's labels while routing, and
+  `load` of a block made it the edit cell, so the routes' labels and the LEF went to gg_comp. Every label the
+  routes use is now read before the top is opened.
+- **Stacked contacts failed met3.4 and met4.3.** Magic's via2 and via3 drawn on one spot, and metal 3 reaching
+  past a via2 in one direction only, left the cut's enclosure short. Successive cuts now step 0.6 um along the
+  wire, and the upper metal reaches 0.03 um past the cut in the other direction too.
+- **MID over the DAC's resistor array.** A straight metal 5 route from MID's pin (the array's outer edge) down
+  to the comparator crossed a few of the array's units and not their neighbours, which the rule on matched
+  devices under unequal cover forbids. MID goes round the DAC's left side on metal 3 instead.
+- **The string's pins moved to its right edge** (GT and VDD beside FB, after its redraw), where they face the
+  core. VDD now joins the core's VDD line across the gap, and GT comes down the gap on metal 4, across FB's
+  shields, then out along the string's lower edge.
+
+### The blocks
+
+- **The string's resistors came back as generic poly.** Its script wrote the GDS after `drc check`, which loads
+  a CIF style of its own; after it even `cif ostyle gdsii` writes no RPM layer (86/20), and LVS found 9
+  res_generic_po. The GDS is now written before the check.
+- **The core's planted LVS fault stopped being caught.** The first version of the core's X and Y report stopped
+  the script when a partner pair differed by more than 10 %, so the fault's `make gds` failed before LVS, which
+  signoff counts as no catch. The report marks such a pair instead of stopping; LVS refuses the miswired core.
+- **Magic's Tcl lacks `dict getdef` and `tcl::mathfunc::sum`,** and the core's report hit both; Magic still
+  exits 0 after such an error, so `make gds` now removes each GDS first and fails where a script wrote none.
+- **Ports inside the comparator and the bias.** Their first cuts labelled INP, INN, Q and VBP on metal 3 spines
+  inside the cell (INP 8 um in from the edge) and the rails on the rings. Each signal now runs out on its
+  metal 2 track to the cell's edge, INP and INN as mirror images, and the rails leave on metal 1 tabs.
+- **The comparator-noise deck probed a device of the schematic.** It read `@m.xdut.xmip...`, which the
+  extraction renames and draws as four 4/2 units. It now reads I_D and gm from the bench's own 16/2 copy of an
+  input device set to INP, TAIL and DP at the end of the integration.
+- **The DAC's VDD label sat 1.5 um inside its edge.** Its metal 2 stopped just above the inverters' VDD strap;
+  it now runs to the pin row and is labelled at the edge.
+- **The DAC's picture was 360 kB.** The picture's generator drew 1000 pixels across, which for a 194 x 709.5 um
+  cell made it 3697 pixels tall; it now draws 1000 pixels along the longer side (23 kB).
+- **The start-up bench read the bias's own device.** `@m.xbias.xp1` does not survive the extraction; the bench
+  reads the reference through its own copy of the output branch (12.5/8 PMOS into a 10/1 NMOS diode). Three
+  of its known-answer cases, whose stub is a lone PMOS diode on an ideal sink, now read 0.168 nA of 1 nA and
+  1.0025 uA of 1 uA; they stay in the test as listed misses.
+
 ## Calibration logic
 
 Bench faults met while writing the logic bench (`make logic`); the RTL needed no change.

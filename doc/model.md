@@ -18,8 +18,8 @@ and so on), so one compiled model serves every corner.
 
 ## Parameters
 
-The model bench measures every parameter at its corner in block runs on the extracted core and the
-schematics of the other blocks. The DDA runs with gg_bias, gg_fbstring at tap 4, 20 pF on OUT, the comparator
+The model bench measures every parameter at its corner in block runs on the blocks' extractions (in the
+run of 2026-12-23 below only the core was drawn; since 2026-12-24 all five are). The DDA runs with gg_bias, gg_fbstring at tap 4, 20 pF on OUT, the comparator
 as OUT's load and gg_dac for MID. Its bridge is balanced, and REF comes from a bench source through the DAC's
 Thevenin resistance at the code nearest the crossing.
 
@@ -39,8 +39,9 @@ ngspice's devices are silent in transient, so the comparator's noise is an estim
 input gives the integration time t_int (CLK's edge until the pair's drain DP falls to half the supply) and
 the input device's drain current and gm at its end. The pair's channel noise in weak inversion, 2qI_D a
 device, referred to the input and taken over the integrator's noise bandwidth 1/(2 t_int), gives
-vn_cmp^2 = 2 q I_D / (gm^2 t_int). It is 0.12 to 0.14 mV at the five corners, about 4 uV at the input, and
-leaves out the latch's own noise.
+vn_cmp^2 = 2 q I_D / (gm^2 t_int). It was 0.12 to 0.14 mV at the five corners with the comparator's schematic,
+and 0.100 to 0.118 mV on its extraction in the clean-clone run of 2026-12-24 00:10, about 4 uV at the input;
+it leaves out the latch's own noise.
 
 What the model leaves out: the DAC's differential nonlinearity (REF is a straight line between its ends; the
 `dac` bench reads 5e-5 LSB), the small difference between REF's gain and the input's gain (the two pairs'
@@ -59,7 +60,9 @@ transistors and prints code_model, code_tran and code_err = |code_model - code_t
 specification's row model_code holds to one code, with the parameters it measured. Any failed simulation,
 missing figure or garbled log stops it with a non-zero exit.
 
-Results of `signoff sim signoff/gimgauge.toml model -j 2` of 2026-12-23 (08:46), extracted core:
+In the clean-clone run of 2026-12-24 00:10, every block extracted, code_model and code_tran agreed at every
+corner (60, 59, 59, 60, 59) and cmp_vos was +0.26 to +0.56 mV. Results of `signoff sim signoff/gimgauge.toml
+model -j 2` of 2026-12-23 (08:46), extracted core:
 
 | corner | code_model | code_tran | code_err | gain | T0 | bandwidth (kHz) | vos (mV) | vn (nV/rtHz) | cmp_vos (mV) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -1,44 +1,48 @@
 # Review figures
 
 Each finding of the Design review, where its failing case and fix are kept, is covered by a bench row. Unless a
-line says otherwise, the figures below are from the `signoff run signoff/gimgauge.toml` of 2026-12-23 (07:11) at
-the five corners of the locked limits. The clean-clone `.ci/run` at 07:41 gave the same figures, and the row
-cmrr_cold_high_supply (99.9 dB), added in between. In that run the amplifier core gg_dda is simulated from its C-only
-extraction and the bias, feedback string, DAC and comparator from their schematics. signoff prints the macro's
-rows as "met on the schematic" because four of its blocks are not drawn yet; its notes list gg_dda as
-extracted. Draws are signoff's fixed-seed mismatch samples. Per-corner figures come from the same run's logs
-under `build/signoff/gimgauge/spec/`.
+line says otherwise, the figures below are from the clean-clone `.ci/run` of 2026-12-24 started at 00:10 UTC
+(commit 1100273; `make`, then `make test` with its `signoff run` of every configuration), at the five corners of
+the locked limits. In that run all five analog blocks are drawn and the macro's benches simulate their C-only
+extractions; only the kit's logic buffers (sky130_fd_sc_hd__buf_2) come from SPICE, which is why signoff
+prints some rows as "met on the schematic". Draws are signoff's fixed-seed mismatch samples. Per-corner figures
+come from the same run's logs under `build/signoff/gimgauge/spec/`.
 
 ## Findings and their runs
 
 | finding | run that covers it | figure | stands |
 |---|---|---|---|
-| PMOS flavour and headroom | `ac`, rows headroom_feedback_pair (every corner and ff, 70 C, 1.1 V with low passives), headroom_sense_tail | smallest of no input and +-9 mV at the calibrated code: feedback pair 264 / 310 / 264 / 207 / 167 mV (tt / ss_cold / ss_hot / ff_hot / ff_hot_1v1), 170 mV at ff, 70 C, 1.1 V with low passives; sense tail 488 / 306 / 407 / 692 / 542 mV | met, 27 mV of margin at ff_hot_1v1 |
-| mirror loads double the thermal noise | `noise`, row noise_1khz; split below | 50.6 / 51.6 / 56.5 / 50.4 / 57.1 nV/rtHz | met |
-| finite loop gain pulls the gain low | `ac` (a0_db, t0), rows loop_gain, gain_typical and gain | T0 33.7 / 33.2 / 35.9 / 29.9 / 25.1; tone gain 29.96 / 29.85 / 30.04 / 29.95 / 29.80 | met; T0 is now inside the budget's 20 to 100 |
-| Cc sized at the wrong corner | `ac`, rows bandwidth and phase_margin | bandwidth 36.7 / 27.7 / 29.5 / 49.6 / 28.6 kHz; phase margin 84.4 / 85.3 / 85.1 / 83.7 / 86.1 deg | met; the lowest bandwidth is at ss_cold |
-| comparator kick-back | `comp`, rows comparator_offset_sigma and comparator_offset_mean; `cal` row offset_after_trim | 30 draws at tt: sigma 1.65 mV, mean -0.22 mV; residual offset -0.162 to +0.045 mV over 10 cal runs | met |
+| PMOS flavour and headroom | `ac`, rows headroom_feedback_pair (every corner and ff, 70 C, 1.1 V with low passives), headroom_sense_tail | smallest of no input and +-9 mV at the calibrated code: feedback pair 264 / 310 / 264 / 207 / 167 mV (tt / ss_cold / ss_hot / ff_hot / ff_hot_1v1), 170 mV at ff, 70 C, 1.1 V with low passives; sense tail 489 / 307 / 408 / 693 / 543 mV | met, 27 mV of margin at ff_hot_1v1 |
+| mirror loads double the thermal noise | `noise`, row noise_1khz; split below | 50.9 / 51.9 / 56.9 / 50.7 / 57.5 nV/rtHz | met |
+| finite loop gain pulls the gain low | `ac` (a0_db, t0), rows loop_gain, gain_typical and gain | T0 33.0 / 32.5 / 35.3 / 29.4 / 24.6; tone gain 29.95 / 29.83 / 30.03 / 29.93 / 29.78 | met; T0 is inside the budget's 20 to 100 |
+| Cc sized at the wrong corner | `ac`, rows bandwidth and phase_margin | bandwidth 36.3 / 27.3 / 29.2 / 49.1 / 28.1 kHz; phase margin 84.4 / 85.3 / 85.1 / 83.7 / 86.1 deg | met; the lowest bandwidth is at ss_cold |
+| comparator kick-back | `comp`, rows comparator_offset_sigma and comparator_offset_mean; `cal` row offset_after_trim | 30 draws at tt: sigma 1.39 mV, mean +0.12 mV; residual offset -0.093 to +0.144 mV over 10 cal runs | met |
 | cal timing and t0 | `cal`, row done_time; `tests/cal_figures.test.sp` | done 0.824 / 0.816 / 0.816 / 0.831 / 0.816 ms after t0 | met |
-| DAC unit resistor | `dac`, rows dac_code0, dac_code127, dac_dnl, ref_thevenin | 4.000 mV, 35.750 mV, DNL 5e-5 LSB at tt; REF's Thevenin 7.1 / 8.0 / 8.3 / 6.3 / 8.3 kOhm, worst at code 127 | met |
-| the gain is a gm ratio | `ac` over 10 draws, rows gain_mismatch (tt) and gain_mismatch_low_supply (ff_hot_1v1) | 29.49 to 30.29 at tt, 29.39 to 30.10 at ff_hot_1v1 | met |
+| DAC unit resistor | `dac`, rows dac_code0, dac_code127, dac_dnl, dac_dnl_mismatch, ref_thevenin | 4.000 mV, 35.750 mV, DNL 5e-5 LSB at tt and 0.027 to 0.038 LSB over 10 draws; REF's Thevenin 7.2 / 8.0 / 8.3 / 6.4 / 8.3 kOhm, worst at code 127 | met |
+| the gain is a gm ratio | `ac` over 10 draws, rows gain_mismatch (tt) and gain_mismatch_low_supply (ff_hot_1v1) | 29.80 to 30.17 at tt, 29.65 to 30.00 at ff_hot_1v1 | met |
 | tails' ratio over mismatch (second review) | as above | as above | met |
 | feedback pair at ff, 70 C, 1.1 V (second review) | `ac`, row headroom_feedback_pair_low_supply, and the corner ff_hot_1v1 | 170 mV with low passives, 167 mV with high | met |
-| r3-1 the worst legal point had no corner | every row at ff_hot_1v1 | T0 25.1, gain 29.80 (29.39 to 30.10 over draws), CMRR 99.0 dB nominal and 86.7 dB worst of 10 draws | met |
-| r3-2 CMRR follows the mirror's balance | `ac` row mirror_balance; `cmrr` rows cmrr_corners, cmrr_mismatch_corners, cmrr_50hz | Y - X -2.96 / -2.43 / +0.09 / -2.64 / -0.16 mV; CMRR 102.8 / 95.7 / 94.0 / 94.2 / 99.0 dB nominal; worst of 10 draws 87.0 dB (tt), 84.5 dB (ss_hot), 86.7 dB (ff_hot_1v1) | met; stretch 95 dB missed |
+| r3-1 the worst legal point had no corner | every row at ff_hot_1v1 | T0 24.6, gain 29.78 (29.65 to 30.00 over draws), CMRR 108.3 dB nominal and 90.8 dB worst of 10 draws | met |
+| r3-2 CMRR follows the mirror's balance | `ac` row mirror_balance; `cmrr` rows cmrr_corners, cmrr_mismatch_corners, cmrr_50hz | Y - X -3.22 / -2.70 / -0.14 / -2.91 / -0.47 mV; CMRR 105.1 / 96.4 / 94.7 / 92.5 / 108.3 dB nominal; worst of 10 draws 90.0 dB (tt), 93.0 dB (ss_hot), 90.8 dB (ff_hot_1v1) | met, Y - X with 0.28 mV of margin at tt; stretch 95 dB missed |
 | r3-3 benches measured away from the calibrated point | `ac`, `cmrr` and `noise` search the code first; the code agrees with `tone`'s | code 60 / 59 / 59 / 60 / 59 in `ac`, `cmrr` and `tone` alike | met |
-| r3-4 noise bench aborts on an extracted core | `noise` on the extracted core; `tests/cases/amp_noise_renamed_dda.sp` | figures print at every corner with gg_dda extracted; the renamed-device case prints vn_1k_nv and vn_int_uv | met |
+| r3-4 noise bench aborts on an extracted core | `noise` on the extracted blocks; `tests/cases/amp_noise_renamed_dda.sp` | figures print at every corner with every block extracted; the renamed-device case prints vn_1k_nv and vn_int_uv | met |
 | r3-5 a 10 pF MIM cannot be drawn as one device | `signoff run signoff/gg_dda.toml`, drc and lvs | Cc as six 29 x 29 um units, DRC clean, LVS matched | met |
+| r4-1 `make` failed on a fresh clone | the clean-clone `.ci/run` above | `make` drew six layouts and ran `tone` at tt (gain 29.947, THD 0.114 %), then `make test` passed | met |
+| r4-2 Cc covered one side of the mirror | `make gds` (the core's cover report); `signoff run signoff/gg_dda.toml`; the X and Y table below | 0.000 um^2 of MIM, metal 3 and metal 4 over every matched device; OUT to X 6.2 fF, from 48.8 fF | met; X and Y's totals do not agree within 10 % (below) |
+| the four other blocks and the macro undrawn | `signoff run` of gg_bias, gg_comp, gg_dac, gg_fbstring and gg_analog | see The drawn blocks and the macro | met |
+| benches loaded REF with 50 fF, not the core's 4.4 pF | `dac`, `comp` | as in the DAC and comparator rows above | met |
+| only tap 4 was ever run | `taps`, rows gain_tap0, gain_tap7, gain_tap_step_min, gain_tap_step_max | tap 0 28.98 to 29.20, tap 7 30.46 to 30.72 V/V; steps 0.698 to 0.752 % | met |
+| drift not measured | `drift`, rows drift_residual_cold and drift_residual_hot (calibrated at 27 C, read at 0 C and 70 C) | -0.106 to +0.072 mV at 0 C, -0.009 to +0.167 mV at 70 C | met |
 
-The lesser findings stand as follows (figures from the `signoff run signoff/gimgauge.toml` of 2026-12-23
-11:45). `cal_err` clears on reset and is set only at an end code: the `logic` bench searches past both ends
-and at eight mid-range codes and resets mid-search, with 0 failures and 0 unknown outputs after reset. The
-residual after a calibration at 1.2 V is -0.006 to +0.176 mV with the supply moved to 1.1 V and -0.180 to
-+0.060 mV at 1.3 V (`supply` bench, extracted core), and the datasheet states it. The slow hd Liberty corner
-(1.28 V) says nothing at 1.1 V; the `flow` bench's 978 ns setup and 0.21 ns hold slack hold at the slow and
-fast hd corners, and the `cal` runs at ss_cold, ss_hot and ff_hot_1v1 (1.1 V) are the transistor-level
-evidence for the logic there, and they calibrated. FB's Thevenin resistance is 7.7 / 8.6 /
+The lesser findings of the earlier reviews stand as follows. `cal_err` clears on reset and is set only at an end
+code: the `logic` bench searches past both ends and at eight mid-range codes and resets mid-search, with 0
+failures and 0 unknown outputs after reset. The residual after a calibration at 1.2 V is -0.018 to +0.167 mV
+with the supply moved to 1.1 V and -0.190 to +0.053 mV at 1.3 V (`supply` bench), and the datasheet states it.
+The slow hd Liberty corner (1.28 V) says nothing at 1.1 V; the `flow` bench's 978 ns setup and 0.21 ns hold
+slack hold at the slow and fast hd corners, and the `cal` runs at ss_cold, ss_hot and ff_hot_1v1 (1.1 V) are
+the transistor-level evidence for the logic there, and they calibrated. FB's Thevenin resistance is 7.7 / 8.6 /
 9.0 / 6.8 / 9.0 kOhm (row fb_thevenin). CMRR at full-scale strain (+-9 mV of DC input after calibration) is
-60.2 to 68.0 dB, printed as the stretch row cmrr_full_scale against 80 dB.
+60.3 to 68.3 dB, printed as the stretch row cmrr_full_scale against 80 dB.
 
 ## Figures at the five corners
 
@@ -47,22 +51,22 @@ From the same run, nominal (no mismatch), at the calibrated code.
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 |
 |---|---|---|---|---|---|
 | code (`ac`, `cmrr`, `tone`) | 60 | 59 | 59 | 60 | 59 |
-| A0 (dB) | 60.4 | 60.3 | 61.0 | 59.4 | 57.9 |
-| loop crossover (kHz) | 30.3 | 23.4 | 24.9 | 39.8 | 24.0 |
-| Y - X (mV) | -2.96 | -2.43 | 0.09 | -2.64 | -0.16 |
-| CMRR at full scale, worse of +-9 mV (dB) | 63.5 | 60.2 | 63.4 | 66.3 | 68.0 |
-| THD, 18 mV peak-to-peak (%) | 0.108 | 0.129 | 0.101 | 0.087 | 0.102 |
-| integrated noise, 1 Hz to 2 kHz (uVrms) | 2.68 | 2.71 | 2.92 | 2.69 | 2.93 |
-| supply current after calibration, `tone` (uA) | 32.3 | 25.8 | 30.1 | 42.2 | 30.0 |
+| A0 (dB) | 60.3 | 60.1 | 60.8 | 59.2 | 57.7 |
+| loop crossover (kHz) | 30.0 | 23.0 | 24.6 | 39.3 | 23.6 |
+| Y - X (mV) | -3.22 | -2.70 | -0.14 | -2.91 | -0.47 |
+| CMRR at full scale, worse of +-9 mV (dB) | 63.6 | 60.3 | 63.5 | 66.3 | 68.3 |
+| THD, 18 mV peak-to-peak (%) | 0.114 | 0.136 | 0.105 | 0.091 | 0.106 |
+| integrated noise, 1 Hz to 2 kHz (uVrms) | 2.68 | 2.71 | 2.92 | 2.69 | 2.94 |
+| supply current after calibration, `tone` (uA) | 31.9 | 25.5 | 29.7 | 41.6 | 29.4 |
 
-The supply row holds at tt only: 33.4 to 34.3 uA over the two `cal` draws. At ff_hot the bias runs about 30 %
-high and the macro draws 43 to 44 uA, which no row bounds.
+The supply row holds at tt only: 31.7 to 32.1 uA over the two `cal` draws. At ff_hot the bias runs about 30 %
+high and the macro draws about 42 uA, which no row bounds.
 
 ## Noise at 1 kHz by device group
 
 Input-referred, nV/rtHz, from the `noise` bench's log in a `signoff sim signoff/gimgauge.toml noise --schematic`
-run of 2026-12-23 (the schematic names each device, the extraction does not). The extracted run gives the same
-totals within 0.3 nV/rtHz. The groups add in power; the flicker of the pairs and loads is inside their lines.
+run of 2026-12-23 (the schematic names each device, the extraction does not). The clean-clone run above, on
+every block's extraction, gives totals within 0.5 nV/rtHz of these. The groups add in power; the flicker of the pairs and loads is inside their lines.
 
 | group | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 |
 |---|---|---|---|---|---|
@@ -77,12 +81,43 @@ totals within 0.3 nV/rtHz. The groups add in power; the flicker of the pairs and
 | bridge | 4.1 | 3.9 | 4.4 | 4.4 | 4.4 |
 | total | 50.6 | 51.6 | 56.5 | 50.4 | 57.1 |
 
-## The drawn core
+## The drawn blocks and the macro
 
-`layout/gg_dda.tcl` draws the core in 313 x 237 um (gg_dda.area_um2 = 74,409 from signoff's LVS). The
-`signoff run signoff/gg_dda.toml` of 2026-12-23 passed Magic's and KLayout's DRC with no error, matched LVS,
-caught the planted layout fault, and gave the core's own feedback-pair headroom on its extraction as 273.8 mV
-(tt), 324.2 mV (ss_cold) and 180.5 mV (ff_hot_1v1), against 140 mV. The picture is `doc/gg_dda_layout.png`.
+Every block is drawn by its own script and signed off on its own; figures from the `signoff run` of each
+configuration in the clean-clone `.ci/run` of 2026-12-24 00:10, where every one ended SIGNOFF PASS.
+
+| configuration | DRC, LVS | area (um^2, LVS) | its own row on its extraction | planted layout fault |
+|---|---|---|---|---|
+| `signoff/gg_dda.toml` | clean; 16 devices, 8 ports | 85,623 | headroom_feedback_pair_core 273.8 / 324.2 / 180.5 mV (tt / ss_cold / ff_hot_1v1), >= 140 | sense_drain_swapped, caught by lvs |
+| `signoff/gg_fbstring.toml` | clean; 45 devices, 7 ports | 18,499 | fb_thevenin_string 7.70 / 8.61 / 9.04 kOhm, <= 10 | string_tap_gate_swapped, caught by lvs |
+| `signoff/gg_dac.toml` | clean; 2635 devices, 11 ports | 137,643 | dnl_drawn 5e-5 / 8e-6 / 0.0026 LSB, <= 0.5; code0_drawn 4.000 mV, code127_drawn 35.750 mV at tt | dac_tap_via_missing, caught by lvs |
+| `signoff/gg_comp.toml` | clean; 27 devices, 6 ports | 3,081 | comparator_offset_mean_drawn -0.39 mV over 30 draws at tt with OUT's and MID's loads, within +-1.5 | comp_cross_couple_opened, caught by lvs |
+| `signoff/gg_bias.toml` | clean; 19 devices, 3 ports | 4,833 | bias_reference_drawn 1.023 / 0.809 / 0.970 uA after 1 ms and 1 us supply ramps, 0.5 to 2 | (the start-up fault of the macro's configuration patches the bias) |
+| `signoff/gg_analog.toml` | clean; 2742 devices, 17 ports; LEF check passed | 394,303 (747.5 x 527.5 um) | offset_after_trim_macro 0.109 mV at tt, within +-0.75 | |
+
+The macro: `layout/gg_analog.tcl` places the five and wires them; Magic's and KLayout's DRC are clean, LVS
+matches the macro's schematic, the LEF check passes, and the calibration on the macro's own C-only extraction
+(the wires between the blocks included, 14.4 pF of wiring in all) leaves 0.109 mV of input offset at tt, done
+at 0.824 ms, 31.9 uA.
+
+### The core's cover and its mirror nodes
+
+The core's script measures, for every unit of every matched device, the area under MIM, metal 3 and metal 4:
+0.000 um^2 of each on S1, S2, F1, F2, TS, TF, TO, LX, LY and MO (`make gds`). It then runs Magic's flat C-only
+extraction, as signoff's, and reports the mirror nodes:
+
+| capacitance | X | Y | agree |
+|---|---|---|---|
+| in all | 1257.6 fF | 1486.7 fF | no: 16 % |
+| to OUT | 6.20 fF | 590.4 fF, of which Cc's units and their fringe 462.3 fF | no (Cc joins OUT and Y by design) |
+| to OUT, the top cell's wires alone | 6.05 fF | 8.15 fF | no: 2.1 fF apart |
+| to VSS | 752.5 fF, with the gates of both mirror loads | 396.8 fF, with the output device's gates | no, by what each node drives |
+| to the partner nets (X to INN and Y to INP, FB / REF, SS / SF, SF / SS, INP / INN, REF / FB, VDD) | 52.44, 52.36, 33.43, 23.12, 10.88, 10.96, 73.34 fF | 52.31, 52.27, 33.41, 22.76, 10.88, 10.84, 74.78 fF | within 0.0 to 1.9 % |
+
+Where X and Y see mirror images of the layout they agree within 1.9 %. Their totals and OUT's coupling do not
+agree within 10 %: X is the mirror's diode and carries the gates of all sixteen load units, Y drives the
+output device's gates and Cc's top plate, whose fringe to OUT is most of OUT's coupling, so the difference lies in the circuit rather than in the
+drawing; before the redraw OUT's plate coupled 48.8 fF to X. This stands open in `signoff/pending`.
 
 ## Crossings
 
@@ -124,24 +159,36 @@ high. The specification bounds it at 1.2 V and 27 C only, where it is 33.4 to 34
 
 ## Bench run times
 
-From the `make test` of 2026-12-23 11:45 in the working tree (unit tests, the layout, `signoff run` on both
-configurations) on 8 cores, one ngspice thread a run, as the time between a run's deck and the end of its log.
-The whole target took 10 min 22 s of wall time and 54 min of CPU time, against a budget of 150 core-minutes:
-the macro's rows 370 s and its three planted faults 200 s of wall time. `signoff run signoff/gg_dda.toml`
-took under a minute. Eight runs at once slow each one down, so a single run takes less than the longest below.
+From the clean-clone `.ci/run` of 2026-12-24 00:10 (commit 1100273) on 8 cores, one ngspice thread a run, as the
+time between a run's deck and the end of its log; for its first quarter hour a second sign-off run, two cores wide, shared
+the machine. The whole `.ci/run` (`make`, then `make test`: unit
+tests, the six layouts, `signoff run` on all seven configurations) took 37 min 07 s of wall time and 147.8 min of
+CPU time (8,765 s user, 105 s system, from `/usr/bin/time`). The `signoff run signoff/gimgauge.toml` within it
+took 765 s for its rows and 329 s for its three planted faults; its benches below add up to about 114
+core-minutes, under the budget of 150. On a 2-core machine, if its work divided evenly, the whole `.ci/run`
+would take about 148 / 2 = 74 minutes, inside CI's 120 (an estimate, not a run).
 
-| bench | runs | longest run | all runs |
-|---|---|---|---|
-| cal | 10 (2 draws at 5 corners) | 37 s | 334 s |
-| tone | 5 | 86 s | 371 s |
-| comp | 30 draws at tt | 26 s | 564 s |
-| ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 10 s | 225 s |
-| cmrr | 37 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot and ff_hot_1v1) | 10 s | 312 s |
-| dac | 5 | 50 s | 239 s |
-| startup | 5 | 26 s | 121 s |
-| noise | 5 | 9 s | 41 s |
-| supply | 5 (calibrated at 1.2 V) | 32 s | 146 s |
-| model (block runs, model and transistor calibration) | 5 | 67 s | 324 s |
-| logic | 1 | 1 s | 1 s |
-| flow (OpenROAD, 2 cores) | 1 | 72 s | 72 s |
-| faults (start-up at 5 corners, model at 5 corners, logic once) | 3 | 200 s wall | |
+| configuration | bench | runs | longest run | all runs |
+|---|---|---|---|---|
+| gimgauge | comp | 30 draws at tt | 59 s | 1389 s |
+| gimgauge | dac | 15 (5 corners, 10 draws at tt) | 95 s | 1311 s |
+| gimgauge | tone | 5 | 121 s | 591 s |
+| gimgauge | model (block runs, model and transistor calibration) | 5 | 121 s | 559 s |
+| gimgauge | cal | 10 (2 draws at 5 corners) | 59 s | 527 s |
+| gimgauge | cmrr | 37 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot and ff_hot_1v1) | 17 s | 500 s |
+| gimgauge | ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 20 s | 407 s |
+| gimgauge | startup | 5 | 47 s | 217 s |
+| gimgauge | supply | 5 (calibrated at 1.2 V) | 38 s | 189 s |
+| gimgauge | taps | 5 | 15 s | 72 s |
+| gimgauge | flow (OpenROAD, 2 cores) | 1 | 73 s | 73 s |
+| gimgauge | noise | 5 | 14 s | 61 s |
+| gimgauge | drift | 5 | 12 s | 54 s |
+| gimgauge | logic | 1 | 1 s | 1 s |
+| gimgauge | faults (start-up at 5 corners after `make gds`, model at 5 corners, logic once) | 3 | 329 s wall | |
+| gg_comp | comp_offset | 30 draws at tt | 34 s | 785 s |
+| gg_dac | dac | 3 | 85 s | 246 s |
+| gg_analog | cal, on the macro's own extraction | 1 | 53 s | 53 s |
+| gg_bias, gg_dda, gg_fbstring | bias_ramp, core, string | 3 each | 1 s | 6 s |
+
+Each block's configuration also extracts its layout and runs its planted fault through `make gds`, about 2
+minutes each; the macro's DRC took 49 s and its LVS 24 s.

@@ -53,8 +53,10 @@ Every figure comes from {{macro_run}}, at the five corners of the specification:
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column is what
-signoff simulated: "extracted" means all five analog blocks from the C-only extractions of their drawn layouts;
-the model's, the logic's and the flow's rows run no transistor netlist.
+signoff simulated: "extracted" means all five analog blocks from the C-only extractions of their drawn layouts,
+and "extracted, kit cells from SPICE" the same with the kit's logic buffers (sky130_fd_sc_hd__buf_2, which
+drive the code and clock pins in the benches) from the kit's SPICE; the model's, the logic's and the flow's
+rows run no transistor netlist.
 
 {{electrical}}
 
