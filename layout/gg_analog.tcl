@@ -111,21 +111,11 @@ proc transform {orient x y} {
 }
 
 # LEAVES
-# Each leaf's GDS, read as it is; its bounding box and the centre of each of its labels, in its own um.
 # Each leaf's GDS is read as it stands (readonly: written back byte for byte); every leaf names its own
-# cells after itself, so only the kit's generated devices, alike by name and content, are shared.
+# cells after itself, so only the kit's generated devices, alike by name and content, are shared. Its
+# bounding box and the centre of every label the routes use are read, in its own um, before the top is
+# opened.
 gds readonly true
-foreach leaf $leaves {
-    set path build/layout/$leaf.gds
-    if {![file exists $path]} { fail "there is no file $path: draw the leaves first" }
-    gds read $path
-    load $leaf
-    select top cell
-    set bbox($leaf) [lmap v [box values] {microns $v}]
-    select clear
-}
-
-# every label the routes use, read before the top is opened
 array set used {
     gg_dda {VDD VSS INP INN FB REF OUT VBP}
     gg_fbstring {VDD VSS OUT FB GT0 GT1 GT2}
@@ -134,7 +124,13 @@ array set used {
     gg_bias {VDD VSS VBP}
 }
 foreach leaf $leaves {
+    set path build/layout/$leaf.gds
+    if {![file exists $path]} { fail "there is no file $path: draw the leaves first" }
+    gds read $path
     load $leaf
+    select top cell
+    set bbox($leaf) [lmap v [box values] {microns $v}]
+    select clear
     foreach name $used($leaf) {
         box values 0 0 0 0
         if {[catch {findlabel $name}]} { fail "$leaf has no label $name" }
@@ -191,7 +187,7 @@ lassign [extent xbias] bias_x1 bias_y1 bias_x2 bias_y2
 if {$bias_y1 < $fb_y2 + $min_clear} { fail "the bias overlaps the string" }
 
 # the DAC turned, its REF over the gap, its lower edge block_gap above the row
-lassign [label_of gg_dac REF] dac_ref_x dac_ref_y
+lassign [label_of gg_dac REF] - dac_ref_y
 lassign [label_of gg_dac MID] - dac_mid_y
 set ref_x [expr {$fb_x1 - $mid_clear + $dac_mid_y - $dac_ref_y}]
 if {$ref_x - $guard_pitch < $fb_x2 + 4 * $gt_pitch || $ref_x + $guard_pitch + 1.0 > $dda_left} {
@@ -231,7 +227,6 @@ lassign [at xdda VDD] - vdd_y
 wire metal2 1.5 [expr {$fb_x2 - 0.3}] $vdd_y [expr {$dda_left + 2.2}] $vdd_y
 # REF: from the core's REF along metal 2 to ref_x, then up on metal 3 into the DAC's REF
 set ref_y [ay xdda REF]
-lassign [at xdac REF] - dac_ref_y
 set ref_top [expr {$dac_y1 + 4.0}]
 wire metal2 $wire $ref_x $ref_y [expr {$dda_left + 0.3}] $ref_y
 via via2 $ref_x $ref_y
@@ -260,8 +255,8 @@ wire metal2 $wire [expr {$bias_x2 - 0.3}] $vbp_y [expr {$dda_left + 0.3}] $vbp_y
 # the channel under it, then down on metal 4 into the comparator's INN
 lassign [at xdac MID] mid_x -
 set out_y [expr {$comp_y2 + 4.0}]
-lassign [at xcomp INN] inn_x inn_y
-lassign [at xcomp INP] inp_x inp_y
+lassign [at xcomp INN] - inn_y
+lassign [at xcomp INP] - inp_y
 set mid_over [expr {$dac_y2 + 2.5}]
 set mid_side [expr {$dac_x1 - 4.5}]
 set mid_under [expr {$row_top + 2.5}]
@@ -276,7 +271,7 @@ wire metal2 $wire [expr {$mid_x + 0.6}] $inn_y [expr {$comp_x1 + 0.3}] $inn_y
 
 # OUT: from the core's OUT foot at its lower left corner up its edge and along the string's lower edge on
 # metal 4, down into the comparator's INP beside MID, and up the string's left side into its OUT
-lassign [at xdda OUT] out_x out_foot
+lassign [at xdda OUT] out_x -
 lassign [at xfb OUT] fbo_x fbo_y
 set out_left [expr {$fb_x1 - $mid_clear / 2.0}]
 set out_rise [expr {$out_x + 1.0}]
@@ -293,7 +288,7 @@ wire metal4 $wire $out_left $fbo_y $fbo_via $fbo_y
 stack $fbo_via $fbo_y metal2 metal4 -1
 
 # EDGE
-# Everything drawn so far, plus the lines that leave the comparator below it, lies inside these bounds.
+# Everything drawn so far, and the comparator's VDD line below it, lies inside these bounds.
 set comp_vdd_y [expr {min($dda_bottom, $comp_y1) - 4.0}]
 set inner_x1 [expr {$mid_side - 1.5}]
 set inner_x2 [expr {max($dac_x2, $dda_right + 7.0) + 4.0}]
@@ -342,8 +337,7 @@ proc strap_out {x y ring_x layer} {
     stack $ring_x $y metal2 metal4
 }
 # core: its VDD line and its p-tap ring on the right
-lassign [at xdda VDD] - y
-strap_out [expr {$dda_right - 2.2}] $y $vdd_right metal2
+strap_out [expr {$dda_right - 2.2}] $vdd_y $vdd_right metal2
 strap_out [expr {$dda_right - 2.3}] [ay xdda VSS] $vss_right metal1
 # string, bias and comparator on the left
 strap_out [expr {$fb_x1 + 2.3}] [ay xfb VSS] $vss_left metal1

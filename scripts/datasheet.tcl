@@ -101,10 +101,10 @@ proc row_netlist {name} {
         }
         return [dict get $command_marks $bench]
     }
+    set known [dict create layout extracted configured extracted schematic $::schematic_mark]
     set marks {}
     foreach entry [dict get $values $name] {
         set mark [lindex $entry 2]
-        set known [dict create layout extracted configured extracted schematic $::schematic_mark]
         if {![dict exists $known $mark]} {
             fail "row $name: unknown netlist \"$mark\""
         }
@@ -283,8 +283,6 @@ proc electrical_table {} {
         } else {
             set typical_text [number $typical]
         }
-        set figure [dict get $fields figure]
-        set bench [lindex [split $figure .] 0]
         set unit [expr {[dict exists $fields unit] ? [dict get $fields unit] : ""}]
         lappend lines "| [dict get $labels $name] | $runs | [number $low] | $typical_text | [number $high] |\
             $unit | [limit_text $fields], [row_owner $name] | [row_status $name] | [row_netlist $name] |\
@@ -317,7 +315,6 @@ proc corner_table {names} {
             lappend cells $found
         }
         set fields [dict get $rows $name]
-        set bench [lindex [split [dict get $fields figure] .] 0]
         lappend lines "| [dict get $labels $name] | [join $cells { | }] | [dict get $fields unit] |\
             [row_netlist $name] |"
     }
@@ -352,7 +349,6 @@ proc draws_table {names} {
     foreach name $names {
         lassign [draws_line $name] count low mean high sigma
         set fields [dict get $rows $name]
-        set bench [lindex [split [dict get $fields figure] .] 0]
         lappend lines "| [dict get $labels $name] | [row_runs $name] | [number $low] | [number $mean] |\
             [number $high] | [number $sigma] | [dict get $fields unit] | [row_netlist $name] |"
     }
