@@ -148,9 +148,10 @@ foreach path $paths {
         incr failed
         continue
     }
-    # Expectations: FIGURE VALUE TOLERANCE [after CASE], FIGURE any, or fail FIGURE. A case that fails
-    # for a known reason stays in with a line "* miss REASON": it is printed as a listed miss and does
-    # not fail the test.
+    # Expectations: FIGURE VALUE TOLERANCE [after CASE], FIGURE any, or fail FIGURE. A case that misses
+    # its values for a known reason stays in with a line "* miss REASON": a value outside its tolerance is
+    # printed as a listed miss and does not fail the test; any other problem (a figure not printed, an
+    # unreadable expectation) still fails.
     set expects {}
     set miss ""
     foreach line [split [read_file $path] \n] {
@@ -198,7 +199,8 @@ foreach path $paths {
             lappend problems "unreadable expectation: $expect"
         }
     }
-    if {[llength $problems] && $miss ne ""} {
+    set off_value [lsearch -all -regexp $problems {^\w+ = \S+, expected }]
+    if {[llength $problems] && $miss ne "" && [llength $off_value] == [llength $problems]} {
         puts "miss $name ($seconds s): [join $problems {; }] (listed: $miss)"
         incr missed
     } elseif {[llength $problems]} {
