@@ -2,7 +2,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout test unit crossings plots datasheet clean
+.PHONY: all rtl gds layout test unit antenna crossings plots datasheet clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone. Its benches simulate the drawn blocks'
@@ -50,11 +50,19 @@ unit: rtl
 	tclsh tests/logic_bench.test.tcl
 	tclsh tests/flow_figures.test.tcl
 	tclsh tests/model_figures.test.tcl
+	tclsh tests/antenna_figures.test.tcl
 
 test: unit gds
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# ANTENNA
+# signoff runs no antenna rules on analog cells, so Magic checks the macro against the kit's ratios.
+antenna: gds
+	mkdir -p $(BUILD)/antenna
+	$(MAGIC) scripts/antenna.tcl < /dev/null > $(BUILD)/antenna/magic.log 2>&1
+	tclsh scripts/antenna_figures.tcl $(BUILD)/antenna/magic.log
 
 # CROSSINGS
 # Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md
