@@ -37,54 +37,8 @@ set gate_tracks {GT2 GB2 GT1 GB1 GT0 GB0}
 set ports {VDD VSS OUT FB GT0 GT1 GT2}
 
 # HELPERS
-snap internal
-proc grid {um} { return [expr {round($um * 200)}] }
-proc microns {internal} { return [expr {$internal / 200.0}] }
-# A Tcl error leaves Magic's exit status at 0, so failures exit here.
-proc fail {message} {
-    puts stderr "gg_fbstring: $message"
-    exit 1
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# Each metal reaches 0.06 past the cut's box in one direction (via.5a and its like).
-proc via {layer x y w h} {
-    set lower [dict get {via1 metal1 via2 metal2} $layer]
-    set upper [dict get {via1 metal2 via2 metal3} $layer]
-    rect $lower [expr {$x - $w/2.0}] [expr {$y - $h/2.0 - 0.06}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0 + 0.06}]
-    rect $upper [expr {$x - $w/2.0 - 0.06}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0 + 0.06}] [expr {$y + $h/2.0}]
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
-
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $name center $layer
-    set index [lsearch $::ports $name]
-    if {$index >= 0} { port make [expr {$index + 1}] }
-}
-
-# One generated device in a cell of its own; returns its size.
-proc generate {name device parameters} {
-    load $name
-    box values 0 0 0 0
-    magic::gencell sky130::$device device {*}$parameters
-    select cell device
-    set bounds [select bbox]
-    select clear
-    return [list [microns [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] [microns [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]]
-}
-
-proc place {cell x y} {
-    global size
-    lassign $size($cell) w h
-    box values [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]] [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]]
-    getcell $cell
-    select clear
-}
+set block gg_fbstring
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
 # Bounding box of a layer's paint inside a window of the top cell, or {} where there is none.
 # Magic selects paint only in expanded cells.
@@ -100,30 +54,14 @@ proc paint_box {layer x1 y1 x2 y2} {
 }
 
 # UNITS
-# guard 0: one ring goes around the block instead
-proc resistor {name device l} {
-    set p [sky130::${device}_defaults]
-    dict set p l $l
-    dict set p guard 0
-    return [generate $name $device $p]
-}
-# topc/botc: the gate contact on one side only, the other side left free for the stripes
-proc mos {name device w l nf top} {
-    set p [sky130::${device}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p topc $top
-    dict set p botc [expr {!$top}]
-    return [generate $name $device $p]
-}
-set size(r_top) [resistor r_top sky130_fd_pr__res_high_po_1p41 $top_l]
-set size(r_bottom) [resistor r_bottom sky130_fd_pr__res_high_po_1p41 $bottom_l]
-set size(r_step) [resistor r_step sky130_fd_pr__res_high_po_5p73 $step_l]
-set size(switch) [mos switch sky130_fd_pr__nfet_01v8_lvt $switch_w $switch_l $switch_nf 0]
-set size(inv_n) [mos inv_n sky130_fd_pr__nfet_01v8 $inv_wn $inv_l 1 1]
-set size(inv_p) [mos inv_p sky130_fd_pr__pfet_01v8 $inv_wp $inv_l 1 1]
+# guard 0: one ring goes around the block instead. topc/botc: the gate contact on one side only, the
+# other side left free for the stripes
+generate r_top sky130_fd_pr__res_high_po_1p41 l $top_l guard 0
+generate r_bottom sky130_fd_pr__res_high_po_1p41 l $bottom_l guard 0
+generate r_step sky130_fd_pr__res_high_po_5p73 l $step_l guard 0
+generate switch sky130_fd_pr__nfet_01v8_lvt w $switch_w l $switch_l nf $switch_nf guard 0 topc 0 botc 1
+generate inv_n sky130_fd_pr__nfet_01v8 w $inv_wn l $inv_l nf 1 guard 0 topc 1 botc 0
+generate inv_p sky130_fd_pr__pfet_01v8 w $inv_wp l $inv_l nf 1 guard 0 topc 1 botc 0
 
 load gg_fbstring
 box values 0 0 0 0
@@ -204,7 +142,7 @@ foreach net $row_tracks {
 set stripe_top {}
 foreach name [lsort [array names switches]] {
     set ux $switch_x($name)
-    place switch $ux $y_sw
+    place_centred switch $ux $y_sw
     lassign $switches($name) source drain gate
     set first [expr {$ux - $switch_nf / 2.0 * $stripe_pitch}]
     for {set s 0} {$s <= $switch_nf} {incr s} {
@@ -251,7 +189,7 @@ foreach {name cell} $res_list {
     lassign $size($cell) w h
     set ux [dict get $res_x $name]
     set y0 [expr {$y_top - $h}]
-    place $cell $ux [expr {$y0 + $h / 2.0}]
+    place_centred $cell $ux [expr {$y0 + $h / 2.0}]
     set reach [expr {min(2.5, $h / 2.0)}]
     set head($name,b) [paint_box metal1 [expr {$ux - $w / 2.0}] $y0 [expr {$ux + $w / 2.0}] [expr {$y0 + $reach}]]
     set head($name,t) [paint_box metal1 [expr {$ux - $w / 2.0}] [expr {$y_top - $reach}] [expr {$ux + $w / 2.0}] $y_top]
@@ -305,7 +243,7 @@ for {set k 0} {$k < 8} {incr k} {
 # the ring, the PMOS source to the VDD line, and a tap holds the well at VDD.
 proc inverter {cell x w net_in net_out supply} {
     global y_inv y_vdd gate_y stripe_pitch stripe_half size
-    place $cell $x $y_inv
+    place_centred $cell $x $y_inv
     set source [expr {$x - $stripe_pitch / 2.0}]
     set drain [expr {$x + $stripe_pitch / 2.0}]
     set h [lindex $size($cell) 1]
@@ -384,40 +322,12 @@ foreach end {b t} {
 }
 
 # RING
-# Tap band, contact and mcon stripes kept clear of the corners, metal 1 all round; tap stripes
-# below the switches and between them and the string keep every NMOS near a tap.
-proc ring {tap contact x1 y1 x2 y2} {
-    global ring_band
-    set b $ring_band
-    set sides [list \
-        [list [expr {$x1 - $b}] [expr {$y1 - $b}] [expr {$x2 + $b}] $y1] \
-        [list [expr {$x1 - $b}] $y2 [expr {$x2 + $b}] [expr {$y2 + $b}]] \
-        [list [expr {$x1 - $b}] [expr {$y1 - $b}] $x1 [expr {$y2 + $b}]] \
-        [list $x2 [expr {$y1 - $b}] [expr {$x2 + $b}] [expr {$y2 + $b}]]]
-    foreach side $sides {
-        lassign $side a1 b1 a2 b2
-        rect $tap $a1 $b1 $a2 $b2
-        if {$a2 - $a1 > $b2 - $b1} {
-            set ym [expr {($b1 + $b2) / 2.0}]
-            rect locali $a1 [expr {$ym - 0.085}] $a2 [expr {$ym + 0.085}]
-            rect $contact [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
-            rect viali [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
-        } else {
-            set xm [expr {($a1 + $a2) / 2.0}]
-            rect locali [expr {$xm - 0.085}] $b1 [expr {$xm + 0.085}] $b2
-            rect $contact [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
-            rect viali [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
-        }
-        rect metal1 $a1 $b1 $a2 $b2
-    }
-}
-ring psd psc 0 0 $inner_right $inner_top
+# Tap stripes below the switches and between them and the string keep every NMOS near a tap.
+ring psd 0 0 $inner_right $inner_top $ring_band
 # the stripes start beside the top units and meet the ring on the right
 set stripe_left [expr {[lindex $tap_x 0] - 1.5}]
 foreach ys [list $y_tap_low [expr {$y_bar + 1.5}]] {
-    rect psd $stripe_left [expr {$ys - $ring_band / 2.0}] $inner_right [expr {$ys + $ring_band / 2.0}]
-    rect locali $stripe_left [expr {$ys - 0.085}] [expr {$inner_right + $ring_band / 2.0}] [expr {$ys + 0.085}]
-    rect psc [expr {$stripe_left + 1.0}] [expr {$ys - 0.085}] [expr {$inner_right - 1.0}] [expr {$ys + 0.085}]
+    tap_stripe psd $stripe_left [expr {$ys - $ring_band / 2.0}] $inner_right [expr {$ys + $ring_band / 2.0}] [list 0 [expr {$ring_band / 2.0}]]
 }
 # VSS's port on a metal 1 stub from the ring to the left edge
 set y [expr {$inner_top / 2.0}]
@@ -429,19 +339,6 @@ pin VSS metal1 [expr {$edge_left + 0.3}] $y
 # the kit's output style writes no RPM, and the resistors would come back as generic poly.
 select top cell
 cif ostyle gdsii
-# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
-# all the blocks' GDS into one library without two cells of one name.
-foreach cell [cellname list allcells] {
-    if {$cell ne "gg_fbstring" && ![string match sky130_* $cell] && ![string match gg_fbstring_* $cell] && $cell ne "(UNNAMED)"} {
-        cellname rename $cell gg_fbstring_$cell
-    }
-}
-file mkdir [file dirname $gds_file]
-gds write $gds_file
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
-if {[info exists ::env(DRC_ALL)]} { foreach {why boxes} [drc listall why] { foreach b $boxes { puts "    $why [lmap v $b { microns $v }]" } } }
+write_gds gg_fbstring $gds_file
+drc_report
 quit -noprompt
