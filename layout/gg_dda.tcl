@@ -55,69 +55,10 @@ set ports {VDD VSS INP INN FB REF OUT VBP}
 set edge_pins {INP INN FB REF VBP}
 
 # HELPERS
-snap internal
-proc grid {um} { return [expr {round($um * 200)}] }
-proc microns {internal} { return [expr {$internal / 200.0}] }
-# A Tcl error leaves Magic's exit status at 0, so failures exit here.
-proc fail {message} {
-    puts stderr "gg_dda: $message"
-    exit 1
-}
-
+set block gg_dda
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 # Metal 3, metal 4 and MIM rectangles are kept for the cover report.
-set drawn {}
-proc rect {layer x1 y1 x2 y2} {
-    if {$layer in {metal3 metal4 mimcap}} {
-        lappend ::drawn [list $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
-    }
-    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# Each metal reaches 0.06 past the cut's box in one direction (via.5a and its like).
-proc via {layer x y w h} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
-    rect $lower [expr {$x - $w/2.0}] [expr {$y - $h/2.0 - 0.06}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0 + 0.06}]
-    rect $upper [expr {$x - $w/2.0 - 0.06}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0 + 0.06}] [expr {$y + $h/2.0}]
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
-
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $name center $layer
-    set index [lsearch $::ports $name]
-    if {$index >= 0} { port make [expr {$index + 1}] }
-}
-
-# One generated device in a cell of its own, centred in its bounding box; returns the box size.
-proc generate {name device parameters} {
-    load $name
-    box values 0 0 0 0
-    magic::gencell sky130::$device device {*}$parameters
-    select cell device
-    set bounds [select bbox]
-    select clear
-    return [list [microns [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] [microns [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]]
-}
-
-# guard 0: one ring goes around each array instead
-proc unit {name device w l nf} {
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    dict set parameters guard 0
-    return [generate $name $device $parameters]
-}
-
-proc place {cell x y} {
-    global size
-    lassign $size($cell) w h
-    box values [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]] [grid [expr {$x - $w/2.0}]] [grid [expr {$y - $h/2.0}]]
-    getcell $cell
-    select clear
-}
+set kept_layers {metal3 metal4 mimcap}
 
 # Symmetric row: half of each device's units on each side, an odd one in the middle.
 proc mirror_row {counts} {
@@ -156,13 +97,12 @@ array set kinds [list \
     cs_unit    [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $cs_nf] \
     cs_dummy   [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $dummy_nf] \
 ]
+# guard 0: one ring goes around each array instead
 foreach cell [array names kinds] {
-    set size($cell) [unit $cell {*}$kinds($cell)]
+    lassign $kinds($cell) device w l nf
+    generate $cell $device w $w l $l nf $nf guard 0
 }
-set capacitor [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set capacitor w $cc_side
-dict set capacitor l $cc_side
-set size(cc_unit) [generate cc_unit sky130_fd_pr__cap_mim_m3_1 $capacitor]
+generate cc_unit sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side
 
 load gg_dda
 box values 0 0 0 0
@@ -317,7 +257,7 @@ proc draw_row {name} {
         lassign $kinds($unit_cell) model w l nf
         set width [lindex $size($unit_cell) 0]
         set ux [expr {$x + $width / 2.0}]
-        place $unit_cell $ux $y
+        place_centred $unit_cell $ux $y
         if {$device ni {DP DN}} {
             set height [lindex $size($unit_cell) 1]
             lappend ::units [list $device [expr {$ux - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$ux + $width / 2.0}] [expr {$y + $height / 2.0}]]
@@ -397,7 +337,7 @@ set cc_boxes {}
 for {set c 0} {$c < $cc_units} {incr c} {
     set cx [expr {$xc + ($c - ($cc_units - 1) / 2.0) * $cc_pitch}]
     set cy [expr {$cc_bottom + $cc_bh / 2.0}]
-    place cc_unit $cx $cy
+    place_centred cc_unit $cx $cy
     lappend cc_boxes [list [expr {$cx - $cc_bw / 2.0}] $cc_bottom [expr {$cx + $cc_bw / 2.0}] $cc_top]
     rect metal4 [expr {$cx - $cc_bw / 2.0 + $plate_left}] $cy [expr {$cx + $cc_bw / 2.0 - $plate_right}] [expr {$bus_y + 0.5}]
     if {$c < $cc_units - 1} {
@@ -425,45 +365,13 @@ dict for {net list} $spans {
 }
 
 # RINGS
-# Tap band, contact and mcon stripes kept clear of the corners, metal 1 all round.
-proc ring {tap contact x1 y1 x2 y2} {
-    global ring_band
-    set b $ring_band
-    set sides [list \
-        [list [expr {$x1 - $b}] [expr {$y1 - $b}] [expr {$x2 + $b}] $y1] \
-        [list [expr {$x1 - $b}] $y2 [expr {$x2 + $b}] [expr {$y2 + $b}]] \
-        [list [expr {$x1 - $b}] [expr {$y1 - $b}] $x1 [expr {$y2 + $b}]] \
-        [list $x2 [expr {$y1 - $b}] [expr {$x2 + $b}] [expr {$y2 + $b}]]]
-    foreach side $sides {
-        lassign $side a1 b1 a2 b2
-        rect $tap $a1 $b1 $a2 $b2
-        if {$a2 - $a1 > $b2 - $b1} {
-            set ym [expr {($b1 + $b2) / 2.0}]
-            rect locali $a1 [expr {$ym - 0.085}] $a2 [expr {$ym + 0.085}]
-            rect $contact [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
-            rect viali [expr {$a1 + 1.0}] [expr {$ym - 0.085}] [expr {$a2 - 1.0}] [expr {$ym + 0.085}]
-        } else {
-            set xm [expr {($a1 + $a2) / 2.0}]
-            rect locali [expr {$xm - 0.085}] $b1 [expr {$xm + 0.085}] $b2
-            rect $contact [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
-            rect viali [expr {$xm - 0.085}] [expr {$b1 + 1.0}] [expr {$xm + 0.085}] [expr {$b2 - 1.0}]
-        }
-        rect metal1 $a1 $b1 $a2 $b2
-    }
-}
-proc tap_stripe {tap contact x1 x2 y} {
-    global ring_band
-    rect $tap $x1 [expr {$y - $ring_band / 2.0}] $x2 [expr {$y + $ring_band / 2.0}]
-    rect locali [expr {$x1 - $ring_band / 2.0}] [expr {$y - 0.085}] [expr {$x2 + $ring_band / 2.0}] [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 1.0}] [expr {$y - 0.085}] [expr {$x2 - 1.0}] [expr {$y + 0.085}]
-}
 set ring_inner_left [expr {$ring_left + $ring_band}]
 set ring_inner_right [expr {$ring_right - $ring_band}]
-ring psd psc $ring_inner_left [expr {$nmos_bottom - 1.0}] $ring_inner_right $nmos_top
-ring nsd nsc $ring_inner_left $pmos_bottom $ring_inner_right $pmos_top
+ring psd $ring_inner_left [expr {$nmos_bottom - 1.0}] $ring_inner_right $nmos_top $ring_band
+ring nsd $ring_inner_left $pmos_bottom $ring_inner_right $pmos_top $ring_band
 foreach tap $taps {
     lassign $tap type y
-    tap_stripe $type [expr {$type eq "psd" ? "psc" : "nsc"}] $ring_inner_left $ring_inner_right $y
+    tap_stripe $type $ring_inner_left [expr {$y - $ring_band / 2.0}] $ring_inner_right [expr {$y + $ring_band / 2.0}] [expr {$ring_band / 2.0}]
 }
 rect nwell [expr {$ring_left - 1.0}] [expr {$pmos_bottom - $ring_band - 1.0}] [expr {$ring_right + 1.0}] [expr {$pmos_top + $ring_band + 1.0}]
 # the rails' ports on metal 1 stubs from the rings to the left edge
@@ -553,22 +461,8 @@ foreach device {S1 S2 F1 F2 TS TF TO LX LY MO} {
 }
 
 # OUTPUT
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
-puts "size: [box width] x [box height]"
-# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
-# all the blocks' GDS into one library without two cells of one name.
-foreach cell [cellname list allcells] {
-    if {$cell ne "gg_dda" && ![string match sky130_* $cell] && ![string match gg_dda_* $cell] && $cell ne "(UNNAMED)"} {
-        cellname rename $cell gg_dda_$cell
-    }
-}
-file mkdir [file dirname $gds_file]
-gds write $gds_file
+drc_report
+write_gds gg_dda $gds_file
 
 # MIRROR LOADS
 # Magic's flat C-only extraction, as the sign-off's: X's and Y's capacitance to each net, and OUT's
