@@ -123,11 +123,11 @@ proc place_centred {cell x y} {
 }
 
 # OUTPUT
-# Every cell drawn here but the kit's generated devices takes the block's name, so that the macro reads
-# all the blocks' GDS into one library without two cells of one name.
+# Every cell drawn here but the kit's generated devices and the blocks' own (gg_*) takes the block's name
+# in front, so that the macro reads all the blocks' GDS into one library without two cells of one name.
 proc write_gds {cell file} {
     foreach other [cellname list allcells] {
-        if {$other ne $cell && ![string match sky130_* $other] && ![string match ${cell}_* $other] && $other ne "(UNNAMED)"} {
+        if {![string match sky130_* $other] && ![string match gg_* $other] && $other ne "(UNNAMED)"} {
             cellname rename $other ${cell}_$other
         }
     }
