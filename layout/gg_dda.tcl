@@ -97,7 +97,7 @@ array set kinds [list \
     cs_unit    [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $cs_nf] \
     cs_dummy   [list sky130_fd_pr__nfet_01v8_lvt $cs_w $cs_l $dummy_nf] \
 ]
-# guard 0: one ring goes around each array instead
+# guard 0: one ring goes around each array instead; size(cell) holds each unit's box
 foreach cell [array names kinds] {
     lassign $kinds($cell) device w l nf
     generate $cell $device w $w l $l nf $nf guard 0

@@ -55,7 +55,7 @@ proc paint_box {layer x1 y1 x2 y2} {
 
 # UNITS
 # guard 0: one ring goes around the block instead. topc/botc: the gate contact on one side only, the
-# other side left free for the stripes
+# other side left free for the stripes. size(cell) holds each unit's box.
 generate r_top sky130_fd_pr__res_high_po_1p41 l $top_l guard 0
 generate r_bottom sky130_fd_pr__res_high_po_1p41 l $bottom_l guard 0
 generate r_step sky130_fd_pr__res_high_po_5p73 l $step_l guard 0

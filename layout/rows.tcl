@@ -90,7 +90,7 @@ proc track_of {channel net} {
         if {$net in $slot} { return [lindex [dict get $slot_y $channel] $k] }
         incr k
     }
-    error "channel $channel has no track for $net"
+    fail "channel $channel has no track for $net"
 }
 # metal 1 from y_from to the net's track in the channel, and its via; the track then reaches x
 proc stub {channel net x y_from} {
@@ -209,7 +209,7 @@ proc route_rows {} {
     set labelled {}
     dict for {key ys} $spans {
         lassign $key net x
-        if {[llength $ys] < 2 && $net ni $ports} { error "spine $net joins one track" }
+        if {[llength $ys] < 2 && $net ni $ports} { fail "spine $net joins one track" }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
         rect metal3 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
