@@ -473,6 +473,11 @@ write_gds gg_dda $gds_file
 # extraction with Cc's units taken out splits OUT's coupling to Y, and the top cell's own
 # wires give OUT's coupling to X and Y through the routes alone.
 set ext_dir [file join [file dirname $gds_file] gg_dda_ext]
+# The extraction names a cell's .ext after the file the cell was created as, not its name in the GDS,
+# which ext2spice looks for; with a path of their own the renamed cells' .ext take their GDS names.
+foreach cell [cellname list allcells] {
+    if {[string match gg_dda_* $cell]} { cellname filepath $cell . }
+}
 proc extract_caps {dir} {
     file mkdir $dir
     set here [pwd]

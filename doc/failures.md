@@ -157,6 +157,11 @@ signoff/gg_analog.toml` (lvs) in a working copy.
   signoff counts as no catch. The report marks such a pair instead of stopping; LVS refuses the miswired core.
 - **Magic's Tcl lacks `dict getdef` and `tcl::mathfunc::sum`,** and the core's report hit both; Magic still
   exits 0 after such an error, so `make gds` now removes each GDS first and fails where a script wrote none.
+- **The core's X and Y report ended at its first extraction.** Once every block's cells took the block's name
+  for the macro, Magic wrote each renamed cell's .ext under the name the cell was created as, ext2spice found
+  none of them, and the script stopped in a Tcl error after writing its GDS; Magic exits 0, so `make gds`
+  passed without the report. The renamed cells now get a path of their own before the extraction, which names
+  their .ext as in the GDS; the report prints again (X 1257.6 fF, Y 1486.7 fF in all, partners within 1.9 %).
 - **Ports inside the comparator and the bias.** Their first cuts labelled INP, INN, Q and VBP on metal 3 spines
   inside the cell (INP 8 um in from the edge) and the rails on the rings. Each signal now runs out on its
   metal 2 track to the cell's edge, INP and INN as mirror images, and the rails leave on metal 1 tabs.
