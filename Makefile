@@ -2,7 +2,7 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout test unit antenna crossings plots datasheet clean
+.PHONY: all rtl gds layout test unit fill antenna crossings plots datasheet clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone. Its benches simulate the drawn blocks'
@@ -56,6 +56,11 @@ test: unit gds
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# FILL BLOCKAGE
+# The macro's release GDS for the chip: the signed-off GDS with the leaves' fill blockage drawn in
+fill: gds
+	$(PYTHON_EXE) layout/fill.py $(BUILD)/layout/gg_analog.gds $(BUILD)/release/gg_analog.gds
 
 # ANTENNA
 # signoff runs no antenna rules on analog cells, so Magic checks the macro against the kit's ratios.

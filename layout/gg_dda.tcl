@@ -380,6 +380,11 @@ foreach {net y} [list VDD [expr {($pmos_bottom + $pmos_top) / 2.0}] VSS [expr {(
     pin $net metal1 [expr {$edge_left + 0.3}] $y
 }
 
+# FILL BLOCKAGE
+# The chip's metal fill stays off both rings with every matched row inside them, and off Cc.
+fill_block $ring_left [expr {$nmos_bottom - 1.0 - $ring_band}] $ring_right [expr {$pmos_top + $ring_band}]
+fill_block $cc_left $cc_bottom $cc_right $cc_top
+
 # COVER
 # MIM, metal 3 and metal 4 over each matched device's units, from the script's rectangles and
 # the MIM units' boxes (each counted whole on all three layers). Magic then looks under each
@@ -458,6 +463,20 @@ foreach device {S1 S2 F1 F2 TS TF TO LX LY MO} {
     }
     puts $line
     if {$total > 0} { fail "cover: $device lies under MIM or metal 3/4" }
+
+    # every unit wholly under the fill blockage
+    foreach unit $boxes {
+        set parts {}
+        foreach b $fill_boxes {
+            set part [clip $b $unit]
+            if {[llength $part]} { lappend parts $part }
+        }
+        lassign $unit u1 v1 u2 v2
+        if {[union_area $parts] < ($u2 - $u1) * ($v2 - $v1) - 1e-6} {
+            fail "cover: $device's unit at ($u1, $v1) is not wholly under the fill blockage"
+        }
+    }
+    puts "fill blockage over $device: every unit"
 }
 
 # OUTPUT

@@ -334,6 +334,14 @@ set y [expr {$inner_top / 2.0}]
 rect metal1 $edge_left [expr {$y - 0.5}] [expr {-$ring_band}] [expr {$y + 0.5}]
 pin VSS metal1 [expr {$edge_left + 0.3}] $y
 
+# FILL BLOCKAGE
+# The chip's metal fill stays off every unit of the string, dummies included, and the gaps between them.
+foreach {name cell} $res_list {
+    lassign $size($cell) w h
+    set ux [dict get $res_x $name]
+    fill_block [expr {$ux - $w / 2.0 - $res_gap / 2.0}] [expr {$y_top - $h}] [expr {$ux + $w / 2.0 + $res_gap / 2.0}] $y_top
+}
+
 # OUTPUT
 # The GDS is written before the DRC check: that check loads a CIF style of its own, after which even
 # the kit's output style writes no RPM, and the resistors would come back as generic poly.

@@ -24,6 +24,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# FILL BLOCKAGE
+# Boxes that the chip's metal fill must keep off. They are listed, not painted: Magic's sky130A technology
+# reads the fill blockage layers back as its obstruction types on the metal planes, which breaks the DRC
+# and the extraction of a block that carries them. write_gds lists them beside the GDS, and layout/fill.py
+# draws them into the macro's release GDS.
+set fill_boxes {}
+proc fill_block {x1 y1 x2 y2} {
+    lappend ::fill_boxes [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+}
+
 # a straight wire of width w between two points on one axis
 proc wire {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
@@ -133,6 +143,14 @@ proc write_gds {cell file} {
     }
     file mkdir [file dirname $file]
     gds write $file
+    set list_file "[file rootname $file]_fill.txt"
+    file delete $list_file
+    if {[llength $::fill_boxes]} {
+        set channel [open $list_file w]
+        puts $channel "# fill blockage of $cell in um, one box a line, from layout/$cell.tcl"
+        foreach box $::fill_boxes { puts $channel $box }
+        close $channel
+    }
 }
 
 # Magic's full DRC over the top cell: the count, each rule with its first boxes (every box where DRC_ALL
