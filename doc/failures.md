@@ -177,6 +177,22 @@ signoff/gg_analog.toml` (lvs) in a working copy.
   of its known-answer cases, whose stub is a lone PMOS diode on an ideal sink, now read 0.168 nA of 1 nA and
   1.0025 uA of 1 uA; they stay in the test as listed misses.
 
+### Fill blockage and the antenna check
+
+- **Painted fill blockage wrote nothing.** `paint fillblock` left no paint and no GDS layer. The kit's
+  technology locks the layer, and its device generators end with `tech revert`, which locks it again after
+  any unlock made before them. An unlock beside each box was then enough to paint it.
+- **Fill blockage in a block's GDS broke its DRC and its extraction.** Magic's sky130A technology reads the
+  fill blockage layers (62/24, 105/52, 107/24, 112/4, 117/4) back as its obstruction types obsm1 to obsm5,
+  which sit on the metal planes. signoff's Magic DRC of the core then found 7,824 false via-surround errors
+  (via.5a), and the string 7 (met2.5), and the core's C-only extraction (`signoff extract`) came to 5,506 fF in
+  all against 7,086 fF without the blockage. LVS still matched. The blocks' scripts now list their fill
+  blockage instead of painting it, the signed-off GDS carries none, and `layout/fill.py` draws the lists into
+  the macro's release GDS (`make fill`), which differs from the signed-off one only on those layers.
+- **The antenna figures read 100 % for 410 of 400.** The first reading of Magic's log divided two whole
+  numbers, which Tcl rounds down, so a violation by 2.5 % read as exactly at the limit; its test caught it, and
+  the share is now taken in floating point.
+
 ## Calibration logic
 
 Bench faults met while writing the logic bench (`make logic`); the RTL needed no change.
