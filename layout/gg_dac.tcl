@@ -14,13 +14,14 @@ set bottom_first 6
 # MID's divider: L below MID (142 units), U above it (149 units and the lone step), in columns
 # L U U L so both share a centroid; each column's run is centred on the array
 set extra {L {30 100} U {29 103} U {29 102} L {31 101}}
-# switch tree: nfet_01v8_lvt 16/0.15, one finger, drawn lying; inverters pfet 2/0.15, nfet 1/0.15
+# switch tree: nfet_01v8_lvt 16/0.15, one finger, drawn lying; inverters pfet 2/0.15, nfet 1/0.15;
+# levels 0 and 1 in a column of level_pitch each, levels 2 to 6 together in a third
 set switch_w 16;  set switch_l 0.15
 set level_pitch 21.0
 set tree_left 40.0
-set mim_side 30;  set mim_units 12;  set mim_columns 2
+set mim_side 30;  set mim_units 12
 # MIM pitch leaves room for bottom-plate metal 3 between units (capm.8)
-set mim_pitch_x 32;  set mim_pitch_y 31
+set mim_pitch_y 31
 set line_w 0.3
 set track_w 0.4
 set band 0.6
@@ -30,7 +31,8 @@ set band 0.6
 # 2.525..4.63 of a 0.69 x 4.66 box. Switch, lying (rotated 90): stripes at y 0.03..0.26 and
 # 0.47..0.70 along x 0.13..16.13, gate pad at x 16.29..16.52, y 0.22..0.51.
 # Inverter nfet (gate pad on top) 0.73 x 1.57, pfet (pad below) 1.09 x 2.81 with its n-well.
-# MIM: top plate (metal 4) between plate_left and plate_right of the unit's box.
+# MIM: top plate (metal 4) between plate_left and plate_right of the unit's box; the bottom plate comes up
+# to metal 4 on its right side.
 set head_x 0.345
 set head_low 0.03
 set head_high 4.63
@@ -41,82 +43,15 @@ set gds_file build/layout/gg_dac.gds
 set ports {VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID}
 
 # HELPERS
-snap internal
-proc grid {um} { return [expr {round($um * 200)}] }
-proc microns {internal} { return [expr {$internal / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# Each metal reaches 0.06 past the cut's box in one direction (via.5a and its like).
-proc via {layer x y {w 0} {h 0}} {
-    set cut [dict get {via1 0.26 via2 0.28 via3 0.32} $layer]
-    if {$w == 0} { set w $cut }
-    if {$h == 0} { set h $cut }
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
-    rect $lower [expr {$x - $w/2.0}] [expr {$y - $h/2.0 - 0.06}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0 + 0.06}]
-    rect $upper [expr {$x - $w/2.0 - 0.06}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0 + 0.06}] [expr {$y + $h/2.0}]
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
-
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $name center $layer
-    set index [lsearch $::ports $name]
-    if {$index >= 0} { port make [expr {$index + 1}] }
-}
-
-# horizontal and vertical wires of width w on their centre line
-proc hwire {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
-proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
-
-proc generate {name device parameters} {
-    load $name
-    box values 0 0 0 0
-    magic::gencell sky130::$device device {*}$parameters
-}
-
-proc place {cell x y {orient 0}} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell $orient
-    select clear
-}
+set block gg_dac
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
 # UNITS
-set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
-dict set p l $unit_l
-dict set p guard 0
-generate res_unit sky130_fd_pr__res_high_po_0p69 $p
-set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
-dict set p w $switch_w
-dict set p l $switch_l
-dict set p nf 1
-dict set p guard 0
-dict set p botc 0
-generate switch_unit sky130_fd_pr__nfet_01v8_lvt $p
-set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set p w 1
-dict set p guard 0
-dict set p botc 0
-generate inv_n sky130_fd_pr__nfet_01v8 $p
-set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
-dict set p w 2
-dict set p guard 0
-dict set p topc 0
-generate inv_p sky130_fd_pr__pfet_01v8 $p
-set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-dict set p w $mim_side
-dict set p l $mim_side
-generate mim_unit sky130_fd_pr__cap_mim_m3_1 $p
-load mim_unit
-select top cell
-lassign [select bbox] bx1 by1 bx2 by2
-set mim_bw [microns [expr {$bx2 - $bx1}]]
-set mim_bh [microns [expr {$by2 - $by1}]]
-select clear
+generate res_unit sky130_fd_pr__res_high_po_0p69 l $unit_l guard 0
+generate switch_unit sky130_fd_pr__nfet_01v8_lvt w $switch_w l $switch_l nf 1 guard 0 botc 0
+generate inv_n sky130_fd_pr__nfet_01v8 w 1 guard 0 botc 0
+generate inv_p sky130_fd_pr__pfet_01v8 w 2 guard 0 topc 0
+lassign [generate mim_unit sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side] mim_bw mim_bh
 
 load gg_dac
 box values 0 0 0 0
@@ -208,38 +143,38 @@ lassign [lindex $ends 3] - col_d first_d last_d
 # L: T127 down column D, across to column A, up to MID
 set x [channel $col_d]
 set y_top_d [high_head $last_d]
-hwire metal2 $x [head $first_code] [lindex $tap_y end] $track_w
-vwire metal2 $x $y_top_d [expr {[lindex $tap_y end] + $track_w / 2.0}] $track_w
+wire metal2 $track_w $x [lindex $tap_y end] [head $first_code] [lindex $tap_y end]
+wire metal2 $track_w $x $y_top_d $x [expr {[lindex $tap_y end] + $track_w / 2.0}]
 via via1 [head $col_d] $y_top_d
-hwire metal2 [head $col_d] $x $y_top_d $track_w
+wire metal2 $track_w [head $col_d] $y_top_d $x $y_top_d
 set y_low_d [low_head $first_d]
 set y_low_a [low_head $first_a]
 via via1 [head $col_d] $y_low_d
 via via1 [head $col_a] $y_low_a
-hwire metal2 [expr {[head $col_a] - $track_w / 2.0}] [head $col_d] $y_low_d $track_w
-vwire metal2 [head $col_a] $y_low_a $y_low_d $track_w
+wire metal2 $track_w [expr {[head $col_a] - $track_w / 2.0}] $y_low_d [head $col_d] $y_low_d
+wire metal2 $track_w [head $col_a] $y_low_a [head $col_a] $y_low_d
 # MID: top of A to top of B
 set y_mid_a [high_head $last_a]
 set y_mid_b [high_head $last_b]
 set x_mid [channel $col_a]
 via via1 [head $col_a] $y_mid_a
 via via1 [head $col_b] $y_mid_b
-hwire metal2 [head $col_a] $x_mid $y_mid_a $track_w
-hwire metal2 $x_mid [head $col_b] $y_mid_b $track_w
-vwire metal2 $x_mid [expr {$y_mid_a - $track_w / 2.0}] [expr {$y_mid_b + $track_w / 2.0}] $track_w
+wire metal2 $track_w [head $col_a] $y_mid_a $x_mid $y_mid_a
+wire metal2 $track_w $x_mid $y_mid_b [head $col_b] $y_mid_b
+wire metal2 $track_w $x_mid [expr {$y_mid_a - $track_w / 2.0}] $x_mid [expr {$y_mid_b + $track_w / 2.0}]
 # U: down column B, across to C at the bottom, up to P
 rect metal1 [expr {[cx $col_b] + 0.05}] [expr {[ry $first_b] + $head_low}] [expr {[cx $col_c] + 0.64}] [expr {[ry $first_b] + 1.5}]
 set y_top_c [high_head $last_c]
 set x [channel $col_c]
 via via1 [head $col_c] $y_top_c
-hwire metal2 [head $col_c] $x $y_top_c $track_w
-vwire metal2 $x [expr {$y_top_c - $track_w / 2.0}] $p_y $track_w
-hwire metal2 [expr {$x - $track_w / 2.0}] [expr {[head [expr {$last_column - 1}]] + 0.19}] $p_y $track_w
+wire metal2 $track_w [head $col_c] $y_top_c $x $y_top_c
+wire metal2 $track_w $x [expr {$y_top_c - $track_w / 2.0}] $x $p_y
+wire metal2 $track_w [expr {$x - $track_w / 2.0}] $p_y [expr {[head [expr {$last_column - 1}]] + 0.19}] $p_y
 
 # SWITCH TREE
-# Level k switches lie in a column to the right of the array. A mux is two switches whose drains
-# face each other, joined by a metal 1 bar; its output leaves on metal 2 at the bar's middle and is
-# the next level's input, so every route is straight. A switch's source sits on its input line.
+# Levels 0 and 1 lie in a column each to the right of the array. A mux there is two switches whose
+# drains face each other, joined by a metal 1 bar; its output leaves on metal 2 at the bar's middle and
+# is the next level's input, so every route is straight. A switch's source sits on its input line.
 # Gates: the lower switch of a pair (A) on D_kB, the upper (B) on D_k.
 proc level_x {k} { return [expr {$::tree_left + $k * $::level_pitch}] }
 set rail_low -10.0
@@ -247,7 +182,7 @@ set vss_top 688.8
 set inputs $tap_y
 set input_left $tap_left
 set gate_low {}
-for {set k 0} {$k < 7} {incr k} {
+for {set k 0} {$k < 2} {incr k} {
     set x [level_x $k]
     set line_a [expr {$x + 17.4}]
     set line_b [expr {$x + 18.4}]
@@ -258,7 +193,7 @@ for {set k 0} {$k < 7} {incr k} {
         place switch_unit $x $y0a 90
         place switch_unit $x $y0b 90
         foreach y [list $ya $yb] {
-            hwire metal2 $input_left [expr {$x + 0.79}] $y $track_w
+            wire metal2 $track_w $input_left $y [expr {$x + 0.79}] $y
             via via1 [expr {$x + 0.6}] $y
         }
         set bar [expr {$x + 8.13}]
@@ -270,80 +205,152 @@ for {set k 0} {$k < 7} {incr k} {
         rect metal1 [expr {$x + 16.29}] [expr {$y0a + 0.22}] $line_a [expr {$y0a + 0.51}]
         via via1 [expr {$x + 16.405}] [expr {$y0b + 0.365}]
         via via1 $line_b [expr {$y0b + 0.365}]
-        hwire metal2 [expr {$x + 16.2}] $line_b [expr {$y0b + 0.365}] 0.26
+        wire metal2 0.26 [expr {$x + 16.2}] [expr {$y0b + 0.365}] $line_b [expr {$y0b + 0.365}]
     }
     dict set gate_low $k [expr {[lindex $inputs 0] - 1.0}]
     set inputs $outputs
     set input_left [expr {$x + 8.13 - 0.19}]
 }
-set ref_y [lindex $inputs 0]
-set right_edge [expr {[level_x 7] + 4.0}]
-hwire metal2 $input_left $right_edge $ref_y $track_w
+
+# Levels 2 to 6 share one column. Its 62 switches sit at the nodes of the tree in order, one a node:
+# each of level 1's 32 outputs holds a level-2 switch on its own line, and each output of levels 2 to 5
+# holds a switch of the next level, half-way between that output's two inputs; REF, the output of
+# level 6, has none. All switches lie alike, source stripe below, drain stripe above. A mux's two
+# drains are joined by its level's bar, a metal 2 line in its own track over the switches, and its
+# output is that bar where it crosses the next switch's source stripe. The bars of one level never
+# overlap, and REF's node is crossed by no bar but level 6's, in the rightmost track.
+# The ten gate lines run on metal 1 beside the switches; each gate reaches its line on metal 2.
+set column_x [level_x 2]
+proc bar_x {k} { return [expr {$::column_x + 2.0 + 2.2 * ($k - 2)}] }
+# line 2(k-2) carries D_kB, line 2(k-2)+1 D_k
+proc gate_x {i} { return [expr {$::column_x + 17.2 + 0.7 * $i}] }
+set column_tap [expr {$column_x + 24.3}]
+set x_vdd [expr {$column_x + 25.3}]
+set right_edge [expr {$column_x + 26.0}]
+
+# a switch at node y: source stripe centred at y + 0.03, drain stripe at y + 0.47, gate pad at y + 0.25;
+# a via onto a stripe sits 0.01 off its centre, away from the other stripe, whose metal 1 it then clears
+# by 0.145
+set column_gates {}
+proc column_switch {y gate} {
+    global column_x column_gates
+    place switch_unit $column_x [expr {$y - 0.115}] 90
+    set yg [expr {$y + 0.25}]
+    via via1 [expr {$column_x + 16.405}] $yg
+    via via1 [gate_x $gate] $yg
+    wire metal2 0.26 [expr {$column_x + 16.2}] $yg [gate_x $gate] $yg
+    dict lappend column_gates $gate $yg
+}
+set nodes $inputs
+set top_node [lindex $nodes end]
+for {set k 2} {$k < 7} {incr k} {
+    set outputs {}
+    foreach {ya yb} $nodes {
+        foreach y [list $ya $yb] gate [list [expr {2 * ($k - 2)}] [expr {2 * ($k - 2) + 1}]] {
+            column_switch $y $gate
+            if {$k == 2} {
+                wire metal2 $track_w $input_left $y [expr {$column_x + 0.79}] $y
+                via via1 [expr {$column_x + 0.6}] $y
+            } else {
+                via via1 [bar_x [expr {$k - 1}]] [expr {$y + 0.02}]
+            }
+            via via1 [bar_x $k] [expr {$y + 0.48}]
+        }
+        wire metal2 0.4 [bar_x $k] [expr {$ya + 0.47 - 0.19}] [bar_x $k] [expr {$yb + 0.47 + 0.19}]
+        lappend outputs [expr {($ya + $yb) / 2.0}]
+    }
+    set nodes $outputs
+}
+set ref_y [lindex $nodes 0]
+wire metal2 $track_w [expr {[bar_x 6] - 0.2}] $ref_y $right_edge $ref_y
 pin REF metal2 [expr {$right_edge - 0.3}] $ref_y
 
+# The gate lines run up past the top switch, then step left on metal 2, one a line below VDD's metal 2,
+# to the inverters above the switches.
+set jog_low [expr {$top_node + 1.2}]
+set jog_pitch 0.95
+proc inverter_a {k} { return [expr {$::column_x + 1.6 + 3.0 * ($k - 2)}] }
+for {set i 0} {$i < 10} {incr i} {
+    set k [expr {2 + $i / 2}]
+    set x_top [expr {[inverter_a $k] + ($i % 2)}]
+    set y_jog [expr {$jog_low + $i * $jog_pitch}]
+    set low [expr {[tcl::mathfunc::min {*}[dict get $column_gates $i]] - 0.2}]
+    wire metal1 $line_w [gate_x $i] $low [gate_x $i] [expr {$y_jog + 0.19}]
+    via via1 [gate_x $i] $y_jog
+    via via1 $x_top $y_jog
+    wire metal2 0.26 $x_top $y_jog [gate_x $i] $y_jog
+    dict set jog_y $i $y_jog
+}
+set vdd_y [expr {[ry $lone_row] + ($head_high + 2.525) / 2.0}]
+if {[dict get $jog_y 9] + 0.19 + 0.14 > $vdd_y - 0.4} { fail "the gate lines' steps reach VDD's line" }
+
 # SUBSTRATE TAPS
-# A stripe before level 0 and after every level, from the bottom rail to the top one.
-proc tap_stripe {x y1 y2} {
-    global band
-    rect psd [expr {$x - $band / 2.0}] $y1 [expr {$x + $band / 2.0}] $y2
-    rect locali [expr {$x - 0.085}] [expr {$y1 - $band / 2.0}] [expr {$x + 0.085}] [expr {$y2 + $band / 2.0}]
-    rect psc [expr {$x - 0.085}] [expr {$y1 + 1.0}] [expr {$x + 0.085}] [expr {$y2 - 1.0}]
+# A stripe before level 0, after levels 0 and 1 and after the column, from the bottom rail to the top one.
+proc tap_column {x y1 y2} {
+    tap_stripe psd [expr {$x - $::band / 2.0}] $y1 [expr {$x + $::band / 2.0}] $y2 [expr {$::band / 2.0}]
     foreach y [list $y1 $y2] {
         rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 }
-set tap_xs [list [expr {$tree_left - 1.4}]]
-for {set k 0} {$k < 7} {incr k} { lappend tap_xs [expr {[level_x $k] + 19.6}] }
+set tap_xs [list [expr {$tree_left - 1.4}] [expr {[level_x 0] + 19.6}] [expr {[level_x 1] + 19.6}] $column_tap]
 foreach x $tap_xs {
-    tap_stripe $x $rail_low $vss_top
+    tap_column $x $rail_low $vss_top
     via via1 $x $vss_top
 }
 
 # INVERTERS
-# Above the tree, one over each level's gate lines: input D_k (line b, also the pin), output D_kB
-# (line a). The n-wells share one strip with an n-tap stripe to VDD.
+# Above the tree: input D_k (line b, also the pin), output D_kB (line a); levels 0 and 1 over their own
+# gate lines, levels 2 to 6 in a row over the column at 3 um. The n-wells share one strip with an
+# n-tap stripe to VDD.
 set yn [expr {$vss_top + 1.0}]
 set yp [expr {$yn + 1.9}]
 set vdd_top [expr {$yp + 5.8}]
 set pin_y [expr {$vdd_top + 1.5}]
+set yt [expr {$yp + 3.6}]
+proc ntap_contact {xt} {
+    global yt vdd_top
+    rect viali [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
+    rect metal1 [expr {$xt - 0.2}] [expr {$yt - 0.2}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
+    via via1 $xt $yt
+    wire metal2 0.3 $xt $yt $xt $vdd_top
+}
 for {set k 0} {$k < 7} {incr k} {
-    set x [level_x $k]
-    set a [expr {$x + 17.4}]
-    set b [expr {$x + 18.4}]
+    if {$k < 2} {
+        set x [level_x $k]
+        set a [expr {$x + 17.4}]
+        wire metal1 $line_w $a [dict get $gate_low $k] $a [expr {$yp + 1.5}]
+        wire metal1 $line_w [expr {$a + 1.0}] [dict get $gate_low $k] [expr {$a + 1.0}] $pin_y
+        ntap_contact [expr {$x + 10.0}]
+    } else {
+        set a [inverter_a $k]
+        wire metal1 $line_w $a [expr {[dict get $jog_y [expr {2 * ($k - 2)}]] - 0.19}] $a [expr {$yp + 1.5}]
+        wire metal1 $line_w [expr {$a + 1.0}] [expr {[dict get $jog_y [expr {2 * ($k - 2) + 1}]] - 0.19}] [expr {$a + 1.0}] $pin_y
+    }
+    set b [expr {$a + 1.0}]
     set xn [expr {$a - 1.35}]
     place inv_n $xn $yn
     place inv_p [expr {$xn - 0.18}] $yp
-    # gate lines from the lowest switch up
-    vwire metal1 $a [dict get $gate_low $k] [expr {$yp + 1.5}] $line_w
-    vwire metal1 $b [dict get $gate_low $k] $pin_y $line_w
     pin D$k metal1 $b [expr {$pin_y - 0.2}]
     # input: the two gate pads joined, to line b over metal 2
     rect metal1 [expr {$xn + 0.22}] [expr {$yn + 1.29}] [expr {$xn + 0.51}] [expr {$yp + 0.295}]
     set yg [expr {($yn + 1.29 + $yp + 0.295) / 2.0}]
     via via1 [expr {$xn + 0.365}] $yg
     via via1 $b $yg
-    hwire metal2 [expr {$xn + 0.365}] $b $yg 0.26
+    wire metal2 0.26 [expr {$xn + 0.365}] $yg $b $yg
     # output: both drains to line a
     rect metal1 [expr {$xn + 0.47}] [expr {$yn + 0.3}] [expr {$a + 0.15}] [expr {$yn + 0.9}]
     rect metal1 [expr {$xn + 0.47}] [expr {$yp + 1.0}] [expr {$a + 0.15}] [expr {$yp + 2.0}]
     # sources
     via via1 [expr {$xn + 0.145}] [expr {$yn + 0.45}]
-    vwire metal2 [expr {$xn + 0.145}] $vss_top [expr {$yn + 0.45}] 0.3
+    wire metal2 0.3 [expr {$xn + 0.145}] $vss_top [expr {$xn + 0.145}] [expr {$yn + 0.45}]
     via via1 [expr {$xn + 0.145}] [expr {$yp + 2.1}]
-    vwire metal2 [expr {$xn + 0.145}] [expr {$yp + 2.1}] $vdd_top 0.3
-    # n-tap contact to VDD between inverters
-    set xt [expr {$x + 10.0}]
-    set yt [expr {$yp + 3.6}]
-    rect viali [expr {$xt - 0.085}] [expr {$yt - 0.085}] [expr {$xt + 0.085}] [expr {$yt + 0.085}]
-    rect metal1 [expr {$xt - 0.2}] [expr {$yt - 0.2}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
-    via via1 $xt $yt
-    vwire metal2 $xt $yt $vdd_top 0.3
+    wire metal2 0.3 [expr {$xn + 0.145}] [expr {$yp + 2.1}] [expr {$xn + 0.145}] $vdd_top
 }
+ntap_contact [expr {$column_x + 16.5}]
 set well_left [expr {[level_x 0] + 8.0}]
-set well_right [expr {[level_x 6] + 20.5}]
+set well_right [expr {$column_x + 18.0}]
 rect nwell $well_left $yp $well_right [expr {$yp + 4.6}]
-set yt [expr {$yp + 3.6}]
 rect nsd [expr {$well_left + 0.5}] [expr {$yt - $band / 2.0}] [expr {$well_right - 0.5}] [expr {$yt + $band / 2.0}]
 rect locali [expr {$well_left + 0.5}] [expr {$yt - 0.085}] [expr {$well_right - 0.5}] [expr {$yt + 0.085}]
 rect nsc [expr {$well_left + 1.5}] [expr {$yt - 0.085}] [expr {$well_right - 1.5}] [expr {$yt + 0.085}]
@@ -352,62 +359,57 @@ rect nsc [expr {$well_left + 1.5}] [expr {$yt - 0.085}] [expr {$well_right - 1.5
 # VSS: metal 1 along the bottom, the dummy ring, metal 2 over the inverters; VDD: the lone step's
 # heads, metal 2 to the right and back over the inverters.
 set array_right [expr {[cx $last_column] + 0.69}]
-rect metal1 -3.0 [expr {$rail_low - 0.5}] [expr {[level_x 6] + 20.5}] [expr {$rail_low + 0.5}]
+rect metal1 -3.0 [expr {$rail_low - 0.5}] [expr {$column_tap + 0.5}] [expr {$rail_low + 0.5}]
 rect metal1 0.05 [expr {$rail_low + 0.5}] [expr {$array_right - 0.05}] [expr {[ry -1] + $head_low}]
 rect metal1 0.05 [expr {[ry $rows] + $head_high}] [expr {$array_right - 0.05}] [expr {$vss_top + 0.3}]
-hwire metal2 1.0 [expr {[level_x 6] + 20.0}] $vss_top 0.6
+wire metal2 0.6 1.0 $vss_top [expr {$column_tap + 0.3}] $vss_top
 for {set column 1} {$column < $last_column} {incr column 2} { via via1 [head $column] $vss_top }
 pin VSS metal1 -2.5 $rail_low
-set x_vdd [expr {[level_x 7] + 2.0}]
 via via1 [head [expr {$last_column - 1}]] $vdd_y
-hwire metal2 [head [expr {$last_column - 1}]] [expr {$x_vdd + 0.4}] $vdd_y 0.8
-vwire metal2 $x_vdd [expr {$vdd_y - 0.4}] $pin_y 0.8
-hwire metal2 [expr {[level_x 0] + 15.0}] [expr {$x_vdd + 0.4}] $vdd_top 0.8
+wire metal2 0.8 [head [expr {$last_column - 1}]] $vdd_y [expr {$x_vdd + 0.4}] $vdd_y
+wire metal2 0.8 $x_vdd [expr {$vdd_y - 0.4}] $x_vdd $pin_y
+wire metal2 0.8 [expr {[level_x 0] + 15.0}] $vdd_top [expr {$x_vdd + 0.4}] $vdd_top
 pin VDD metal2 $x_vdd [expr {$pin_y - 0.2}]
 
 # MID DECOUPLING
-# MIM units over the switch tree, clear of the string. Bottom plates (VSS) are joined on metal 3
-# between the units and reach the bottom rail on metal 3; top plates (MID) are joined on metal 4.
-set mim_rows [expr {($mim_units + $mim_columns - 1) / $mim_columns}]
-set mx [expr {[level_x 1] + 2.0}]
-set my 200.0
-set mim_top [expr {$my + ($mim_rows - 1) * $mim_pitch_y + $mim_bh}]
-set placed 0
-for {set r 0} {$r < $mim_rows} {incr r} {
-    for {set c 0} {$c < $mim_columns && $placed < $mim_units} {incr c; incr placed} {
-        set ux [expr {$mx + $c * $mim_pitch_x}]
-        set uy [expr {$my + $r * $mim_pitch_y}]
-        place mim_unit $ux $uy
-        set reach [expr {$r < $mim_rows - 1 ? $uy + $mim_pitch_y + $mim_bh / 2.0 : $mim_top + 1.5}]
-        rect metal4 [expr {$ux + $plate_left}] [expr {$uy + $mim_bh / 2.0}] [expr {$ux + $mim_bw - $plate_right}] $reach
+# MIM units in one column over levels 0 and 1, short of level 1's gate lines, clear of the string, with MID's line
+# inside its span, so MID's metal 4 runs straight from the divider onto the column's plates and
+# nowhere over a gate line (level 0's lie under the VSS bottom plates). (Each unit's right side carries its bottom plate up to metal 4, so two
+# columns could only be joined outside the units, over the gate lines.) Bottom plates (VSS) are joined
+# on metal 3 between the units and reach the VSS line over the inverters on metal 3; top plates (MID)
+# are joined on metal 4 up the column.
+set y_mid [expr {($y_mid_a + $y_mid_b) / 2.0}]
+set mx [expr {[level_x 0] + 2.0}]
+set block_h [expr {($mim_units - 1) * $mim_pitch_y + $mim_bh}]
+set mim_top [expr {$vss_top - 3.0}]
+set my [expr {$mim_top - $block_h}]
+if {$y_mid < $my + $mim_bh / 2.0 || $mim_top < $top_node + 1.0} { fail "the MIM column misses MID's line or the tree" }
+set mim_right [expr {$mx + $mim_bw}]
+if {$mim_right > [level_x 1] + 16.5} { fail "the MIM reaches level 1's gate lines" }
+for {set r 0} {$r < $mim_units} {incr r} {
+    set uy [expr {$my + $r * $mim_pitch_y}]
+    place mim_unit $mx $uy
+    if {$r < $mim_units - 1} {
+        rect metal4 [expr {$mx + $plate_left}] [expr {$uy + $mim_bh / 2.0}] [expr {$mx + $mim_bw - $plate_right}] [expr {$uy + $mim_pitch_y + $mim_bh / 2.0}]
+        set gy [expr {$uy + $mim_bh}]
+        rect metal3 $mx [expr {$gy - 0.05}] $mim_right [expr {$uy + $mim_pitch_y + 0.05}]
     }
 }
-set mim_right [expr {$mx + ($mim_columns - 1) * $mim_pitch_x + $mim_bw}]
-for {set c 0} {$c < $mim_columns - 1} {incr c} {
-    set gx [expr {$mx + $c * $mim_pitch_x + $mim_bw}]
-    rect metal3 [expr {$gx - 0.05}] $my [expr {$mx + ($c + 1) * $mim_pitch_x + 0.05}] $mim_top
-}
-for {set r 0} {$r < $mim_rows - 1} {incr r} {
-    set gy [expr {$my + $r * $mim_pitch_y + $mim_bh}]
-    rect metal3 $mx [expr {$gy - 0.05}] $mim_right [expr {$my + ($r + 1) * $mim_pitch_y + 0.05}]
-}
-set bus_y [expr {$mim_top + 1.0}]
-rect metal4 [expr {$mx + $plate_left}] [expr {$bus_y - 0.5}] [expr {$mim_right - $plate_right}] [expr {$bus_y + 0.5}]
 set x_link [expr {$mx + 10.0}]
-vwire metal3 $x_link [expr {$rail_low - 0.5}] [expr {$my + 0.5}] 1.0
-via via2 $x_link $rail_low
-via via1 $x_link $rail_low
+wire metal3 1.0 $x_link [expr {$mim_top - 0.5}] $x_link [expr {$vss_top + 0.3}]
+via via2 $x_link $vss_top
 
 # MID
-# On metal 3 to the left edge, and on metal 4 to the MIM's top plates.
-set y_mid [expr {($y_mid_a + $y_mid_b) / 2.0}]
+# On metal 3 to the left edge, and on metal 4 into the MIM's first column.
 via via2 $x_mid $y_mid
 via via3 $x_mid $y_mid
-hwire metal3 -3.0 [expr {$x_mid + 0.2}] $y_mid 0.4
+wire metal3 0.4 -3.0 $y_mid [expr {$x_mid + 0.2}] $y_mid
 pin MID metal3 -2.7 $y_mid
-set x_cap [expr {$mx + $mim_pitch_x / 2.0}]
-hwire metal4 [expr {$x_mid - 0.3}] [expr {$x_cap + 0.5}] $y_mid 1.0
-vwire metal4 $x_cap $bus_y $y_mid 1.0
+wire metal4 1.0 [expr {$x_mid - 0.3}] $y_mid [expr {$mx + $plate_left + 1.0}] $y_mid
+
+# FILL BLOCKAGE
+# Over the resistor array and its dummy ring, so that the chip's metal fill cannot land on it.
+rect fillblock -1.0 [expr {[ry -1] - 1.0}] [expr {$array_right + 1.0}] [expr {[ry [expr {$rows + 1}]] + 1.0}]
 
 # OUTPUT
 # Written flat: in a hierarchical write Magic leaves the dense units' RPM as holes in the parent's
@@ -415,20 +417,8 @@ vwire metal4 $x_cap $bus_y $y_mid 1.0
 cellname rename gg_dac gg_dac_placed
 flatten gg_dac
 load gg_dac
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why [lrange $boxes 0 1]" }
-puts "size: [box width] x [box height]"
-# Every cell drawn here but the kit's generated devices carries the block's name, so that the macro reads
-# all the blocks' GDS into one library without two cells of one name.
-foreach cell [cellname list allcells] {
-    if {$cell ne "gg_dac" && ![string match sky130_* $cell] && ![string match gg_dac_* $cell] && $cell ne "(UNNAMED)"} {
-        cellname rename $cell gg_dac_$cell
-    }
-}
-file mkdir [file dirname $gds_file]
-gds write $gds_file
+# The GDS is written before the DRC check, whose CIF style leaves the array's RPM short in a
+# later write.
+write_gds gg_dac $gds_file
+drc_report
 quit -noprompt
