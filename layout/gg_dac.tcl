@@ -140,25 +140,27 @@ lassign [lindex $ends 1] - col_b first_b last_b
 lassign [lindex $ends 2] - col_c first_c last_c
 lassign [lindex $ends 3] - col_d first_d last_d
 
-# L: T127 down column D, across to column A, up to MID
+# L: T127 down column D, across to column A, up to MID. Where a metal 2 track ends at a via's centre, the
+# via's metal 2 also reaches 0.03 past the cut along y: with the fill blockage read back as obstruction
+# metal, Magic's DRC counts the track's side no longer (met2.5).
 set x [channel $col_d]
 set y_top_d [high_head $last_d]
 wire metal2 $track_w $x [lindex $tap_y end] [head $first_code] [lindex $tap_y end]
 wire metal2 $track_w $x $y_top_d $x [expr {[lindex $tap_y end] + $track_w / 2.0}]
-via via1 [head $col_d] $y_top_d
+via via1 [head $col_d] $y_top_d {} {} 0.03
 wire metal2 $track_w [head $col_d] $y_top_d $x $y_top_d
 set y_low_d [low_head $first_d]
 set y_low_a [low_head $first_a]
-via via1 [head $col_d] $y_low_d
-via via1 [head $col_a] $y_low_a
+via via1 [head $col_d] $y_low_d {} {} 0.03
+via via1 [head $col_a] $y_low_a {} {} 0.03
 wire metal2 $track_w [expr {[head $col_a] - $track_w / 2.0}] $y_low_d [head $col_d] $y_low_d
 wire metal2 $track_w [head $col_a] $y_low_a [head $col_a] $y_low_d
 # MID: top of A to top of B
 set y_mid_a [high_head $last_a]
 set y_mid_b [high_head $last_b]
 set x_mid [channel $col_a]
-via via1 [head $col_a] $y_mid_a
-via via1 [head $col_b] $y_mid_b
+via via1 [head $col_a] $y_mid_a {} {} 0.03
+via via1 [head $col_b] $y_mid_b {} {} 0.03
 wire metal2 $track_w [head $col_a] $y_mid_a $x_mid $y_mid_a
 wire metal2 $track_w $x_mid $y_mid_b [head $col_b] $y_mid_b
 wire metal2 $track_w $x_mid [expr {$y_mid_a - $track_w / 2.0}] $x_mid [expr {$y_mid_b + $track_w / 2.0}]
@@ -166,7 +168,7 @@ wire metal2 $track_w $x_mid [expr {$y_mid_a - $track_w / 2.0}] $x_mid [expr {$y_
 rect metal1 [expr {[cx $col_b] + 0.05}] [expr {[ry $first_b] + $head_low}] [expr {[cx $col_c] + 0.64}] [expr {[ry $first_b] + 1.5}]
 set y_top_c [high_head $last_c]
 set x [channel $col_c]
-via via1 [head $col_c] $y_top_c
+via via1 [head $col_c] $y_top_c {} {} 0.03
 wire metal2 $track_w [head $col_c] $y_top_c $x $y_top_c
 wire metal2 $track_w $x [expr {$y_top_c - $track_w / 2.0}] $x $p_y
 wire metal2 $track_w [expr {$x - $track_w / 2.0}] $p_y [expr {[head [expr {$last_column - 1}]] + 0.19}] $p_y
@@ -365,7 +367,7 @@ rect metal1 0.05 [expr {[ry $rows] + $head_high}] [expr {$array_right - 0.05}] [
 wire metal2 0.6 1.0 $vss_top [expr {$column_tap + 0.3}] $vss_top
 for {set column 1} {$column < $last_column} {incr column 2} { via via1 [head $column] $vss_top }
 pin VSS metal1 -2.5 $rail_low
-via via1 [head [expr {$last_column - 1}]] $vdd_y
+via via1 [head [expr {$last_column - 1}]] $vdd_y {} {} 0.03
 wire metal2 0.8 [head [expr {$last_column - 1}]] $vdd_y [expr {$x_vdd + 0.4}] $vdd_y
 wire metal2 0.8 $x_vdd [expr {$vdd_y - 0.4}] $x_vdd $pin_y
 wire metal2 0.8 [expr {[level_x 0] + 15.0}] $vdd_top [expr {$x_vdd + 0.4}] $vdd_top
@@ -408,8 +410,14 @@ pin MID metal3 -2.7 $y_mid
 wire metal4 1.0 [expr {$x_mid - 0.3}] $y_mid [expr {$mx + $plate_left + 1.0}] $y_mid
 
 # FILL BLOCKAGE
-# Over the resistor array and its dummy ring, so that the chip's metal fill cannot land on it.
-rect fillblock -1.0 [expr {[ry -1] - 1.0}] [expr {$array_right + 1.0}] [expr {[ry [expr {$rows + 1}]] + 1.0}]
+# Over the resistor array and its dummy ring, so that the chip's metal fill cannot land on it. Magic's
+# sky130A technology locks the type: it paints none, without a word, until the type is unlocked.
+tech unlock fillblock
+set block_box [list -1.0 [expr {[ry -1] - 1.0}] [expr {$array_right + 1.0}] [expr {[ry [expr {$rows + 1}]] + 1.0}]]
+rect fillblock {*}$block_box
+select area fillblock
+if {"fillblock" ni [lindex [what -list] 0]} { fail "no fill blockage was painted" }
+select clear
 
 # OUTPUT
 # Written flat: in a hierarchical write Magic leaves the dense units' RPM as holes in the parent's
