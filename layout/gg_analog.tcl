@@ -6,7 +6,9 @@
 #   - below it, left to right: the comparator under the feedback string, the string (flipped, v) with FB and
 #     VDD level with the core's, a 24 um gap that carries FB, REF, VBP and the gain-trim lines, then the core;
 #   - the bias above the string, VBP level with the core's VBP;
-#   - a VSS ring inside a VDD ring, both on metal 4; every signal leaves under them on metal 2 or 3.
+#   - a VSS ring inside a VDD ring, both on metal 4; every signal leaves under them on metal 2 or 3;
+#   - every leaf's rails strap to the rings; the comparator's, which reach its right edge only, go down its
+#     side and under it to the left rings.
 # Pins: D0..D6, GT0..GT2, CMP_CLK and CMP_Q on the left edge (the logic's side); OUT, INP, INN, VDD and VSS on
 # the lower edge.
 # FB and REF, the core's inputs, are short and shielded by VSS: FB crosses the gap on metal 2 between a
@@ -40,41 +42,12 @@ set pin_margin 2.0
 set strap 1.0
 
 # HELPERS
-snap internal
-proc grid {um} { return [expr {round($um * 200)}] }
-proc microns {internal} { return [expr {$internal / 200.0}] }
-# A Tcl error leaves Magic's exit status at 0, so failures exit here.
-proc fail {message} {
-    puts stderr "gg_analog: $message"
-    exit 1
-}
+set block gg_analog
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# a straight wire of width w between two points on one axis
-proc wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
-    } elseif {$y1 == $y2} {
-        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
-    } else {
-        fail "wire on $layer is not straight: $x1 $y1 $x2 $y2"
-    }
-}
-
-# Each metal reaches 0.06 past the cut's box in one direction (via.5a and its like), as in the core; the
-# upper metal also 0.03 in the other, which metal 3 over via2 needs (met3.4).
-proc via {layer x y {w 0.4} {h 0.4}} {
-    set lower [dict get {via1 metal1 via2 metal2 via3 metal3} $layer]
-    set upper [dict get {via1 metal2 via2 metal3 via3 metal4} $layer]
-    rect $lower [expr {$x - $w/2.0}] [expr {$y - $h/2.0 - 0.06}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0 + 0.06}]
-    rect $upper [expr {$x - $w/2.0 - 0.06}] [expr {$y - $h/2.0 - 0.03}] [expr {$x + $w/2.0 + 0.06}] [expr {$y + $h/2.0 + 0.03}]
-    rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
-}
+# The routes' vias: cuts of 0.4 um, the upper metal also 0.03 past the cut along y, which metal 3 over
+# via2 needs (met3.4).
+set cut {0.4 0.4 0.03}
 
 # Vias from one metal to another, each cut 0.6 um further along x and joined by the metal they share:
 # Magic's contacts are not drawn one on another.
@@ -82,7 +55,7 @@ proc stack {x y from to {dx 1}} {
     set order {metal1 metal2 metal3 metal4}
     set i [lsearch $order $from]
     while {$i < [lsearch $order $to]} {
-        via "via[expr {$i + 1}]" $x $y
+        via "via[expr {$i + 1}]" $x $y {*}$::cut
         incr i
         if {$i < [lsearch $order $to]} {
             set next [expr {$x + $dx * 0.6}]
@@ -90,13 +63,6 @@ proc stack {x y from to {dx 1}} {
             set x $next
         }
     }
-}
-
-proc pin {name layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $name center $layer
-    set index [lsearch $::ports $name]
-    if {$index >= 0} { port make [expr {$index + 1}] }
 }
 
 # getcell's orientations as maps of a child's point
@@ -229,9 +195,9 @@ wire metal2 1.5 [expr {$fb_x2 - 0.3}] $vdd_y [expr {$dda_left + 2.2}] $vdd_y
 set ref_y [ay xdda REF]
 set ref_top [expr {$dac_y1 + 4.0}]
 wire metal2 $wire $ref_x $ref_y [expr {$dda_left + 0.3}] $ref_y
-via via2 $ref_x $ref_y
+via via2 $ref_x $ref_y {*}$::cut
 wire metal3 $wire $ref_x $ref_y $ref_x $ref_top
-via via2 $ref_x $ref_top
+via via2 $ref_x $ref_top {*}$::cut
 
 # SHIELDS
 # metal 1 under FB, joined to the string's VSS ring at its right edge; metal 3 over FB, 0.3 clear of REF's via
@@ -243,7 +209,7 @@ set shield_y [expr {($row_top + $dac_y1) / 2.0}]
 foreach side {-1 1} {
     set gx [expr {$ref_x + $side * $guard_pitch}]
     wire metal3 0.4 $gx [expr {$fb_y - 0.7}] $gx [expr {$shield_y + 0.2}]
-    via via3 $gx $shield_y
+    via via3 $gx $shield_y {*}$::cut
 }
 rect metal4 [expr {$ref_x - $guard_pitch - 0.26}] [expr {$ref_y + 1.0}] [expr {$ref_x + $guard_pitch + 0.26}] $shield_y
 
@@ -264,7 +230,7 @@ wire metal3 0.44 $mid_x [expr {$dac_y2 - 1.0}] $mid_x [expr {$mid_over + 0.25}]
 wire metal3 $wire [expr {$mid_x + 0.22}] $mid_over [expr {$mid_side - 0.25}] $mid_over
 wire metal3 $wire $mid_side [expr {$mid_over + 0.25}] $mid_side [expr {$mid_under - 0.25}]
 wire metal3 $wire [expr {$mid_side - 0.25}] $mid_under $mid_x $mid_under
-via via3 $mid_x $mid_under
+via via3 $mid_x $mid_under {*}$::cut
 wire metal4 $wire $mid_x $mid_under $mid_x $inn_y
 stack [expr {$mid_x + 0.6}] $inn_y metal2 metal4 -1
 wire metal2 $wire [expr {$mid_x + 0.6}] $inn_y [expr {$comp_x1 + 0.3}] $inn_y
@@ -275,7 +241,7 @@ lassign [at xdda OUT] out_x -
 lassign [at xfb OUT] fbo_x fbo_y
 set out_left [expr {$fb_x1 - $mid_clear / 2.0}]
 set out_rise [expr {$out_x + 1.0}]
-via via3 $out_rise [expr {$dda_bottom + 0.78}]
+via via3 $out_rise [expr {$dda_bottom + 0.78}] {*}$::cut
 wire metal4 $wire $out_rise [expr {$dda_bottom + 0.78}] $out_rise $out_y
 wire metal4 $wire [expr {$out_rise + 0.25}] $out_y $out_left $out_y
 set out_drop [expr {$comp_x2 + 4.0}]
@@ -308,14 +274,15 @@ set edge_y1 [expr {$vdd_y1 - $pin_margin}]
 set edge_y2 [expr {$vdd_y2 + $pin_margin}]
 
 # RINGS
-proc ring {x1 y1 x2 y2 w} {
+# the supply rings on metal 4 (the shared ring is a tap ring)
+proc metal_ring {x1 y1 x2 y2 w} {
     rect metal4 $x1 $y1 $x2 [expr {$y1 + $w}]
     rect metal4 $x1 [expr {$y2 - $w}] $x2 $y2
     rect metal4 $x1 $y1 [expr {$x1 + $w}] $y2
     rect metal4 [expr {$x2 - $w}] $y1 $x2 $y2
 }
-ring $vss_x1 $vss_y1 $vss_x2 $vss_y2 $ring_width
-ring $vdd_x1 $vdd_y1 $vdd_x2 $vdd_y2 $ring_width
+metal_ring $vss_x1 $vss_y1 $vss_x2 $vss_y2 $ring_width
+metal_ring $vdd_x1 $vdd_y1 $vdd_x2 $vdd_y2 $ring_width
 set vss_left [expr {$vss_x1 + $ring_width / 2.0}]
 set vss_right [expr {$vss_x2 - $ring_width / 2.0}]
 set vdd_left [expr {$vdd_x1 + $ring_width / 2.0}]
@@ -331,7 +298,7 @@ proc strap_out {x y ring_x layer} {
         set step [expr {$ring_x < $x ? -3.0 : 3.0}]
         wire metal1 $::strap $x $y [expr {$x + $step}] $y
         set x [expr {$x + $step}]
-        via via1 $x $y
+        via via1 $x $y {*}$::cut
     }
     wire metal2 $::strap $x $y $ring_x $y
     stack $ring_x $y metal2 metal4
@@ -343,19 +310,29 @@ strap_out [expr {$dda_right - 2.3}] [ay xdda VSS] $vss_right metal1
 strap_out [expr {$fb_x1 + 2.3}] [ay xfb VSS] $vss_left metal1
 strap_out [expr {$bias_x1 + 1.3}] [ay xbias VDD] $vdd_left metal1
 strap_out [expr {$bias_x1 + 1.3}] [ay xbias VSS] $vss_left metal1
-# the comparator's rails reach its right edge only: VSS on metal 1 to the core's p-tap ring, VDD down its
-# right side on metal 3 and under it to the left ring
-lassign [at xcomp VSS] x y
-wire metal1 $strap [expr {$x - 0.3}] $y [expr {$dda_left + 2.3}] $y
+# the comparator's rails reach its right edge only: each goes down its right side on metal 3 and under it
+# on metal 2 to the left ring, VSS to the inner ring just under the comparator, VDD to the outer one lower;
+# VSS's line on metal 3 runs between VDD's and OUT's drop into INP
 lassign [at xcomp VDD] x y
 set vx [expr {$comp_x2 + 1.0}]
 wire metal1 $strap [expr {$x - 0.3}] $y $vx $y
 stack $vx $y metal1 metal3
 set vx [expr {$vx + 0.6}]
 wire metal3 $wire $vx $y $vx $comp_vdd_y
-via via2 $vx $comp_vdd_y
+via via2 $vx $comp_vdd_y {*}$::cut
 wire metal2 $strap $vdd_left $comp_vdd_y [expr {$vx + 0.26}] $comp_vdd_y
 stack $vdd_left $comp_vdd_y metal2 metal4
+lassign [at xcomp VSS] x y
+set comp_vss_y [expr {$comp_y1 - 2.0}]
+if {$comp_vss_y < $comp_vdd_y + 2.0} { fail "the comparator's VSS line meets its VDD line" }
+set vx [expr {$comp_x2 + 1.9}]
+wire metal1 $strap [expr {$x - 0.3}] $y $vx $y
+stack $vx $y metal1 metal3
+set vx [expr {$vx + 0.6}]
+wire metal3 $wire $vx $y $vx $comp_vss_y
+via via2 $vx $comp_vss_y {*}$::cut
+wire metal2 $strap $vss_left $comp_vss_y [expr {$vx + 0.26}] $comp_vss_y
+stack $vss_left $comp_vss_y metal2 metal4
 # DAC: VDD at its lower left, VSS along its right edge
 strap_out [ax xdac VDD] [ay xdac VDD] $vdd_left metal2
 strap_out [expr {$dac_x2 - 0.5}] [expr {($dac_y1 + $dac_y2) / 2.0}] $vss_right metal1
@@ -368,7 +345,7 @@ foreach net {INP INN} step {3.5 6.5} {
     lassign [at xdda $net] - y
     set x [expr {$dda_right + $step}]
     wire metal2 $wire [expr {$dda_right - 0.3}] $y [expr {$x + 0.26}] $y
-    via via2 $x $y
+    via via2 $x $y {*}$::cut
     wire metal3 $wire $x $edge_y1 $x $y
     pin $net metal3 $x [expr {$edge_y1 + 0.3}]
 }
@@ -391,7 +368,7 @@ foreach net {D0 D1 D2 D3 D4 D5 D6} {
     lassign [at xdac $net] x y
     set vx [expr {$dac_x1 - 2.3}]
     wire metal1 0.3 $vx $y [expr {$x + 0.1}] $y
-    via via1 $vx $y
+    via via1 $vx $y {*}$::cut
     wire metal2 $wire $edge_x1 $y $vx $y
     pin $net metal2 [expr {$edge_x1 + 0.3}] $y
 }
@@ -432,13 +409,8 @@ foreach inst {xdda xfb xbias xdac xcomp} {
     puts "$inst at [lmap v [extent $inst] o [list $edge_x1 $edge_y1 $edge_x1 $edge_y1] {format %.2f [expr {$v - $o}]}]"
 }
 # The GDS and LEF are written before the DRC check, which loads a CIF style of its own.
-file mkdir [file dirname $gds_file]
-gds write $gds_file
+write_gds gg_analog $gds_file
 file mkdir [file dirname $lef_file]
 lef write $lef_file -hide
-drc style drc(full)
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why"; foreach b $boxes { puts "    [lmap v $b {microns $v}]" } }
+drc_report
 quit -noprompt

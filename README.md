@@ -4,7 +4,7 @@ gimgauge is a 1.2 V strain-gauge instrumentation amplifier macro for SKY130 (sky
 At power-up it cancels its own offset and its Wheatstone bridge's imbalance together: a successive-approximation
 search moves a ratiometric 7-bit DAC on the V-- input of a differential difference amplifier (DDA) until the
 output crosses a mid-supply tap. It is meant for an energy-harvested wireless strain sensor and draws about
-32 uA at 1.2 V. All five analog blocks are drawn, and the analog macro is a 747.5 x 527.5 um block with its LEF.
+32 uA at 1.2 V. All five analog blocks are drawn, and the analog macro is a 747.5 x 444.5 um block with its LEF.
 
 ```
  bridge 4 x 1 kOhm, vexc 0.3 V        +-------------------------- gg_dda --------------------------+
@@ -83,7 +83,7 @@ drive the pins in the benches come from the kit's SPICE.
 | model's final code against the transistors' | within 1 code | 0 at every corner | model and extracted blocks |
 | calibration logic: bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL around the model |
 | routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.21 ns | OpenROAD flow |
-| area of the analog macro, from its LVS | | 394,303 um^2 (747.5 x 527.5 um); the five blocks 249,679 um^2 | layout |
+| area of the analog macro, from its LVS | | 332,260 um^2 (747.5 x 444.5 um); the five blocks 190,790 um^2 | layout |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
 `make crossings` ran outside CI (ff and ss at 0 C and 1.3 V, before the other blocks were drawn), Y - X reaches
@@ -103,16 +103,28 @@ of the Design review, the noise split, the drawn blocks, the crossings and the r
 VDD ring on metal 4: the DAC across the top, turned so that REF drops into a 24 um gap beside the core; the
 feedback string, flipped, with FB and VDD level with the core's; the bias above the string; the comparator
 under it. FB and REF, the core's inputs, run short between VSS plates and guards; MID goes round the DAC (never
-over its resistor array) and enters the comparator's INN at one edge as OUT enters INP at the other. The code,
-gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies on the lower edge, and Magic
-writes the LEF (`build/lef/gg_analog.lef`). The macro is 747.5 x 527.5 um, 394,303 um^2 (gg_analog.area_um2 from
-signoff's LVS in the `signoff run signoff/gg_analog.toml` of the clean-clone `.ci/run` of 2026-12-24 00:10, which passed DRC, LVS, the LEF check and the calibration on the macro's own extraction).
+over its resistor array) and enters the comparator's INN at one edge as OUT enters INP at the other. The
+comparator's VSS and VDD leave its right edge, go down its side on metal 3 and under it to the left rings, VSS
+to the inner one. The code, gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies
+on the lower edge, and Magic writes the LEF (`build/lef/gg_analog.lef`). The macro is 747.5 x 444.5 um,
+332,260 um^2 (gg_analog.area_um2 from signoff's LVS in a `signoff run signoff/gg_analog.toml` of 2026-12-24
+05:43 in a working copy, which passed DRC, LVS, the LEF check and the calibration on the macro's own
+extraction); the DAC's length, 709.5 um, sets its width.
+
+The DAC (`layout/gg_dac.tcl`) is 111 x 709.5 um: the resistor array, then switch levels 0 and 1 in a 21 um
+column each, then levels 2 to 6 together in one 26 um column, each of their 62 switches at its node of the tree
+in order, the level's bars on metal 2 in tracks over the switches and the ten gate lines beside them. MID's
+twelve MIM units stand in one column over levels 0 and 1, which MID's metal 4 enters straight from the divider,
+crossing no gate line (MID couples 0.014 fF to D1 in the DAC's extraction, 0.77 fF to D0, whose lines pass
+under the units' VSS bottom plates). Fill blockage (Magic's `fillblock`, GDS 62/24, 105/52, 107/24, 112/4,
+117/4 for metal 1 to 5) covers the resistor array and its dummy ring with at least 1 um to spare; it blocks metal fill only,
+not diffusion or poly fill. Magic's LEF of the macro obstructs metal 5 over it as well as metal 1 to 4.
 
 | block | area (um^2, from its own LVS in the same `.ci/run`) | matching drawn |
 |---|---|---|
 | core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row, 1600/4 mirror loads common-centroid beside the 1160/4 common-source device, Cc as six 29 x 29 um MIM units beside the arrays; no matched device under MIM or metal 3/4 |
 | feedback string gg_fbstring | 18,499 | the string's units in one row with dummies, taps in order, switch tree under the steps |
-| offset DAC gg_dac | 137,643 | one resistor array with a dummy ring, each step's parallel units spread across it, MID's divider interleaved with the string, MID's MIM in units |
+| offset DAC gg_dac | 78,754 (its `signoff run signoff/gg_dac.toml` of 2026-12-24 05:39 in a working copy) | one resistor array with a dummy ring, each step one row of 16 units across the array's width, MID's divider its own group of four columns at the array's edge, MID's MIM in units; fill blockage over the array |
 | comparator gg_comp | 3,081 | input pair cross-coupled common-centroid with dummies, latch and reset mirror images, INP and INN routed alike |
 | bias gg_bias | 4,833 | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated |
 

@@ -176,6 +176,20 @@ signoff/gg_analog.toml` (lvs) in a working copy.
   reads the reference through its own copy of the output branch (12.5/8 PMOS into a 10/1 NMOS diode). Three
   of its known-answer cases, whose stub is a lone PMOS diode on an ideal sink, now read 0.168 nA of 1 nA and
   1.0025 uA of 1 uA; they stay in the test as listed misses.
+- **The compact DAC shorted MID to VSS.** Its first cut joined the MIM's two columns with metal 4 straps
+  between the units, where the kit's MIM unit brings its bottom plate up to metal 4 on its right side; LVS
+  read MID and VSS as one net. The twelve units now stand in one column that MID's metal 4 enters straight.
+- **The compact DAC lost its array's RPM above 423 um.** With the switch tree redrawn, the array itself
+  unchanged, 54 groups of units read back as generic poly: Magic's full DRC check, run before the GDS was
+  written, left the RPM's bloat-all short in the later write (the same geometry, 86/20 missing above
+  y = 422.8 um). The script now writes its GDS before the DRC check, as the shared primitives advise.
+- **The DAC's fill blockage was never written.** Magic's sky130A technology locks its `fillblock` type, and
+  `paint fillblock` painted nothing and said nothing; the GDS had none of 62/24, 105/52, 107/24, 112/4 or
+  117/4, while DRC and LVS passed. The script now unlocks the type, paints it and fails where none was painted.
+- **Thirteen met2.5 errors once the blockage was there.** Signoff's Magic DRC reads the blockage back as
+  obstruction metal, and then refused each via1 where a metal 2 track ends at the via's centre (the divider's
+  turns and VDD's via), which it had passed before. Those vias' metal 2 now also reaches 0.03 um past the cut
+  along y.
 
 ## Calibration logic
 
