@@ -410,14 +410,8 @@ pin MID metal3 -2.7 $y_mid
 wire metal4 1.0 [expr {$x_mid - 0.3}] $y_mid [expr {$mx + $plate_left + 1.0}] $y_mid
 
 # FILL BLOCKAGE
-# Over the resistor array and its dummy ring, so that the chip's metal fill cannot land on it. Magic's
-# sky130A technology locks the type: it paints none, without a word, until the type is unlocked.
-tech unlock fillblock
-set block_box [list -1.0 [expr {[ry -1] - 1.0}] [expr {$array_right + 1.0}] [expr {[ry [expr {$rows + 1}]] + 1.0}]]
-rect fillblock {*}$block_box
-select area fillblock
-if {"fillblock" ni [lindex [what -list] 0]} { fail "no fill blockage was painted" }
-select clear
+# Over the resistor array and its dummy ring, so that the chip's metal fill cannot land on it
+fill_block -1.0 [expr {[ry -1] - 1.0}] [expr {$array_right + 1.0}] [expr {[ry [expr {$rows + 1}]] + 1.0}]
 
 # OUTPUT
 # Written flat: in a hierarchical write Magic leaves the dense units' RPM as holes in the parent's
