@@ -29,8 +29,11 @@ LAYOUT_SCRIPTS := $(LEAF_SCRIPTS) $(wildcard layout/gg_analog.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
 
 # Magic exits 0 after an uncaught Tcl error, so each script's GDS is removed first and must be there after.
+# CELLS= draws some of them alone, in this order (a planted layout fault redraws only its block).
+CELLS ?= $(LAYOUT_CELLS)
+
 gds:
-	for cell in $(LAYOUT_CELLS); do \
+	for cell in $(CELLS); do \
 	  rm -f $(BUILD)/layout/$$cell.gds; \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
 	  test -s $(BUILD)/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no $(BUILD)/layout/$$cell.gds"; exit 1; }; \
@@ -51,9 +54,27 @@ unit: rtl
 	tclsh tests/flow_figures.test.tcl
 	tclsh tests/model_figures.test.tcl
 
+# The configurations run side by side, each with its own log in build/test/: the macro's with all the
+# cores that the process may use (signoff counts them by its affinity) less one, at least one; each block's
+# with one. Each log's verdict is printed, a failed run's whole log too, and any failure fails the target.
+TEST_LOGS := $(BUILD)/test
+
 test: unit gds
-	status=0; \
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
+	cores=$$(nproc); main=$$((cores > 1 ? cores - 1 : 1)); \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  [ $$config = $(SIGNOFF_CONFIG) ] && jobs=$$main; \
+	  echo "signoff run $$config -j $$jobs > $(TEST_LOGS)/$$name.log"; \
+	  ( signoff run $$config -j $$jobs > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.status ) & \
+	done; \
+	wait; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat $(TEST_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	  if [ "$$code" != 0 ]; then status=1; echo "--- $$config: FAILED (exit $$code), its log ---"; cat $(TEST_LOGS)/$$name.log; fi; \
+	  echo "--- $$config: $$(tail -n 1 $(TEST_LOGS)/$$name.log) (exit $$code; log $(TEST_LOGS)/$$name.log)"; \
+	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # CROSSINGS

@@ -1,13 +1,15 @@
-gg_bias alone: reference current after slow and fast supply ramps from zero, VBP loaded as in the macro
+gg_bias alone: reference current after two supply ramps from zero and held in its zero state
 
 * SUPPLY
-* The ramp time is a parameter, so one deck runs both cases.
+* Ramp time and start level (held) are parameters, so one deck runs every case.
 .param t_ramp = 1m
-vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+.param held = 0
+vsupply vdd 0 pwl(0 {held*vdd} {t_ramp} {vdd})
 
 * ZERO STATE
-* Every node of the bias at ground, where the core alone would stay.
-.ic v(vbp)=0 v(xbias.vn)=0 v(xbias.rs)=0
+* The held case starts at full supply with VBP at VDD and VN and RS at ground, where the core alone would
+* stay; a ramp from zero starts every node of the bias at ground, from where the core starts by itself.
+.ic v(vbp)={held*vdd} v(xbias.vn)=0 v(xbias.rs)=0
 
 xbias vdd 0 vbp gg_bias
 
@@ -31,6 +33,7 @@ xnref dref dref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=2
 setplot const
 let iref_slow = 0
 let iref_fast = 0
+let iref_held = 0
 
 * SLOW RAMP, 1 MS
 tran 5u 1.3m uic
@@ -44,20 +47,34 @@ tran 100n 300u uic
 let iref = abs(@m.xpref.msky130_fd_pr__pfet_01v8_lvt[id])
 let const.iref_fast = iref[length(iref) - 1]
 
+* HELD IN THE ZERO STATE, 300 US
+alterparam held = 1
+reset
+tran 1u 300u uic
+let iref = abs(@m.xpref.msky130_fd_pr__pfet_01v8_lvt[id])
+let const.iref_held = iref[length(iref) - 1]
+
 setplot const
 let iref_slow_ua = 1e6*iref_slow
 let iref_fast_ua = 1e6*iref_fast
 echo "iref_slow_ua = $&iref_slow_ua"
 echo "iref_fast_ua = $&iref_fast_ua"
+let iref_held_ua = 1e6*iref_held
+echo "iref_held_ua = $&iref_held_ua"
 
-* the smaller of the two, once both ran
+* the smallest of the three, once all three ran
 if iref_slow > 0
   if iref_fast > 0
-    let iref_ua = iref_slow_ua
-    if iref_fast_ua < iref_ua
-      let iref_ua = iref_fast_ua
+    if iref_held > 0
+      let iref_ua = iref_slow_ua
+      if iref_fast_ua < iref_ua
+        let iref_ua = iref_fast_ua
+      end
+      if iref_held_ua < iref_ua
+        let iref_ua = iref_held_ua
+      end
+      echo "iref_ua = $&iref_ua"
     end
-    echo "iref_ua = $&iref_ua"
   end
 end
 .endc

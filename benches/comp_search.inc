@@ -2,10 +2,13 @@
 * Needs a source vdiff in series with INP, nodes vdd, inp, inn and q, and a CLK rising edge at 200 ns.
 * Each trial is one decision from rest. The bracket ends must decide 0 and 1, and every decision must
 * land at a logic level, or no figure is printed.
+* The bracket is +-10 mV, about 7 sigma of the drawn comparator's 1.39 mV and over 3 sigma at the
+* specification's 3 mV bound; an offset beyond it fails at an end and prints no figure. Nine halvings
+* leave a 39 uV window (+-20 uV at its middle), under 3 % of that sigma and of the mean's 1.5 mV bound.
 setplot const
 let search_ok = 1
-let lo = -40e-3
-let hi = 40e-3
+let lo = -10e-3
+let hi = 10e-3
 let d_lo = 0
 let d_hi = 0
 let trial = 0
@@ -14,7 +17,7 @@ let q_trial = 0
 let v_trial = 0
 let step = 0
 
-repeat 14
+repeat 11
   if step = 0
     let trial = lo
   else

@@ -1,38 +1,45 @@
-gimgauge core: feedback-pair headroom of gg_dda alone, closed loop at gain 30
+gg_dda's own bench: headroom of the extracted core with the real bias, string and DAC, at the calibrated code
+
+* The leaves are wired as in gg_analog, each from its C-only extraction. The trim search of the
+* calibration sets the code, and the headroom is read with no input and with +-9 mV of DC input, as in
+* the macro's ac bench.
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* BIAS
-* A PMOS diode like the bias block's mirror device on 1 uA, so each tail mirrors about 8 uA
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-ibias vbp 0 1u
+* BRIDGE
+* Four 1 kOhm arms from vexc put 0.15 V on both inputs through 500 Ohm; the DC strain rides on the
+* lower arms, half on each.
+.include benches/bridge_imbalance.inc
+vexcite exc 0 {vexc}
+rinp_high exc inp {1k*(1 - arm_mismatch)}
+rinp_low inp inp_foot {1k*(1 + arm_mismatch)}
+vsig_p inp_foot 0 dc 0
+rinn_high exc inn {1k*(1 + arm_mismatch)}
+rinn_low inn inn_foot {1k*(1 - arm_mismatch)}
+vsig_n inn_foot 0 dc 0
 
-* INPUTS
-* the bridge's 0.15 V common mode through its 500 Ohm outputs
-vbridge bridge 0 0.15
-rinp bridge inp 500
-rinn bridge inn 500
-vref ref 0 20m
+.include benches/static_pins.inc
+.include benches/code_pins.inc
 
-* FEEDBACK
-* ideal divider at 1/30, about the string's 300 kOhm
-rtop out fb 290k
-rbottom fb 0 10k
+* AMPLIFIER
+xbias vdd 0 vbp gg_bias
+xdda vdd 0 inp inn fb ref out vbp gg_dda
+xfb vdd 0 out fb gt0 gt1 gt2 gg_fbstring
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+xcomp vdd 0 cmp_clk out mid cmp_q gg_comp
 cload out 0 20p
 
-xdda vdd 0 inp inn fb ref out vbp gg_dda
+.save v(out) v(inp) v(inn) v(fb) v(mid) v(xdda.ss) v(xdda.sf) v(xdda.x) v(xdda.y) v(vdd)
 
 .control
-op
-* A run that lacks a node keeps this value and prints no figure.
-let vsd_fb_min_mv = -1e9
-let vsd_fb_x = v(xdda.sf) - v(xdda.x)
-let vsd_fb_y = v(xdda.sf) - v(xdda.y)
-let vsd_fb_min_mv = 1000*(vsd_fb_x + vsd_fb_y - abs(vsd_fb_x - vsd_fb_y))/2
-echo "vout_v = $&v(out)"
-if vsd_fb_min_mv > -1e6
-  echo "vsd_fb_min_mv = $&vsd_fb_min_mv"
+set trim_mid_node = mid
+.include benches/trim_search.inc
+
+if trim_ok = 1
+.include benches/headroom.inc
+else
+  echo "no calibrated code, no headroom figure"
 end
 .endc
 .end

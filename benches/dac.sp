@@ -1,5 +1,8 @@
 gg_dac alone: REF and its Thevenin at every code, MID tap
 
+* The nominal rows: REF's ends and DNL at tt, its Thevenin at every corner. The mismatch draws run
+* benches/dac_draws.sp, the same sweep without the .ac.
+
 * SUPPLY AND CODE
 vsup vdd 0 {vdd}
 vd0 d0 0 0
@@ -23,36 +26,8 @@ iprobe 0 ref dc 0 ac 1
 .save v(vdd) v(ref) v(mid)
 
 .control
-* Results live in the constants plot, since every op opens a plot of its own.
-setplot const
-let vsupply = 0
-let vmid = 0
-let vref = vector(128) * 0 - 1
-let zref = vector(128) * 0 - 1
-let code = 0
-op
-let const.vsupply = v(vdd)
-let const.vmid = v(mid)
-setplot const
-
-* SWEEP
-repeat 128
-  let rest = code
-  foreach pin 0 1 2 3 4 5 6
-    let level = vsupply * (rest - 2 * floor(rest / 2))
-    alter vd$pin dc = $&level
-    let rest = floor(rest / 2)
-  end
-  op
-  let const.vref[const.code] = v(ref)
-  setplot const
-  destroy all
-  ac lin 1 1k 1k
-  let const.zref[const.code] = mag(v(ref))
-  setplot const
-  destroy all
-  let code = code + 1
-end
+let dac_thevenin = 1
+.include benches/dac_sweep.inc
 
 * FIGURES
 .include benches/dac_dnl.inc

@@ -536,6 +536,7 @@ set labels {
     drift_residual_cold             "residual offset, calibrated at 27 C, read at 0 C"
     drift_residual_hot              "residual offset, calibrated at 27 C, read at 70 C"
     dac_dnl_mismatch                "DAC DNL over draws"
+    model_code_typical              "model's final code against the transistors', at tt"
 }
 
 # Command benches run no deck, so their figures are marked here.

@@ -115,7 +115,8 @@ if {[llength $argv]} {
 } else {
     set paths [lsort [concat [glob -nocomplain [file join $root tests cases amp_*.sp]] \
         [glob -nocomplain [file join $root tests cases comp_*.sp]] \
-        [glob -nocomplain [file join $root tests cases dac_*.sp]]]]
+        [glob -nocomplain [file join $root tests cases dac_*.sp]] \
+        [glob -nocomplain [file join $root tests cases bias_*.sp]]]]
 }
 # A case measured against another runs after it.
 set first {}

@@ -15,8 +15,13 @@ vsig_n inn inn_bridge dc 0 ac 0
 .include benches/static_pins.inc
 .include benches/code_pins.inc
 
-* REF FROM THE BENCH
-* The DAC's Thevenin resistance at the code nearest the crossing replaces the 8 kOhm once measured.
+* REF FROM THE BENCH (AN EXCEPTION TO THE RULE OF NO STAND-INS BETWEEN BLOCKS, FOR A REASON)
+* The model's offset is REF*, the REF at which OUT crosses MID, a continuous voltage that no code of the
+* DAC gives (one step is 0.25 mV at REF, 7.5 mV at OUT), so offset.inc sweeps REF from this source. The
+* real DAC is in the deck beside it (xdac below), and its REF's Thevenin resistance at the code nearest
+* REF* is measured there and set into rref before the loop, the gain and the noise are read
+* (parameters.inc); the 8 kOhm is only its start. REF is a gate, so rref carries no DC and REF* does not
+* depend on it.
 vref ref_source 0 dc 20m
 rref ref_source ref 8k
 
@@ -29,9 +34,10 @@ vinj fb_dda fb_string dc 0 ac 0
 cload out 0 20p
 
 * MID TAP AND COMPARATOR LOAD
-* The DAC's own REF sees a gate, as in the macro, and the current probe reads its Thevenin.
+* The DAC's own REF carries the drawn core's extracted REF capacitance (the DDA's V-- gate and its route),
+* as in the DAC's and the comparator's benches, and the current probe reads its Thevenin.
 xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref_tap mid gg_dac
-cgate ref_tap 0 50f
+cref_tap ref_tap 0 4.4p
 iprobe 0 ref_tap dc 0 ac 0
 xcomp vdd 0 cmp_clk out mid cmp_q gg_comp
 ccmp_q cmp_q 0 5f

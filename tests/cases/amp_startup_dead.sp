@@ -2,7 +2,7 @@ amp startup figures test: a reference stuck near zero
 * bench startup
 * The reference carries 1 nA, as a core stuck in its zero state would.
 * expect iref_ua 0.001 0.0002
-* miss since the bias is extracted, the startup bench reads the reference through its own copy of the bias's output branch (12.5/8 PMOS into a 10/1 NMOS diode); on this stub, a lone PMOS diode on an ideal 1 nA sink, the copy reads 0.168 nA, a difference not yet explained
+* miss the stub is a lone PMOS diode on an ideal sink, which the bench's copy of the bias's output branch does not fit: the copy's gate doubles VBP's capacitance, so a 1 nA sink has not settled VBP in the 300 us window and the copy reads 0.168 nA (Design review, Revision 5, r5-3); amp_startup_two_branch has both branches of the real mirror, and amp_startup_no_starter the real bias with no start-up device
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

@@ -3,7 +3,7 @@ amp startup figures test: the held case lowest
 * The sink drops to 1 uA in the held case only, the last run.
 * expect iref_ua 1.0 0.001
 * expect iref_slow_ua 2.0 0.001
-* miss since the bias is extracted, the startup bench reads the reference through its own copy of the bias's output branch; on this stub's lone PMOS diode the copy reads 1.0025 uA of 1 uA, 0.25 %, outside the case's 0.1 %
+* miss the stub is a lone PMOS diode on an ideal sink, which the bench's copy of the bias's output branch does not fit: the copy's drain sits on its NMOS diode (0.433 V at tt) against the diode's 0.568 V, and with 0.134 V more source-drain voltage it reads 1.0025 uA of 1 uA, outside the case's 0.1 % (Design review, Revision 5, r5-3); amp_startup_two_branch has both branches of the real mirror and reads within 0.01 %
 .param vexc=0.3
 
 .subckt gg_bias VDD VSS VBP

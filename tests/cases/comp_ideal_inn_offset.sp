@@ -1,7 +1,7 @@
-offset search test: comparator at 1.00 mV, INN 10 mV off the bracket's centre
+offset search test: comparator at 1.00 mV, INN 5 mV off the bracket's centre
 
 vsup vdd 0 {vdd}
-vinn inn 0 0.61
+vinn inn 0 0.605
 vcm cm 0 0.6
 vdiff src cm 0
 rout src inp 5k

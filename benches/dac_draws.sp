@@ -1,0 +1,31 @@
+gg_dac alone over mismatch draws: REF at every code for the DNL, MID tap
+
+* The same circuit and code sweep as benches/dac.sp, without its .ac: the row over the draws reads only
+* the DNL, and REF's Thevenin is a nominal row of that bench.
+
+* SUPPLY AND CODE
+vsup vdd 0 {vdd}
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 0
+
+xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+
+* REF LOAD
+* the drawn core's extracted REF capacitance: the DDA's V-- gate and its route
+cref ref 0 4.4p
+
+.save v(vdd) v(ref) v(mid)
+
+.control
+let dac_thevenin = 0
+.include benches/dac_sweep.inc
+
+* FIGURES
+.include benches/dac_dnl.inc
+.endc
+.end

@@ -1,0 +1,44 @@
+bias_ramp figures test: the real bias with its start-up device removed
+* bench bias_ramp
+* The ramps from zero start the core by itself; held at full supply in the zero state it stays off,
+* so the smallest reading is near zero and the row bias_reference_drawn (0.5 to 2 uA) fails.
+* expect iref_held_ua 0 0.01
+* expect iref_ua 0 0.01
+* expect iref_slow_ua any
+
+.subckt gg_bias VDD VSS VBP
+* gg_bias as drawn, its start-up device xs removed
+
+* PMOS MIRROR
+* W/L 12.5/8: one eighth of a DDA tail, 1 uA
+xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xp2 VN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* NMOS PAIR
+* W/L 10: weak inversion at 1 uA, K = 8
+xn1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2a VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2b VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2c VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2d VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2e VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2f VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2g VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2h VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* DEGENERATION
+* n Ut ln(8) over R sets 1 uA
+xr1 RS RM VSS sky130_fd_pr__res_high_po_0p69 l=70
+xr2 RM VSS VSS sky130_fd_pr__res_high_po_0p69 l=70
+
+* START-UP
+* The leaker charges S while the core is off, so xs pulls VBP down. Once VN is up,
+* xk holds S low and only the leaker's few tens of nA remain.
+* four long leakers in series, gates on VN so they ease off once the core runs
+xleak1 S VN L1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xleak2 L1 VN L2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xleak3 L2 VN L3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xleak4 L3 VN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xk S VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends gg_bias

@@ -153,11 +153,14 @@ make test     # the project's own measurement tests, the layouts, signoff run on
 
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
 `make` draws every layout first (`make gds`), since its benches simulate the blocks' extractions. `make test`
-is what `.ci/run` calls, after `make`. It draws the layouts, runs `signoff run` on each block's configuration
-(`signoff/gg_bias.toml`, `gg_comp.toml`, `gg_dac.toml`, `gg_dda.toml`, `gg_fbstring.toml`: DRC, LVS, extraction,
-the block's own row and its planted fault), on `signoff/gg_analog.toml` (the whole macro: DRC, LVS, its LEF and
-the calibration on its own extraction at tt) and on `signoff/gimgauge.toml` (the macro at every corner, on the
-blocks' extractions), and prints `signoff/pending`.
+is what `.ci/run` calls, after `make`. It draws the layouts, then runs `signoff run` on all seven configurations
+side by side, each with its log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
+`gg_dac.toml`, `gg_dda.toml`, `gg_fbstring.toml`: DRC, LVS, extraction, the block's own rows and its planted
+fault, whose build redraws that block alone, `make gds CELLS=NAME`) with one core, `signoff/gg_analog.toml`
+(the whole macro: DRC, LVS, its LEF and the calibration on its own extraction at tt) with one, and
+`signoff/gimgauge.toml` (the macro at every corner, on the blocks' extractions) with the rest of the cores the
+process may use, at least one. It prints each run's verdict, the whole log of a run that failed, and
+`signoff/pending`, and fails if any run failed.
 
 `make layout` writes every GDS to `build/layout/` and the macro's LEF to `build/lef/`, and redraws the pictures
 `doc/gg_NAME_layout.png`.

@@ -206,3 +206,53 @@ Figures from `signoff sim signoff/gimgauge.toml model` and `signoff sim sweep/sw
   integration time from the same run.
 - **The polynomial fit returned zero for whole-number inputs.** Tcl divided two integers when scaling x, so a
   fit of {1 2 3} failed its test; the scale is now a double.
+
+## Sign-off's benches on the drawn macro
+
+Met while answering the fifth review (Design review, Revision 5). Figures from `signoff sim` and `signoff run`
+of 2026-12-24 in a working copy, one ngspice thread a run; CPU times are user seconds from `/usr/bin/time`.
+
+- **The bias's own row could not fail for a dead start-up.** With the start-up device's gate on VN (the planted
+  fault), `bias_ramp` read 1.034 uA at tt and passed 0.5 to 2 uA: both of its cases ramp the supply from zero
+  with every node at ground, and the core then starts by itself. `bias_ramp` now also holds the bias at full
+  supply with VBP at VDD and VN and RS at ground for 300 us, as the macro's startup bench does, and reports the
+  smallest of the three readings; the fault moved from the macro's configuration to the bias's, where its
+  build redraws the bias alone. Good bias 1.023 / 0.809 / 0.970 uA (tt / ss_cold / ff_hot_1v1, the three
+  cases within 0.03 % of each other); faulted, the held case reads 4.5e-11 / 2.3e-15 / 1.3e-5 uA.
+- **The start-up measurement's known answers tested a stub it does not fit.** The three cases that miss
+  (amp_startup_dead, amp_startup_held_low, amp_startup_slow_low) put a lone PMOS diode on an ideal sink. The
+  bench's copy of the bias's output branch (12.5/8 PMOS into a 10/1 NMOS diode) then has its drain at 0.433 V
+  against the diode's 0.568 V (tt), so with 0.134 V more source-drain voltage it reads 1.0025 uA of 1 uA, and
+  its gate doubles VBP's capacitance, so a 1 nA sink has not settled VBP in the 300 us window (0.168 nA). The
+  cases stay in as listed misses with this cause. New cases give the stub both branches of the real mirror
+  (xp1 on the sink, xp2 into xn1 as in gg_bias), where the copy reads xp2's own 1.00247 uA within 0.01 %, and
+  the real bias with its start-up device xs removed, whose held case reads under 10 nA, so the row fails; the
+  same pair of cases covers `bias_ramp`.
+- **The real bias without its start-up device started in the held window on a stub core.** The first case of
+  the bias without xs in the startup bench read 1.04 uA held: the stub core had no gate on VBP, and with only
+  the mirror's gates on VBP, leakage pulled it low enough within 300 us for the core to start. With VBP loaded
+  by the core's three 100/8 gates, as on the drawn core and in `bias_ramp`, it stays off. The case's stub core
+  carries those gates.
+- **The core's own bench put ideal parts where three blocks belong.** `core.sp` fed the bias as an ideal 1 uA,
+  REF as an ideal 20 mV and the string as two resistors, and read only the no-input point (180.5 mV of
+  feedback-pair headroom at ff_hot_1v1 against `ac`'s 166.9 mV at +-9 mV). It now wires the bias, string, DAC
+  and comparator as gg_analog does, runs the calibration's trim search and reads the three DC inputs through
+  the headroom part of `ac` (benches/headroom.inc, one copy for both): 264.4 / 310.5 / 166.9 mV (tt / ss_cold /
+  ff_hot_1v1), as `ac` reads. With the four other blocks from their schematics, signoff failed the row in the
+  core's analog configuration ("has no layout yet; met on the schematic"), so they carry their layouts there
+  and are simulated from their extractions too (the configuration's CPU time 71 s to 153 s, its DRC and LVS
+  now covering the five).
+- **A third of sign-off's CPU time repeated work.** The comparator's 30 offset draws ran in the macro's `comp`
+  and again in gg_comp's `comp_offset`; each offset search bracketed +-40 mV and halved 12 times; `dac` ran 128
+  `.ac` in every mismatch draw, which no draw row reads; gg_dac repeated `dac` at three corners; the model's
+  planted fault reran the model bench at five corners; every layout fault redrew all six layouts; and the
+  configurations ran one after the other. Now gg_comp's row is the nominal offset at its three corners; the
+  search brackets +-10 mV (about 7 sigma) and halves 9 times (a 39 uV window), 11 decisions in place of 14; the
+  draws run `dac_draws` (the same sweep through benches/dac_sweep.inc, with no `.ac`); gg_dac has its own
+  `dac_ends` (codes 0 and 127 and MID by two operating points); the model's fault is aimed at a row at tt
+  alone; a layout fault redraws its own block (`make gds CELLS=NAME`); and `make test` runs the seven
+  configurations side by side.
+- **An offset test case sat outside the narrower bracket.** comp_ideal_inn_offset put INN 10 mV off the
+  bracket's centre with a 1 mV comparator, so its crossing lay at 11 mV, past the new +10 mV end, and the
+  search failed at the end as it should. INN is now 5 mV off the centre; new cases at +-12 mV fail at the
+  ends and cases at +-9 mV read their offset.
