@@ -252,6 +252,10 @@ of 2026-12-24 in a working copy, one ngspice thread a run; CPU times are user se
   `dac_ends` (codes 0 and 127 and MID by two operating points); the model's fault is aimed at a row at tt
   alone; a layout fault redraws its own block (`make gds CELLS=NAME`); and `make test` runs the seven
   configurations side by side.
+- **A shorter decision window moved a slow-corner offset.** Ending each decision's transient at 400 ns in place
+  of 600 ns (200 ns after the clock's edge in place of 400 ns) cut gg_comp's three corners from 39 to 27 CPU
+  seconds, but its ss_cold offset read 0.098 mV against 0.215 mV: a decision near the threshold had not
+  settled the same way by then, although Q was within the logic windows. The window stays at 600 ns.
 - **An offset test case sat outside the narrower bracket.** comp_ideal_inn_offset put INN 10 mV off the
   bracket's centre with a 1 mV comparator, so its crossing lay at 11 mV, past the new +10 mV end, and the
   search failed at the end as it should. INN is now 5 mV off the centre; new cases at +-12 mV fail at the

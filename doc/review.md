@@ -192,3 +192,62 @@ would take about 148 / 2 = 74 minutes, inside CI's 120 (an estimate, not a run).
 
 Each block's configuration also extracts its layout and runs its planted fault through `make gds`, about 2
 minutes each; the macro's DRC took 49 s and its LVS 24 s.
+
+### After the repeats went (fifth review, r5-4)
+
+Not yet from a clean-clone `.ci/run`. Single-corner `signoff sim ... --corner tt` runs of 2026-12-24 at 05:03
+to 05:16 UTC, one core each (`taskset`), four at a time on a machine that two other sign-off workers shared; CPU
+is user seconds from `/usr/bin/time`, each run's extraction included. "Before" is commit 2dfa75c, "after" the
+commit that runs the draws once.
+
+| bench (configuration) | run | before | after |
+|---|---|---|---|
+| comp (gimgauge), 11 decisions in place of 14 | tt, 2 draws | 87.9 s | 46.8 s |
+| dac (gimgauge), with `.ac` | tt, nominal and 2 draws | 192.8 s | nominal alone 75.5 s |
+| dac_draws (gimgauge), no `.ac` | tt, 2 draws | (in `dac`) | 71.9 s |
+| comp_offset (gg_comp) | tt, 2 draws / nominal | 32.4 s | 11.6 s (three corners 38.9 s) |
+| dac (gg_dac) / dac_ends | tt | 69.1 s | 6.1 s |
+| model (gimgauge) | tt | 114.9 s | 120.8 s (deck unchanged but REF's tap load) |
+| bias_ramp (gg_bias), with the held case | tt | 1.75 s | 1.55 s (three corners 2.57 s) |
+| core (gg_dda), the real blocks and the trim search | tt | 8.45 s | 10.5 s with the leaves' schematics |
+
+Whole configurations, `signoff run ... -j 2` on two cores (cores 0-3 of the machine), all SIGNOFF PASS: gg_bias
+11 s, gg_comp 56 s, gg_dac 67 s, gg_dda 139 s of CPU (gg_dda now extracts and checks all five blocks, since
+its bench simulates them). `signoff run signoff/gimgauge.toml -j 4` (05:29 to 05:57 UTC, the machine shared as
+above): SIGNOFF PASS, 47 of 47 rows, faults 2 of 2 in 122 s; 27 min 16 s of wall time and 100.9 min of CPU
+(5,983 s user, 72 s system). Its ngspice runs, read from `ps` every 2 s (the model's and the calibration's decks
+run outside the run folder's path and were not read):
+
+| bench | runs | longest | all runs |
+|---|---|---|---|
+| comp | 30 draws at tt | 44 s | 1096 s |
+| tone | 5 | 145 s | 688 s |
+| cmrr | 47 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot, ff_hot_1v1, ff_hot, ss_cold) | 17 s | 556 s |
+| dac_draws | 10 draws at tt | 46 s | 406 s |
+| dac | 5 | 85 s | 345 s |
+| supply | 5 | 69 s | 312 s |
+| ac | 21 | 16 s | 269 s |
+| startup | 5 | 50 s | 229 s |
+| taps | 5 | 16 s | 68 s |
+| drift | 5 | 9 s | 42 s |
+
+The comparator's draws took 36.5 s each in that run against 20.5 s alone, so the shared machine stretched CPU
+times by up to 1.8; the clean-clone figures will be lower. An estimate from the runs above, applied to the
+clean-clone run of 00:10 (147.8 CPU-minutes): comp -12 min, dac -7, gg_comp -12, gg_dac -4, the model's fault
+-7.5, the start-up fault's move -4.5, the layout faults' builds -4, the CMRR draws at ff_hot and ss_cold +4.5
+and gg_dda +1.5, about 46 minutes in all: about 100 CPU-minutes, not yet measured.
+
+### Rows changed after the fifth review
+
+From the `signoff run` of each configuration and the `signoff sim` runs above (2026-12-24), not from a
+clean-clone run:
+
+| finding | row | figure |
+|---|---|---|
+| r5-2 the bias's row could not fail | bias_reference_drawn (gg_bias), smallest of the 1 ms ramp, the 1 us ramp and 300 us held in the zero state | 1.023 / 0.809 / 0.970 uA (tt / ss_cold / ff_hot_1v1); with startup_gate_on_vn planted the held case reads 4.5e-11 / 2.3e-15 / 1.3e-5 uA and the fault is caught there |
+| r5-4 repeats | comparator_offset_drawn (gg_comp), nominal offset at its three corners | 0.254 / 0.215 / 0.529 mV, within +-1.5 |
+| r5-4 repeats | code0_drawn, code127_drawn at tt; code0_ratiometric_drawn, code127_ratiometric_drawn, mid_drawn at three corners (gg_dac, `dac_ends`) | 4.000 and 35.750 mV; scaled to 1.2 V 3.9999 to 4.0000 and 35.747 to 35.750 mV; MID -0.00024 to 0.0000 % |
+| r5-4 repeats | comparator_offset_sigma and comparator_offset_mean (30 draws, +-10 mV bracket), dac_dnl_mismatch (`dac_draws`) | 1.386 mV and +0.125 mV; 0.027 to 0.038 LSB |
+| r5-4 repeats | model_code_typical (model.code_err at tt), where comparator_inputs_swapped is aimed | 0 codes; 67 codes with the fault |
+| r5-5 CMRR draws at the weak corners | cmrr_mismatch_corners, now also at ff_hot and ss_cold | worst of 10 draws 85.06 dB at ff_hot, 88.10 dB at ss_cold; 85.06 to 127.95 dB over its 40 draws |
+| r5-6 ideal parts in the core's bench | headroom_feedback_pair_core (gg_dda), the real blocks, at the calibrated code with no input and +-9 mV | 264.4 / 310.5 / 166.9 mV, from 273.8 / 324.2 / 180.5 mV with the ideal parts at no input |
