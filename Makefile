@@ -28,15 +28,20 @@ LEAF_SCRIPTS := $(filter-out layout/gg_analog.tcl,$(wildcard layout/gg_*.tcl))
 LAYOUT_SCRIPTS := $(LEAF_SCRIPTS) $(wildcard layout/gg_analog.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(LAYOUT_SCRIPTS))
 
-# Magic exits 0 after an uncaught Tcl error, so each script's GDS is removed first and must be there after.
-# CELLS= draws some of them alone, in this order (a planted layout fault redraws only its block).
+# Magic exits 0 after an uncaught Tcl error, so each script's GDS is removed first and must be there after,
+# and its log must end in the script's last step. CELLS= draws some of them alone, in this order (a planted
+# layout fault redraws only its block).
 CELLS ?= $(LAYOUT_CELLS)
 
 gds:
+	mkdir -p $(BUILD)/layout
 	for cell in $(CELLS); do \
+	  log=$(BUILD)/layout/$$cell.log; \
 	  rm -f $(BUILD)/layout/$$cell.gds; \
-	  $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  grep -q "^layout $$cell finished" $$log || { cat $$log; echo "layout/$$cell.tcl stopped before its end (log $$log)"; exit 1; }; \
 	  test -s $(BUILD)/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no $(BUILD)/layout/$$cell.gds"; exit 1; }; \
+	  grep -E "^(magic drc|size|cover|fill blockage|mirror loads)" $$log | sed "s|^|$$cell: |"; \
 	done
 
 layout: gds
@@ -57,11 +62,13 @@ unit: rtl
 
 # The configurations run side by side, each with its own log in build/test/: the macro's with all the
 # cores that the process may use (signoff counts them by its affinity) less one, at least one; each block's
-# with one. Each log's verdict is printed, a failed run's whole log too, and any failure fails the target.
+# with one; Magic's antenna check of the macro beside them. Each log's verdict is printed, a failed run's
+# whole log too, and any failure fails the target.
 TEST_LOGS := $(BUILD)/test
 
-test: unit gds
+test: unit gds fill
 	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
+	( ( $(ANTENNA_CHECK) ) > $(TEST_LOGS)/antenna.log 2>&1; echo $$? > $(TEST_LOGS)/antenna.status ) & \
 	cores=$$(nproc); main=$$((cores > 1 ? cores - 1 : 1)); \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); jobs=1; \
@@ -76,6 +83,9 @@ test: unit gds
 	  if [ "$$code" != 0 ]; then status=1; echo "--- $$config: FAILED (exit $$code), its log ---"; cat $(TEST_LOGS)/$$name.log; fi; \
 	  echo "--- $$config: $$(tail -n 1 $(TEST_LOGS)/$$name.log) (exit $$code; log $(TEST_LOGS)/$$name.log)"; \
 	done; \
+	code=$$(cat $(TEST_LOGS)/antenna.status 2>/dev/null || echo missing); \
+	if [ "$$code" != 0 ]; then status=1; echo "--- make antenna: FAILED (exit $$code), its log ---"; cat $(TEST_LOGS)/antenna.log; fi; \
+	echo "--- make antenna (exit $$code; log $(TEST_LOGS)/antenna.log):"; tail -n 6 $(TEST_LOGS)/antenna.log; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # FILL BLOCKAGE
@@ -85,10 +95,12 @@ fill: gds
 
 # ANTENNA
 # signoff runs no antenna rules on analog cells, so Magic checks the macro against the kit's ratios.
-antenna: gds
-	mkdir -p $(BUILD)/antenna
-	$(MAGIC) scripts/antenna.tcl < /dev/null > $(BUILD)/antenna/magic.log 2>&1
+ANTENNA_CHECK = mkdir -p $(BUILD)/antenna && \
+	$(MAGIC) scripts/antenna.tcl < /dev/null > $(BUILD)/antenna/magic.log 2>&1 && \
 	tclsh scripts/antenna_figures.tcl $(BUILD)/antenna/magic.log
+
+antenna: gds
+	$(ANTENNA_CHECK)
 
 # CROSSINGS
 # Each block's shortest bench where no locked corner looks, outside CI; writes crossings/table.md

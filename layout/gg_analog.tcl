@@ -413,4 +413,4 @@ write_gds gg_analog $gds_file
 file mkdir [file dirname $lef_file]
 lef write $lef_file -hide
 drc_report
-quit -noprompt
+finish

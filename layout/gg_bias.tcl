@@ -91,4 +91,4 @@ route_rows
 # The GDS is written before the DRC report, whose style drops the resistor's RPM implant.
 write_gds gg_bias $gds_file
 drc_report
-quit -noprompt
+finish

@@ -94,4 +94,4 @@ route_rows
 # OUTPUT
 write_gds gg_comp $gds_file
 drc_report
-quit -noprompt
+finish

@@ -423,4 +423,4 @@ load gg_dac
 # later write.
 write_gds gg_dac $gds_file
 drc_report
-quit -noprompt
+finish

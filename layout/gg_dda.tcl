@@ -562,4 +562,4 @@ puts [format "  the top cell's wires alone: OUT to X %.2f fF, OUT to Y %.2f fF, 
     [expr {[dict exists $wires {OUT X}] ? [dict get $wires {OUT X}] : 0.0}] \
     [expr {[dict exists $wires {OUT Y}] ? [dict get $wires {OUT Y}] : 0.0}] \
     [expr {[dict exists $wires {X Y}] ? [dict get $wires {X Y}] : 0.0}]]
-quit -noprompt
+finish

@@ -349,4 +349,4 @@ select top cell
 cif ostyle gdsii
 write_gds gg_fbstring $gds_file
 drc_report
-quit -noprompt
+finish

@@ -153,6 +153,13 @@ proc write_gds {cell file} {
     }
 }
 
+# The script's last step. Magic exits 0 after an uncaught Tcl error, even one after the GDS was written, so
+# make gds requires this line in the script's log.
+proc finish {} {
+    puts "layout $::block finished"
+    quit -noprompt
+}
+
 # Magic's full DRC over the top cell: the count, each rule with its first boxes (every box where DRC_ALL
 # is set in the environment), and the cell's size. The full style changes the GDS output style, so a
 # cell with resistors writes its GDS first.
