@@ -86,10 +86,11 @@ drive the pins in the benches come from the kit's SPICE.
 | area of the analog macro, from its LVS | | 332,260 um^2 (747.5 x 444.5 um); the five blocks 190,790 um^2 | layout |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
-`make crossings` ran outside CI (ff and ss at 0 C and 1.3 V, before the other blocks were drawn), Y - X reaches
--5.4 mV, outside the project's +-3.5 mV, while the nominal CMRR there stays at 96.8 dB or more. The core's
-mirror nodes X and Y, extracted, do not agree within 10 % in total (1257.6 and 1486.7 fF), by what each drives.
-`signoff/pending` lists these four with their reasons and best figures. signoff prints some of the macro's rows
+`make crossings` ran outside CI on the drawn blocks (ff and ss at 0 C and 1.3 V, run of 2026-12-24 06:12),
+Y - X reaches -5.77 mV, outside the project's +-3.5 mV, while the nominal CMRR there stays at 97.2 dB or more.
+signoff runs no antenna rules on analog cells, and a GDS that carries fill blockage is misjudged by Magic's
+sky130A technology, so the antenna check and the blockage stand in the project's own steps (The drawn macro,
+below). `signoff/pending` lists these five with their reasons and best figures. signoff prints some of the macro's rows
 as "on the schematic" because the kit's logic buffers in those benches have no layout; its notes name them.
 The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V; the transistor-level cal
 runs at the three 1.1 V corners are the evidence there. The Review figures give the figures behind each finding
@@ -106,25 +107,35 @@ under it. FB and REF, the core's inputs, run short between VSS plates and guards
 over its resistor array) and enters the comparator's INN at one edge as OUT enters INP at the other. The
 comparator's VSS and VDD leave its right edge, go down its side on metal 3 and under it to the left rings, VSS
 to the inner one. The code, gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies
-on the lower edge, and Magic writes the LEF (`build/lef/gg_analog.lef`). The macro is 747.5 x 444.5 um,
-332,260 um^2 (gg_analog.area_um2 from signoff's LVS in a `signoff run signoff/gg_analog.toml` of 2026-12-24
-05:43 in a working copy, which passed DRC, LVS, the LEF check and the calibration on the macro's own
-extraction); the DAC's length, 709.5 um, sets its width.
+on the lower edge, and Magic writes the LEF (`build/lef/gg_analog.lef`), whose obstructions cover nwell, li1
+and metal 1 to 4 over the drawn extent and leave metal 5 to the chip. The macro is 747.5 x 444.5 um,
+332,260 um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of @CIRUN@,
+which passed DRC, LVS, the LEF check and the calibration on the macro's own extraction); the DAC's length,
+709.5 um, sets its width.
 
 The DAC (`layout/gg_dac.tcl`) is 111 x 709.5 um: the resistor array, then switch levels 0 and 1 in a 21 um
 column each, then levels 2 to 6 together in one 26 um column, each of their 62 switches at its node of the tree
 in order, the level's bars on metal 2 in tracks over the switches and the ten gate lines beside them. MID's
 twelve MIM units stand in one column over levels 0 and 1, which MID's metal 4 enters straight from the divider,
 crossing no gate line (MID couples 0.014 fF to D1 in the DAC's extraction, 0.77 fF to D0, whose lines pass
-under the units' VSS bottom plates). Fill blockage (Magic's `fillblock`, GDS 62/24, 105/52, 107/24, 112/4,
-117/4 for metal 1 to 5) covers the resistor array and its dummy ring with at least 1 um to spare; it blocks metal fill only,
-not diffusion or poly fill. Magic's LEF of the macro obstructs metal 5 over it as well as metal 1 to 4.
+under the units' VSS bottom plates).
+
+Fill blockage is part of the release GDS, `build/release/gg_analog.gds` (`make fill`), and not of the GDS that
+signoff judges: Magic's sky130A technology reads the blockage layers back as obstruction types on the metal
+planes, which gave false DRC errors and lost 22 % of the core's extracted capacitance when the core carried
+them (`signoff/pending`, fill_blockage). Each leaf's script lists its own blockage (`fill_block`): the core's two
+rings with every matched row inside them and Cc, the string's units with the gaps between them, and the DAC's
+resistor array with its dummy ring. `layout/fill.py` draws them on GDS 62/24, 105/52, 107/24, 112/4 and 117/4
+(metal 1 to 5), 108,575 um^2 on each, and checks that the release equals the signed-off GDS on every other
+layer. The core's cover report fails where a matched unit is not wholly under the blockage. It blocks metal
+fill only, not diffusion or poly fill. `make antenna` checks the macro's antennas in Magic against the kit's
+ratios, which signoff does not run on analog cells.
 
 | block | area (um^2, from its own LVS in the same `.ci/run`) | matching drawn |
 |---|---|---|
-| core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row, 1600/4 mirror loads common-centroid beside the 1160/4 common-source device, Cc as six 29 x 29 um MIM units beside the arrays; no matched device under MIM or metal 3/4 |
+| core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row above them, the 1600/4 mirror loads common-centroid in four rows below the pairs, the 1160/4 common-source device in two rows below the loads, Cc as six 29 x 29 um MIM units in one row below the NMOS ring; no matched device under MIM or metal 3/4 |
 | feedback string gg_fbstring | 18,499 | the string's units in one row with dummies, taps in order, switch tree under the steps |
-| offset DAC gg_dac | 78,754 (its `signoff run signoff/gg_dac.toml` of 2026-12-24 05:39 in a working copy) | one resistor array with a dummy ring, each step one row of 16 units across the array's width, MID's divider its own group of four columns at the array's edge, MID's MIM in units; fill blockage over the array |
+| offset DAC gg_dac | 78,754 | one resistor array with a dummy ring, each step one row of 16 units across the array's width, MID's divider its own group of four columns at the array's edge, MID's MIM in units |
 | comparator gg_comp | 3,081 | input pair cross-coupled common-centroid with dummies, latch and reset mirror images, INP and INN routed alike |
 | bias gg_bias | 4,833 | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated |
 
@@ -165,8 +176,9 @@ make test     # the project's own measurement tests, the layouts, signoff run on
 
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
 `make` draws every layout first (`make gds`), since its benches simulate the blocks' extractions. `make test`
-is what `.ci/run` calls, after `make`. It draws the layouts, then runs `signoff run` on all seven configurations
-side by side, each with its log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
+is what `.ci/run` calls, after `make`. It draws the layouts and the release GDS (`make fill`), then runs
+`signoff run` on all seven configurations side by side, with `make antenna`'s check beside them, each with its
+log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
 `gg_dac.toml`, `gg_dda.toml`, `gg_fbstring.toml`: DRC, LVS, extraction, the block's own rows and its planted
 fault, whose build redraws that block alone, `make gds CELLS=NAME`) with one core, `signoff/gg_analog.toml`
 (the whole macro: DRC, LVS, its LEF and the calibration on its own extraction at tt) with one, and
@@ -174,8 +186,11 @@ fault, whose build redraws that block alone, `make gds CELLS=NAME`) with one cor
 process may use, at least one. It prints each run's verdict, the whole log of a run that failed, and
 `signoff/pending`, and fails if any run failed.
 
-`make layout` writes every GDS to `build/layout/` and the macro's LEF to `build/lef/`, and redraws the pictures
-`doc/gg_NAME_layout.png`.
+`make gds` writes every GDS to `build/layout/`, each script's Magic log beside it, and the macro's LEF to
+`build/lef/`; it fails where a script stopped before its last step, since Magic exits 0 after a Tcl error.
+`make layout` also redraws the pictures `doc/gg_NAME_layout.png`. `make fill` writes the release GDS with the
+leaves' fill blockage, and `make antenna` checks the macro's antennas in Magic (The drawn macro,
+above).
 `make crossings` runs each block's shortest bench once at the crossings of the specification's supply,
 temperature and process ranges that no locked corner holds (slow transistors with low passives, fast and cold,
 slow at 1.3 V) and writes `crossings/table.md`. It takes about ten minutes and stays out of CI.

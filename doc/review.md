@@ -126,41 +126,43 @@ nodes between the pairs and its switches. The figures above stay as the record o
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench once on 2026-12-23 (07:31, 8.7 minutes at four runs at
-once) at the five crossings that no locked corner holds, with the core extracted and the other blocks
-schematic. Its generated table, with every figure, is `crossings/table.md`. The crossings are ss with low
-passives at 1.1 V and 0 C (ss_cold_rlow) and 70 C (ss_hot_rlow), ff at 0 C with high passives at 1.1 V
-(ff_cold_1v1) and 1.3 V (ff_cold_1v3), and ss at 0 C and 1.3 V with low passives (ss_cold_1v3).
+`make crossings` ran each block's shortest bench once on 2026-12-24 (started 06:12, 11.4 minutes at four runs
+at once, 37.7 CPU-minutes) at the five crossings that no locked corner holds, with every block from its
+layout's extraction (the compact DAC included) and only the kit's logic buffers from SPICE. Its generated
+table, with every figure, is `crossings/table.md`. The crossings are ss with low passives at 1.1 V and 0 C
+(ss_cold_rlow) and 70 C (ss_hot_rlow), ff at 0 C with high passives at 1.1 V (ff_cold_1v1) and 1.3 V
+(ff_cold_1v3), and ss at 0 C and 1.3 V with low passives (ss_cold_1v3).
 
 | figure | limit | ss_cold_rlow | ss_hot_rlow | ff_cold_1v1 | ff_cold_1v3 | ss_cold_1v3 |
 |---|---|---|---|---|---|---|
-| bias reference current (uA) | >= 0.1 | 1.12 | 1.33 | 0.83 | 0.86 | 1.16 |
-| phase margin (deg) | >= 55 | 83.5 | 83.5 | 85.6 | 85.2 | 83.1 |
-| bandwidth (kHz) | >= 20 | 46.6 | 49.0 | 27.5 | 29.0 | 49.5 |
-| gain at 1 kHz, nominal and 2 draws | 28.8 to 31.2 | 29.33 to 29.95 | 29.59 to 30.17 | 29.39 to 29.98 | 29.48 to 30.07 | 29.47 to 30.07 |
-| T0 | >= 20 | 33.6 | 35.9 | 30.0 | 31.6 | 34.0 |
-| feedback-pair headroom (mV) | >= 140 | 313 | 266 | 214 | 252 | 353 |
-| sense-tail headroom (mV) | >= 150 | 293 | 393 | 440 | 605 | 456 |
-| Y - X (mV) | within +-3.5 | -2.18 | +0.33 | -2.58 | **-5.44** | **-5.08** |
-| CMRR, nominal (dB) | >= 80 | 94.0 | 92.8 | 109.5 | 102.4 | 96.8 |
-| CMRR at full scale (dB, stretch) | >= 80 | 58.5 | 62.2 | 62.8 | 63.7 | 62.2 |
-| comparator offset sigma / mean over 3 draws (mV) | <= 3 / +-1.5 | 1.39 / -0.86 | 1.47 / -0.91 | 1.46 / -0.61 | 1.48 / -0.56 | 1.43 / -0.81 |
+| bias reference current (uA) | >= 0.1 | 1.10 | 1.31 | 0.81 | 0.85 | 1.15 |
+| phase margin (deg) | >= 55 | 83.5 | 83.4 | 85.6 | 85.2 | 83.0 |
+| bandwidth (kHz) | >= 20 | 46.2 | 48.6 | 27.0 | 28.5 | 49.3 |
+| gain at 1 kHz, nominal and 2 draws | 28.8 to 31.2 | 29.77 to 29.86 | 29.98 to 30.10 | 29.79 to 29.89 | 29.88 to 29.97 | 29.89 to 29.99 |
+| T0 | >= 20 | 33.0 | 35.3 | 29.2 | 30.8 | 33.6 |
+| feedback-pair headroom (mV) | >= 140 | 313 | 266 | 213 | 252 | 353 |
+| sense-tail headroom (mV) | >= 150 | 294 | 393 | 441 | 605 | 456 |
+| Y - X (mV) | within +-3.5 | -2.40 | +0.13 | -2.93 | **-5.77** | **-5.25** |
+| CMRR, nominal (dB) | >= 80 | 94.5 | 93.3 | 139.3 | 100.1 | 97.2 |
+| CMRR, worst of 3 draws (dB) | >= 80 | 88.7 | 94.6 | 88.8 | 87.5 | 91.9 |
+| CMRR at full scale (dB, stretch) | >= 80 | 58.6 | 62.3 | 62.9 | 63.7 | 62.3 |
+| comparator offset sigma / mean over 3 draws (mV) | <= 3 / +-1.5 | 0.42 / +0.47 | 0.58 / +0.50 | 0.50 / +0.81 | 0.49 / +0.88 | 0.50 / +0.59 |
 | done (ms) | <= 1.5 | 0.816 | 0.816 | 0.816 | 0.831 | 0.831 |
-| residual offset, 2 draws (mV) | +-0.75 | -0.085 to -0.067 | +0.010 to +0.026 | -0.078 to -0.059 | -0.105 to +0.037 | -0.115 to +0.029 |
-| supply current, 2 draws (uA) | tt only | 36.0 to 37.1 | 41.5 to 42.6 | 26.7 to 27.5 | 28.4 to 29.2 | 38.4 to 39.5 |
+| residual offset, 2 draws (mV) | +-0.75 | -0.133 to -0.081 | -0.026 to +0.018 | -0.136 to +0.149 | +0.015 to +0.025 | +0.017 to +0.026 |
+| supply current, 2 draws (uA) | tt only | 34.1 to 34.5 | 39.7 to 40.1 | 25.2 to 25.5 | 26.9 to 27.2 | 36.6 to 37.0 |
 
 Every block works at every crossing. Two project rows are missed there:
 
-- The mirror's balance Y - X reaches -5.4 mV at ff, 0 C, 1.3 V and -5.1 mV at ss, 0 C, 1.3 V. The string's
-  share of the output-stage current follows VDD/T and is largest there. The CMRR that the bound stands for
-  holds (102.4 and 96.8 dB nominal; worst of 10 draws 91.2 and 84.6 dB in `signoff sim crossings/crossings.toml
-  cmrr` at those two crossings). The case is kept as the row cmrr_cold_high_supply at ss_cold with 1.3 V
-  (99.9 dB) and the Y - X miss stands in `signoff/pending`.
+- The mirror's balance Y - X reaches -5.77 mV at ff, 0 C, 1.3 V and -5.25 mV at ss, 0 C, 1.3 V (-5.44 and
+  -5.08 mV in the run of 2026-12-23 with four blocks schematic). The string's share of the output-stage
+  current follows VDD/T and is largest there. The CMRR that the bound stands for holds (100.1 and 97.2 dB
+  nominal, 87.5 and 91.9 dB worst of three draws). The case is kept as the row cmrr_cold_high_supply at
+  ss_cold with 1.3 V, and the Y - X miss stands in `signoff/pending`.
 - The DAC's ends scale with the supply (3.667 mV at 1.1 V, 4.333 mV at 1.3 V, exactly 4 mV x VDD/1.2 V), so
   the rows dac_code0 and dac_code127, held at tt alone, read outside their 1.2 V limits here as they should.
 
-The supply current reaches 42.6 uA at ss, 70 C, 1.1 V with low passives, where the constant-gm bias runs
-high. The specification bounds it at 1.2 V and 27 C only, where it is 33.4 to 34.3 uA.
+The supply current reaches 40.1 uA at ss, 70 C, 1.1 V with low passives, where the constant-gm bias runs
+high. The specification bounds it at 1.2 V and 27 C only.
 
 ## Bench run times
 

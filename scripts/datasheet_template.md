@@ -128,6 +128,16 @@ whole macro. The calibration logic is placed by the digital flow and is not in t
 
 {{area}}
 
+The macro's LEF obstructs nwell, li1 and metal 1 to 4 over its drawn extent and leaves metal 5 to the chip.
+Its release GDS (`make fill`) adds fill blockage on metal 1 to 5 (GDS 62/24, 105/52, 107/24, 112/4 and
+117/4) over the core's two rings with every matched row inside them and Cc, the feedback string's units and
+the DAC's resistor array with its dummy ring, 108,575 um^2 on each layer, so that the chip's metal fill keeps
+off the matched devices. Diffusion and poly fill are not blocked. The GDS that sign-off judges carries no
+blockage, since Magic's sky130A technology reads it back as obstruction types on the metal planes and then
+misjudges both DRC and extraction. Magic's antenna check of the macro (`make antenna`) finds no net over the
+kit's ratios; the nearest, the comparator's input gates on metal 2, is at 138.5 : 1 against 400 (both
+figures from the `make test` of the clean-clone `.ci/run` of @CIRUN@).
+
 ## Model sweep
 
 {{sweep}}
