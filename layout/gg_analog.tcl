@@ -313,26 +313,22 @@ strap_out [expr {$bias_x1 + 1.3}] [ay xbias VSS] $vss_left metal1
 # the comparator's rails reach its right edge only: each goes down its right side on metal 3 and under it
 # on metal 2 to the left ring, VSS to the inner ring just under the comparator, VDD to the outer one lower;
 # VSS's line on metal 3 runs between VDD's and OUT's drop into INP
-lassign [at xcomp VDD] x y
-set vx [expr {$comp_x2 + 1.0}]
-wire metal1 $strap [expr {$x - 0.3}] $y $vx $y
-stack $vx $y metal1 metal3
-set vx [expr {$vx + 0.6}]
-wire metal3 $wire $vx $y $vx $comp_vdd_y
-via via2 $vx $comp_vdd_y {*}$::cut
-wire metal2 $strap $vdd_left $comp_vdd_y [expr {$vx + 0.26}] $comp_vdd_y
-stack $vdd_left $comp_vdd_y metal2 metal4
-lassign [at xcomp VSS] x y
+proc comparator_rail {net offset line_y ring_x} {
+    global strap wire comp_x2
+    lassign [at xcomp $net] x y
+    set vx [expr {$comp_x2 + $offset}]
+    wire metal1 $strap [expr {$x - 0.3}] $y $vx $y
+    stack $vx $y metal1 metal3
+    set vx [expr {$vx + 0.6}]
+    wire metal3 $wire $vx $y $vx $line_y
+    via via2 $vx $line_y {*}$::cut
+    wire metal2 $strap $ring_x $line_y [expr {$vx + 0.26}] $line_y
+    stack $ring_x $line_y metal2 metal4
+}
+comparator_rail VDD 1.0 $comp_vdd_y $vdd_left
 set comp_vss_y [expr {$comp_y1 - 2.0}]
 if {$comp_vss_y < $comp_vdd_y + 2.0} { fail "the comparator's VSS line meets its VDD line" }
-set vx [expr {$comp_x2 + 1.9}]
-wire metal1 $strap [expr {$x - 0.3}] $y $vx $y
-stack $vx $y metal1 metal3
-set vx [expr {$vx + 0.6}]
-wire metal3 $wire $vx $y $vx $comp_vss_y
-via via2 $vx $comp_vss_y {*}$::cut
-wire metal2 $strap $vss_left $comp_vss_y [expr {$vx + 0.26}] $comp_vss_y
-stack $vss_left $comp_vss_y metal2 metal4
+comparator_rail VSS 1.9 $comp_vss_y $vss_left
 # DAC: VDD at its lower left, VSS along its right edge
 strap_out [ax xdac VDD] [ay xdac VDD] $vdd_left metal2
 strap_out [expr {$dac_x2 - 0.5}] [expr {($dac_y1 + $dac_y2) / 2.0}] $vss_right metal1

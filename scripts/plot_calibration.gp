@@ -1,7 +1,7 @@
 # Variables: data, output, heading
 set terminal pngcairo size 640,400 font "sans,9"
 set output output
-set multiplot layout 2,1 title heading
+set multiplot layout 2,1 title heading noenhanced
 set xrange [0:*]
 set grid
 set key top left

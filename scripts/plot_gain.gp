@@ -1,7 +1,7 @@
 # Variables: closed, loop, output, heading
 set terminal pngcairo size 640,400 font "sans,9"
 set output output
-set title heading
+set title heading noenhanced
 set logscale x
 set format x "10^{%L}"
 set xlabel "frequency (Hz)"

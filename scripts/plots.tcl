@@ -46,10 +46,13 @@ proc run_netlist {folder} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set extracted [lsort [regexp -all -inline -line {^\* (\w+), extracted} $text]]
-    set names [lmap {line name} $extracted { set name }]
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^\* (\w+), extracted} $text] { lappend names $name }
+    set names [lsort $names]
     if {$names eq {gg_dda}} {
         return "extracted core"
+    } elseif {$names eq {gg_bias gg_comp gg_dac gg_dda gg_fbstring}} {
+        return "all five blocks extracted"
     } elseif {[llength $names]} {
         return "extracted [join $names {, }]"
     }

@@ -109,7 +109,8 @@ figure.
 
 ## Curves
 
-Each curve is from a `make plots` run at tt with the extracted core; its title names the bench and the run.
+Each curve is from a `make plots` run at tt with all five blocks extracted (2026-12-24 06:26 UTC); its title
+names the bench and the run.
 
 ![Power-up calibration at tt](plot_calibration.png)
 
