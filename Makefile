@@ -2,12 +2,12 @@ BUILD := build
 SIGNOFF_CONFIG := signoff/gimgauge.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout test unit fill antenna crossings plots datasheet clean
+.PHONY: all rtl gds layouts layout test unit fill antenna crossings plots datasheet clean
 
 # MAIN JOB
 # The whole macro at tt: calibration, then the 1 kHz tone. Its benches simulate the drawn blocks'
 # extractions, so every layout is drawn first.
-all: rtl gds
+all: rtl layouts
 	signoff sim $(SIGNOFF_CONFIG) tone --corner tt
 
 # RTL
@@ -44,6 +44,18 @@ gds:
 	  grep -E "^(magic drc|size|cover|fill blockage|mirror loads)" $$log | sed "s|^|$$cell: |"; \
 	done
 
+# Each GDS is remade only when its script, the shared files or (for the macro) a leaf's GDS changed, so that
+# make test after make draws nothing again; gds draws every one, or CELLS, whatever their age.
+LEAF_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(filter-out gg_analog,$(LAYOUT_CELLS)))
+MACRO_GDS := $(BUILD)/layout/gg_analog.gds
+
+layouts: $(MACRO_GDS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl layout/rows.tcl
+	$(MAKE) --no-print-directory gds CELLS=$*
+
+$(MACRO_GDS): $(LEAF_GDS)
+
 layout: gds
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
@@ -66,7 +78,7 @@ unit: rtl
 # whole log too, and any failure fails the target.
 TEST_LOGS := $(BUILD)/test
 
-test: unit gds fill
+test: unit layouts fill
 	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
 	( ( $(ANTENNA_CHECK) ) > $(TEST_LOGS)/antenna.log 2>&1; echo $$? > $(TEST_LOGS)/antenna.status ) & \
 	cores=$$(nproc); main=$$((cores > 1 ? cores - 1 : 1)); \
@@ -90,7 +102,7 @@ test: unit gds fill
 
 # FILL BLOCKAGE
 # The macro's release GDS for the chip: the signed-off GDS with the leaves' fill blockage drawn in
-fill: gds
+fill: layouts
 	$(PYTHON_EXE) layout/fill.py $(BUILD)/layout/gg_analog.gds $(BUILD)/release/gg_analog.gds
 
 # ANTENNA
@@ -99,7 +111,7 @@ ANTENNA_CHECK = mkdir -p $(BUILD)/antenna && \
 	$(MAGIC) scripts/antenna.tcl < /dev/null > $(BUILD)/antenna/magic.log 2>&1 && \
 	tclsh scripts/antenna_figures.tcl $(BUILD)/antenna/magic.log
 
-antenna: gds
+antenna: layouts
 	$(ANTENNA_CHECK)
 
 # CROSSINGS
@@ -113,7 +125,7 @@ crossings: rtl
 PLOT_RUN := $(BUILD)/plots/run
 HISTOGRAM := doc/cal_sweep_histogram.txt
 
-plots: rtl gds
+plots: rtl layouts
 	signoff sim $(SIGNOFF_CONFIG) cal ac noise --corner tt --samples 0 -j 2 --out $(PLOT_RUN)
 	tclsh scripts/plots.tcl $(PLOT_RUN) --output-dir doc $(if $(HISTOGRAM),--histogram $(HISTOGRAM))
 
@@ -134,14 +146,14 @@ flow:
 # REAL-NUMBER MODEL
 # The model bench at tt: block runs, the model's calibration and the transistors', codes compared
 .PHONY: model cal-sweep
-model: rtl gds
+model: rtl layouts
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt
 
 # The model over offset and bridge draws at every corner, outside CI; writes doc/cal_sweep.md
 CAL_SWEEP_DRAWS ?= 1000
 CAL_SWEEP_SAMPLES ?= 10
 CAL_SWEEP_JOBS ?= 2
-cal-sweep: rtl gds
+cal-sweep: rtl layouts
 	tclsh scripts/cal_sweep.tcl $(CAL_SWEEP_DRAWS) $(CAL_SWEEP_SAMPLES) $(CAL_SWEEP_JOBS)
 
 clean:

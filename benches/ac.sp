@@ -34,93 +34,99 @@ iprobe 0 fb_string dc 0 ac 0
 
 .save v(out) v(inp) v(inn) v(fb_dda) v(fb_string) v(mid) v(xdda.ss) v(xdda.sf) v(xdda.x) v(xdda.y) v(vdd) i(vinj)
 
+* A mismatch draw (the kit's MC_MM_SWITCH at 1) reads the code's offset and the closed loop alone: no row
+* over draws reads the headroom, the loop gain or the string's Thevenin.
+.csparam mismatch_draw = {MC_MM_SWITCH}
+
 .control
 set trim_mid_node = mid
 .include benches/trim_search.inc
 
 if trim_ok = 1
+  if mismatch_draw = 0
 .include benches/headroom.inc
 
-  * LOOP GAIN
-  * The DDA's FB input is a gate, so the voltage ratio across vinj is the loop gain.
-  alter @vinj[acmag] = 1
-  ac dec 20 1 100meg
-  let loop = -v(fb_string)/v(fb_dda)
-  let loop_mag = mag(loop)
-  let loop_phase = 180/pi*cph(loop)
-  let open_mag = mag(v(out)/v(fb_dda))
-  let t0 = -1
-  let a0 = -1
-  let phase_low = 180
-  let f_cross = -1
-  let phase_cross = 1
-  meas ac t0 find loop_mag at=1
-  meas ac a0 find open_mag at=1
-  meas ac phase_low find loop_phase at=1
-  meas ac f_cross when loop_mag=1 fall=1
-  meas ac phase_cross find loop_phase when loop_mag=1 fall=1
+    * LOOP GAIN
+    * The DDA's FB input is a gate, so the voltage ratio across vinj is the loop gain.
+    alter @vinj[acmag] = 1
+    ac dec 20 1 100meg
+    let loop = -v(fb_string)/v(fb_dda)
+    let loop_mag = mag(loop)
+    let loop_phase = 180/pi*cph(loop)
+    let open_mag = mag(v(out)/v(fb_dda))
+    let t0 = -1
+    let a0 = -1
+    let phase_low = 180
+    let f_cross = -1
+    let phase_cross = 1
+    meas ac t0 find loop_mag at=1
+    meas ac a0 find open_mag at=1
+    meas ac phase_low find loop_phase at=1
+    meas ac f_cross when loop_mag=1 fall=1
+    meas ac phase_cross find loop_phase when loop_mag=1 fall=1
 
-  * CURVES FOR THE DATASHEET
-  * Columns: frequency, |T|, phase of T in degrees
-  set wr_singlescale
-  unset wr_vecnames
-  wrdata ac_loop.dat loop_mag loop_phase
+    * CURVES FOR THE DATASHEET
+    * Columns: frequency, |T|, phase of T in degrees
+    set wr_singlescale
+    unset wr_vecnames
+    wrdata ac_loop.dat loop_mag loop_phase
 
-  * A loop that starts near 180 degrees is positive feedback: no figure then.
-  if abs(phase_low) < 45
-    if t0 > 1
-      echo "t0 = $&t0"
-    end
-    if a0 > 1
-      let a0_db = 20*log10(a0)
-      echo "a0_db = $&a0_db"
-    end
-    if f_cross > 0
-      if phase_cross < 0
-        let pm_deg = 180 + phase_cross
-        let f_cross_khz = f_cross/1000
-        echo "f_cross_khz = $&f_cross_khz"
-        echo "pm_deg = $&pm_deg"
+    * A loop that starts near 180 degrees is positive feedback: no figure then.
+    if abs(phase_low) < 45
+      if t0 > 1
+        echo "t0 = $&t0"
+      end
+      if a0 > 1
+        let a0_db = 20*log10(a0)
+        echo "a0_db = $&a0_db"
+      end
+      if f_cross > 0
+        if phase_cross < 0
+          let pm_deg = 180 + phase_cross
+          let f_cross_khz = f_cross/1000
+          echo "f_cross_khz = $&f_cross_khz"
+          echo "pm_deg = $&pm_deg"
+        end
       end
     end
-  end
 
-  * FEEDBACK STRING THEVENIN AT 1 KHZ
-  * The string's FB node is H v(OUT) + Z i, with i the current into the string. One run drives the loop
-  * through vinj, the other injects 1 A at the node; solving both for Z removes the loop's response and
-  * the current taken by the gate, so Z is the string's and the trim tree's own.
-  setplot const
-  let drive_out = 0
-  let drive_node = 0
-  let drive_current = 0
-  let probe_out = 0
-  let probe_node = 0
-  let probe_current = 0
+    * FEEDBACK STRING THEVENIN AT 1 KHZ
+    * The string's FB node is H v(OUT) + Z i, with i the current into the string. One run drives the loop
+    * through vinj, the other injects 1 A at the node; solving both for Z removes the loop's response and
+    * the current taken by the gate, so Z is the string's and the trim tree's own.
+    setplot const
+    let drive_out = 0
+    let drive_node = 0
+    let drive_current = 0
+    let probe_out = 0
+    let probe_node = 0
+    let probe_current = 0
 
-  alter @vinj[acmag] = 1
-  ac lin 1 1k 1k
-  let const.drive_out = v(out)
-  let const.drive_node = v(fb_string)
-  let const.drive_current = i(vinj)
-  setplot const
-  destroy all
+    alter @vinj[acmag] = 1
+    ac lin 1 1k 1k
+    let const.drive_out = v(out)
+    let const.drive_node = v(fb_string)
+    let const.drive_current = i(vinj)
+    setplot const
+    destroy all
 
-  alter @vinj[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac lin 1 1k 1k
-  let const.probe_out = v(out)
-  let const.probe_node = v(fb_string)
-  let const.probe_current = 1 + i(vinj)
-  setplot const
-  destroy all
-  alter @iprobe[acmag] = 0
+    alter @vinj[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac lin 1 1k 1k
+    let const.probe_out = v(out)
+    let const.probe_node = v(fb_string)
+    let const.probe_current = 1 + i(vinj)
+    setplot const
+    destroy all
+    alter @iprobe[acmag] = 0
 
-  let probe_det = probe_current * drive_out - drive_current * probe_out
-  if mag(probe_det) > 0
-    let fb_thevenin_kohm = mag((probe_node * drive_out - drive_node * probe_out) / probe_det) / 1000
-    echo "fb_thevenin_kohm = $&fb_thevenin_kohm"
-  else
-    echo "feedback string Thevenin: a run unread, no figure"
+    let probe_det = probe_current * drive_out - drive_current * probe_out
+    if mag(probe_det) > 0
+      let fb_thevenin_kohm = mag((probe_node * drive_out - drive_node * probe_out) / probe_det) / 1000
+      echo "fb_thevenin_kohm = $&fb_thevenin_kohm"
+    else
+      echo "feedback string Thevenin: a run unread, no figure"
+    end
   end
 
   * CLOSED LOOP

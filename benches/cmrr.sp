@@ -27,6 +27,10 @@ cload out 0 20p
 
 .save v(out) v(inp) v(inn) v(vdd) v(xdut.mid)
 
+* A mismatch draw (the kit's MC_MM_SWITCH at 1) is read at no strain alone: no row over draws reads the
+* full-scale points.
+.csparam mismatch_draw = {MC_MM_SWITCH}
+
 .control
 set trim_mid_node = xdut.mid
 .include benches/trim_search.inc
@@ -42,7 +46,14 @@ if trim_ok = 1
   let a_dm = vector(3) * 0
   let a_cm = vector(3) * 0
   let point = 0
+  let dc_points = 3
+  if mismatch_draw > 0
+    let dc_points = 1
+  end
   repeat 3
+    if point = dc_points
+      break
+    end
     let level_p = dc_inputs[point]
     let level_n = -dc_inputs[point]
     alter vsig_p dc = $&level_p

@@ -1,32 +1,26 @@
 * OFFSET SEARCH
 * Needs a source vdiff in series with INP, nodes vdd, inp, inn and q, and a CLK rising edge at 200 ns.
-* Each trial is one decision from rest. The bracket ends must decide 0 and 1, and every decision must
-* land at a logic level, or no figure is printed.
-* The bracket is +-10 mV, about 7 sigma of the drawn comparator's 1.39 mV and over 3 sigma at the
-* specification's 3 mV bound; an offset beyond it fails at an end and prints no figure. Nine halvings
-* leave a 39 uV window (+-20 uV at its middle), under 3 % of that sigma and of the mean's 1.5 mV bound.
+* Each trial is one decision from rest, and every decision must land at a logic level, or no figure is
+* printed. The bracket is +-10 mV, about 7 sigma of the drawn comparator's 1.39 mV and over 3 sigma at the
+* specification's 3 mV bound. Nine halvings from its middle leave a 39 uV window (+-20 uV at its middle),
+* under 3 % of that sigma and of the mean's 1.5 mV bound. The ends are never tried: a figure needs one
+* decision of each kind, so an offset beyond the bracket, a stuck output or inverted inputs, which all run
+* the window to an end on one kind alone, print none.
 setplot const
 let search_ok = 1
 let lo = -10e-3
 let hi = 10e-3
 let d_lo = 0
 let d_hi = 0
+let seen_low = 0
+let seen_high = 0
 let trial = 0
 let d_trial = 0
 let q_trial = 0
 let v_trial = 0
-let step = 0
 
-repeat 11
-  if step = 0
-    let trial = lo
-  else
-    if step = 1
-      let trial = hi
-    else
-      let trial = (lo + hi) / 2
-    end
-  end
+repeat 9
+  let trial = (lo + hi) / 2
   alter vdiff dc = $&trial
   let d_trial = 1e3
   let q_trial = -1e3
@@ -62,32 +56,26 @@ repeat 11
   end
 
   * BRACKET
-  if step = 0
-    let d_lo = d_trial
-    if decision = 1
-      echo "offset search: Q is high at the low end of the bracket"
-      let search_ok = 0
-      break
-    end
+  if decision = 1
+    let hi = trial
+    let d_hi = d_trial
+    let seen_high = 1
   else
-    if step = 1
-      let d_hi = d_trial
-      if decision = 0
-        echo "offset search: Q is low at the high end of the bracket"
-        let search_ok = 0
-        break
-      end
-    else
-      if decision = 1
-        let hi = trial
-        let d_hi = d_trial
-      else
-        let lo = trial
-        let d_lo = d_trial
-      end
-    end
+    let lo = trial
+    let d_lo = d_trial
+    let seen_low = 1
   end
-  let step = step + 1
+end
+
+if search_ok = 1
+  if seen_low = 0
+    echo "offset search: Q high at every trial, the offset lies below the bracket or Q is stuck"
+    let search_ok = 0
+  end
+  if seen_high = 0
+    echo "offset search: Q low at every trial, the offset lies above the bracket or Q is stuck"
+    let search_ok = 0
+  end
 end
 
 if search_ok = 1

@@ -1,0 +1,48 @@
+amp ac figures test: a mismatch draw reads the closed loop alone
+* bench ac
+* The two-pole loop, run as the kit's mismatch draws are (MC_MM_SWITCH at 1): the gain at 1 kHz and the
+* bandwidth read as there; the headroom, the loop gain and the string's Thevenin, which no row over draws
+* reads, are not run.
+* expect gain_1k 29.654 0.05
+* expect bw_khz 13.747 0.3
+* expect fail t0
+* expect fail pm_deg
+* expect fail vsd_fb_min_mv
+* expect fail y_minus_x_mv
+* expect fail fb_thevenin_kohm
+.param MC_MM_SWITCH=1
+* The stand-ins were worked out for a balanced bridge.
+.param arm_mismatch = 0
+.param vexc=0.3
+
+.subckt gg_bias VDD VSS VBP
+rload VBP VSS 1meg
+.ends gg_bias
+
+.subckt gg_dda VDD VSS INP INN FB REF OUT VBP
+* headroom nodes: tails 0.4 and 0.5 V, feedback pair 0.25 and 0.2 V
+vss SS VSS 0.8
+vsf SF VSS 0.7
+vx X VSS 0.45
+vy Y VSS 0.5
+bgain N0 VSS v = 3000*(v(INP) - v(INN) + v(REF) - v(FB))
+rfirst N0 N1 1meg
+cfirst N1 VSS 1.5915494n
+ebuffer N2 VSS N1 VSS 1
+rsecond N2 OUT 1k
+* with the bench's 20 pF, 5.3052 nF in all
+csecond OUT VSS 5.2851648n
+.ends gg_dda
+
+.subckt gg_fbstring VDD VSS OUT FB GT0 GT1 GT2
+etap FB VSS OUT VSS {1/30}
+.ends gg_fbstring
+
+.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+eref REF VSS VDD VSS {1/60}
+emid MID VSS VDD VSS 0.5
+.ends gg_dac
+
+.subckt gg_comp VDD VSS CLK INP INN Q
+rq Q VSS 1meg
+.ends gg_comp

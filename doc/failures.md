@@ -207,6 +207,12 @@ signoff/gg_analog.toml` (lvs) in a working copy.
   numbers, which Tcl rounds down, so a violation by 2.5 % read as exactly at the limit; its test caught it, and
   the share is now taken in floating point.
 
+- **The curves' titles named the blocks out of order.** `scripts/plots.tcl` sorted signoff's "NAME, extracted"
+  lines together with the names it took from them, which held while the core was the only block drawn; with
+  five it printed "extracted * gg_comp, extracted, * gg_dda", and gnuplot set each underscore as a subscript.
+  The names are now gathered first and sorted alone, five of them read "all five blocks extracted", and the
+  titles are plain text.
+
 ## Calibration logic
 
 Bench faults met while writing the logic bench (`make logic`); the RTL needed no change.
