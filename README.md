@@ -175,7 +175,8 @@ make test     # the project's own measurement tests, the layouts, signoff run on
 ```
 
 `make` prints the final code, the done time, the residual offset, the supply current, the gain and the THD.
-`make` draws every layout first (`make gds`), since its benches simulate the blocks' extractions. `make test`
+`make` draws every layout first (`make layouts`, which redraws only a GDS whose script changed), since its
+benches simulate the blocks' extractions. `make test`
 is what `.ci/run` calls, after `make`. It draws the layouts and the release GDS (`make fill`), then runs
 `signoff run` on all seven configurations side by side, with `make antenna`'s check beside them, each with its
 log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
@@ -186,7 +187,7 @@ fault, whose build redraws that block alone, `make gds CELLS=NAME`) with one cor
 process may use, at least one. It prints each run's verdict, the whole log of a run that failed, and
 `signoff/pending`, and fails if any run failed.
 
-`make gds` writes every GDS to `build/layout/`, each script's Magic log beside it, and the macro's LEF to
+`make gds` draws every GDS into `build/layout/` whatever its age, each script's Magic log beside it, and the macro's LEF to
 `build/lef/`; it fails where a script stopped before its last step, since Magic exits 0 after a Tcl error.
 `make layout` also redraws the pictures `doc/gg_NAME_layout.png`. `make fill` writes the release GDS with the
 leaves' fill blockage, and `make antenna` checks the macro's antennas in Magic (The drawn macro,
