@@ -199,7 +199,7 @@ benches simulate their extractions.
        MO; ``signoff run signoff/gg_dda.toml``: drc, lvs, its planted fault caught; X and Y in the Review
        figures (OUT to X 6.2 fF, from 48.8); every locked row met on the new extraction. X's and Y's totals
        (1257.6 and 1486.7 fF) do not agree within 10 %, by what each node drives: listed in
-       ``signoff/pending`` as xy_capacitance_balance
+       ``signoff/pending`` as xy_capacitance_balance, until the fifth review found the bound ill-posed and dropped it
    * - The four other blocks were schematics with estimated wire loads, the nets between blocks had no
        parasitics, and the macro had no layout, no abstract and an estimated area.
      - serious
@@ -238,3 +238,104 @@ benches simulate their extractions.
      - lesser
      - The comment went.
      - ``grep`` of ``layout/gg_dda.tcl`` finds no such comment
+
+Fifth review
+------------
+
+The drawn macro was read as a whole, one reading on the layouts and their extractions, one on the netlists,
+benches and tests, with a clean-clone ``.ci/run`` and short single-threaded decks where a number was needed.
+The runs named below are from the clean-clone ``.ci/run`` of 2026-12-24 07:03 UTC (commit 7c3aeb1) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A third of the macro was empty and the DAC's switch tree was most of the rest: 394,303 um^2 for
+       249,679 um^2 of blocks, the DAC 709.5 x 194 um with switch levels 2 to 6 in five 21 um columns 700 um
+       tall.
+     - serious
+     - Levels 2 to 6 in one 26 um column, each switch at its node of the tree; the macro placed again
+       around the 111 x 709.5 um DAC.
+     - ``signoff run`` of gg_dac and gg_analog: 78,754 and 332,260 um^2 (747.5 x 444.5 um) from LVS, DRC,
+       LVS and the LEF check clean, offset_after_trim_macro 0.109 mV at tt
+   * - The bias block's own row could not fail for a dead start-up: both of its ramps start from zero, and with
+       the start-up device's gate on VN the core starts by itself (1.0515 uA read).
+     - serious
+     - ``bias_ramp`` also starts held at full supply (VBP at VDD, VN and RS at ground) and reports the smallest
+       of its three readings; the planted start-up fault moved to gg_bias's configuration.
+     - ``signoff run signoff/gg_bias.toml``: bias_reference_drawn 1.023 / 0.809 / 0.970 uA (tt / ss_cold / ff_hot_1v1), 2.3e-15 uA at tt with the fault; startup_gate_on_vn caught by it
+   * - The start-up measurement's known answers tested a stub that the method does not fit, a lone PMOS diode
+       on an ideal sink.
+     - serious
+     - New cases: a stub with both branches of the real mirror (the copy equal to the branch within 0.01 %)
+       and the real bias with its start-up device removed (the row fails). The three old cases stay as
+       listed misses, their cause stated.
+     - ``tests/bench_figures.test.tcl``: amp_startup_two_branch and amp_startup_no_starter pass; 3 listed
+       misses
+   * - A third of sign-off's CPU time repeated work: the comparator's 30 draws twice, a +-40 mV bracket
+       halved 12 times for a 1.39 mV sigma, 128 ``.ac`` in every DAC draw, gg_dac repeating ``dac``, the
+       model's fault at five corners, every layout drawn for each layout fault, and the configurations one
+       after the other.
+     - serious
+     - The draws once, in gimgauge; gg_comp's own row a nominal offset at its three corners; a +-10 mV
+       bracket halved 9 times (11 decisions); the DAC's draws on ``dac_draws`` with no ``.ac``; gg_dac's own
+       ``dac_ends``; the model's fault aimed at model_code_typical at tt; a layout fault's build drawing its
+       block alone; the seven configurations side by side in ``make test``, each with its log.
+     - the clean-clone ``.ci/run``: 22 min 09 s and 117.5 CPU-minutes, from 37 min 07 s and 147.8 (111.8 in the run of 06:31); the wall time is met, the 100 CPU-minutes aimed at are not, and stand in ``signoff/pending`` (ci_cpu_time)
+   * - CMRR over mismatch was never drawn at its weakest corners (ff_hot's nominal 92.5 dB).
+     - serious
+     - cmrr_mismatch_corners draws 10 at ff_hot and ss_cold too.
+     - ``cmrr``: worst of 10 draws 85.09 dB at ff_hot and 88.10 dB at ss_cold
+   * - The core's own bench put ideal parts where three blocks belong (an ideal 1 uA bias, an ideal REF, two
+       generic resistors for the string) and read only the no-input point; the model's amplifier deck drove
+       REF through a generic 8 kOhm and loaded the tap with 50 fF.
+     - serious
+     - ``core.sp`` wires the drawn bias, string, DAC and comparator as gg_analog does, finds the code with the
+       trim search and reads the +-9 mV points (``benches/headroom.inc``, shared with ``ac``); the model's
+       deck lists its REF source as an exception with its reason and loads the tap with the core's 4.4 pF.
+     - ``signoff run signoff/gg_dda.toml``: headroom_feedback_pair_core 264.4 / 310.5 / 166.9 mV (tt / ss_cold / ff_hot_1v1),
+       180.5 mV at ff_hot_1v1 with the ideal parts
+   * - Chip fill would land on the matched arrays: no script drew fill blockage, and signoff runs no antenna
+       rules on these cells, which nothing said.
+     - serious
+     - Fill blockage listed by each leaf's script over the core's rings with their matched rows and Cc, the
+       string's units and the DAC's array, and drawn into the macro's release GDS (``make fill``), because a
+       GDS that carries it is misjudged by Magic's sky130A technology in both DRC and extraction; Magic's
+       antenna check of the macro against the kit's ratios (``make antenna``). Both stand as 'tool:' rows in
+       ``signoff/pending``.
+     - ``make fill``: 108,575 um^2 on each of metals 1 to 5; ``make antenna``: no violation, largest 138.5 : 1 against 400 on metal 2; the core's cover report requires every matched
+       unit under the blockage
+   * - Lesser: the README's layout claims differed from the scripts (MID's divider, the steps' rows, what lies
+       beside and below).
+     - lesser
+     - The README states them as drawn.
+     - README, The drawn macro
+   * - Lesser: the fourth review's 10 % bound on X's and Y's total capacitance was ill-posed (X is the diode
+       node, Y the Miller node; 229 fF at 50 Hz is 72 pS against about 80 nS of pair output conductance).
+     - lesser
+     - The bound is dropped; the figures stay in the Review figures, with the reason.
+     - ``make gds``: the core's X and Y report (X 1257.6, Y 1486.7 fF, partners within 1.9 %)
+   * - Lesser: the crossings were run with four blocks schematic, and the datasheet's curves with the core
+       alone drawn.
+     - lesser
+     - Both run again on every block's extraction.
+     - ``make crossings`` of 2026-12-24 06:12 (Y - X -5.77 and -5.25 mV at the two cold 1.3 V crossings,
+       CMRR 100.1 and 97.2 dB nominal); ``make plots`` of 2026-12-24 06:26
+   * - Lesser: MID's metal 4 ran 141 um over the D1 and D1B gate lines (1.6 fF), and the comparator's ground
+       returned through the core's guard ring.
+     - lesser
+     - MID's metal 4 enters its MIM column straight from the divider; the comparator's VSS and VDD run down its
+       right side and under it to the left rings.
+     - DAC extraction: MID to D1 0.014 fF (0.14 fF in the macro's), to D0 0.77 fF; ``signoff run
+       signoff/gg_analog.toml`` LVS
+   * - Lesser: the layout scripts repeated their primitives (``grid``, ``rect``, ``pin``, ``ring``, ``via``,
+       the GDS writer), and the comparator's and the bias's scripts shared 315 of about 390 lines.
+     - lesser
+     - ``layout/primitives.tcl`` and one row builder, ``layout/rows.tcl``; each block's placement and routing
+       stays in its own script.
+     - KLayout's LayoutDiff: the four converted blocks' GDS identical before and after; layout Tcl 2,751 to
+       2,355 lines with the fill lists and their check added

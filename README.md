@@ -57,7 +57,7 @@ crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is t
 The datasheet (`doc/datasheet.md`) has every figure as min, typical and max over the five corners, each marked
 with the netlist signoff simulated, with the area, the offset before trim, the residual against supply, the
 drift, the gain taps and the model's sweep. Its headline figures, from the clean-clone `.ci/run` of 2026-12-24
-started at 00:10 UTC (its `signoff run` of each configuration) and the `make cal-sweep` of 2026-12-23 12:11
+started at 07:03 UTC (commit 7c3aeb1, its `signoff run` of each configuration) and the `make cal-sweep` of 2026-12-23 12:11
 (model), are below. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot
 (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The whole macro runs on transistors with all five
 analog blocks from their C-only extractions and the logic in ngspice's d_cosim; the kit's logic buffers that
@@ -65,7 +65,7 @@ drive the pins in the benches come from the kit's SPICE.
 
 | figure | limit | result | from |
 |---|---|---|---|
-| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.093 to +0.144 mV | extracted blocks |
+| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.174 to +0.132 mV | extracted blocks |
 | the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | +0.109 mV | extracted macro |
 | residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model |
 | residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.190 to +0.167 mV | extracted blocks |
@@ -90,7 +90,9 @@ The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are mis
 Y - X reaches -5.77 mV, outside the project's +-3.5 mV, while the nominal CMRR there stays at 97.2 dB or more.
 signoff runs no antenna rules on analog cells, and a GDS that carries fill blockage is misjudged by Magic's
 sky130A technology, so the antenna check and the blockage stand in the project's own steps (The drawn macro,
-below). `signoff/pending` lists these five with their reasons and best figures. signoff prints some of the macro's rows
+below). The clean-clone `.ci/run` takes about 22 minutes on 8 cores and 112 to 118 CPU-minutes, over the 100
+aimed at, since a fully loaded machine here adds about 38 % to every run (Review figures). `signoff/pending`
+lists these six with their reasons and best figures. signoff prints some of the macro's rows
 as "on the schematic" because the kit's logic buffers in those benches have no layout; its notes name them.
 The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V; the transistor-level cal
 runs at the three 1.1 V corners are the evidence there. The Review figures give the figures behind each finding
@@ -109,7 +111,7 @@ comparator's VSS and VDD leave its right edge, go down its side on metal 3 and u
 to the inner one. The code, gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies
 on the lower edge, and Magic writes the LEF (`build/lef/gg_analog.lef`), whose obstructions cover nwell, li1
 and metal 1 to 4 over the drawn extent and leave metal 5 to the chip. The macro is 747.5 x 444.5 um,
-332,260 um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of @CIRUN@,
+332,260 um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of 2026-12-24 07:03 UTC (commit 7c3aeb1),
 which passed DRC, LVS, the LEF check and the calibration on the macro's own extraction); the DAC's length,
 709.5 um, sets its width.
 
@@ -144,8 +146,8 @@ ratios, which signoff does not run on analog cells.
 `model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
 measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
 DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
-with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of 2026-12-24 00:10
-(every block extracted) the final codes agreed at every corner (60, 59, 59, 60 and 59), against the
+with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of 2026-12-24 07:03
+(every block extracted, the compact DAC included) the final codes agreed at every corner (60, 59, 59, 60 and 59), against the
 specification's one code; in the run of 2026-12-23 11:55, with only the core extracted, they had differed by one
 code at tt, where the crossing lies 0.003 mV of REF from code 60. The sweep below ran on the model's parameters
 of 2026-12-23, before the other blocks were drawn. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
@@ -161,7 +163,7 @@ against a reference search, both end codes with cal_err, done 24 cycles after re
 bit in the second half of its second cycle, a reset mid-search) and a reset test in Icarus that counts outputs
 still unknown after reset. `flow/` takes the logic through the stock OpenROAD flow on sky130hd at 32.768 kHz
 with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the clean-clone run
-of 2026-12-24 00:10 the bench found 0 failures and 0 unknown outputs, and the routed block had no
+of 2026-12-24 07:03 the bench found 0 failures and 0 unknown outputs, and the routed block had no
 DRC violation, 978 ns of setup slack and 0.21 ns of hold slack. The note Calibration logic: bench, reset test
 and flow gives their checks.
 

@@ -50,7 +50,7 @@ new reset.
 
 ## Electrical characteristics
 
-Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-24 00:47 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
+Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-24 07:25 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column is what
@@ -61,15 +61,15 @@ rows run no transistor netlist.
 
 | figure | runs | min | typ | max | unit | limit | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|
-| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.093 | -0.019 | 0.144 | mV | within +-0.75, specification | met | extracted, kit cells from SPICE | R1 |
+| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.174 | -0.008 | 0.132 | mV | within +-0.75, specification | met | extracted, kit cells from SPICE | R1 |
 | done after the supply crosses 1.1 V | 2 draws at each of 5 corners (typ: mean of the draws) | 0.816 | 0.824 | 0.831 | ms | <= 1.5, specification | met | extracted, kit cells from SPICE | R1 |
-| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 31.71 | 31.89 | 32.07 | uA | <= 40, specification | met | extracted, kit cells from SPICE | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.98 | 104.3 | 122.2 | dB | >= 80, specification | met | extracted | R1 |
+| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 31.72 | 31.90 | 32.08 | uA | <= 40, specification | met | extracted, kit cells from SPICE | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.96 | 104.1 | 120.4 | dB | >= 80, specification | met | extracted | R1 |
 | input noise density at 1 kHz | 5 corners | 50.69 | 50.89 | 57.51 | nV/rtHz | <= 80, specification | met | extracted | R1 |
 | phase margin into 20 pF | 5 corners | 83.68 | 84.40 | 86.12 | deg | >= 55, specification | met | extracted | R1 |
 | THD, 18 mV peak-to-peak at 1 kHz | 5 corners | 0.091 | 0.114 | 0.136 | % | <= 1.0, specification | met | extracted, kit cells from SPICE | R1 |
 | closed-loop bandwidth into 20 pF | 5 corners | 27.30 | 36.29 | 49.09 | kHz | >= 20, specification | met | extracted | R1 |
-| comparator offset, sigma | sigma of 30 draws at tt | 1.388 | 1.388 | 1.388 | mV | <= 3, specification | met | extracted, kit cells from SPICE | R1 |
+| comparator offset, sigma | sigma of 30 draws at tt | 1.392 | 1.392 | 1.392 | mV | <= 3, specification | met | extracted, kit cells from SPICE | R1 |
 | DAC output at code 0 | tt | 4.000 | 4.000 | 4.000 | mV | 3.8 to 4.2, specification | met | extracted | R1 |
 | DAC output at code 127 | tt | 35.75 | 35.75 | 35.75 | mV | 35.0 to 36.5, specification | met | extracted | R1 |
 | DAC DNL | tt | 5.2e-05 | 5.2e-05 | 5.2e-05 | LSB | <= 0.5, specification | met | extracted | R1 |
@@ -83,27 +83,28 @@ rows run no transistor netlist.
 | routed logic, setup slack | tt | 978.4 | 978.4 | 978.4 | ns | >= 0, specification | met | routed logic | R1 |
 | routed logic, hold slack | tt | 0.209 | 0.209 | 0.209 | ns | >= 0, specification | met | routed logic | R1 |
 | input noise, 1 Hz to 2 kHz | 5 corners | 2.679 | 2.679 | 2.943 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.98 | 104.3 | 122.2 | dB | >= 95 (stretch), specification | missed (stretch) | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.96 | 104.1 | 120.4 | dB | >= 95 (stretch), specification | missed (stretch) | extracted | R1 |
 | feedback pair's source-drain headroom | 5 corners | 166.9 | 264.4 | 310.5 | mV | >= 140, project | met | extracted | R1 |
 | feedback pair's source-drain headroom | ff_hot at 1.1 V | 169.5 | no tt run | 169.5 | mV | >= 140, project | met | extracted | R1 |
 | sense tail's source-drain headroom | 5 corners | 306.8 | 489.2 | 692.9 | mV | >= 150, project | met | extracted | R1 |
-| comparator offset, mean | mean of 30 draws at tt | 0.124 | 0.124 | 0.124 | mV | within +-1.5, project | met | extracted, kit cells from SPICE | R1 |
+| comparator offset, mean | mean of 30 draws at tt | 0.122 | 0.122 | 0.122 | mV | within +-1.5, project | met | extracted, kit cells from SPICE | R1 |
 | gain at 1 kHz over draws | 10 draws at tt (typ: mean of the draws) | 29.80 | 30.01 | 30.17 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
 | CMRR at 50 Hz, at the calibrated code | 5 corners | 92.53 | 105.1 | 108.3 | dB | >= 80, project | met | extracted | R1 |
 | CMRR at 50 Hz, at the calibrated code | ff_hot at 1.1 V | 99.08 | no tt run | 99.08 | dB | >= 80, project | met | extracted | R1 |
 | gain at 1 kHz over draws | 10 draws at ff_hot_1v1 | 29.65 | no tt run | 30.00 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
 | loop gain T0 at 1 Hz | 5 corners | 24.58 | 33.05 | 35.32 | V/V | >= 20, project | met | extracted | R1 |
 | mirror balance Y - X | 5 corners | -3.219 | -3.219 | -0.142 | mV | within +-3.5, project | met | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 90.76 | no tt run | 128.0 | dB | >= 80, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 85.09 | no tt run | 117.6 | dB | >= 80, project | met | extracted | R1 |
 | CMRR at 50 Hz, +-9 mV of DC input after calibration | 5 corners | 60.30 | 63.61 | 68.33 | dB | >= 80 (stretch), project | missed (stretch) | extracted | R1 |
 | FB's Thevenin resistance at 1 kHz | 5 corners | 6.786 | 7.705 | 9.044 | kOhm | <= 10, project | met | extracted | R1 |
-| DAC DNL over draws | 10 draws at tt (typ: mean of the draws) | 0.027 | 0.032 | 0.038 | LSB | <= 0.5, project | met | extracted | R1 |
+| DAC DNL over draws | 10 draws at tt (typ: mean of the draws) | 0.026 | 0.034 | 0.042 | LSB | <= 0.5, project | met | extracted | R1 |
 | REF's Thevenin resistance at 1 kHz, worst code | 5 corners | 6.372 | 7.168 | 8.338 | kOhm | <= 10, project | met | extracted | R1 |
 | CMRR at 50 Hz, at the calibrated code | ss_cold at 1.3 V | 100.6 | no tt run | 100.6 | dB | >= 80, project | met | extracted | R1 |
 | residual offset, calibrated at 1.2 V, read at 1.1 V | 5 corners at 1.2 V | -0.018 | 0.167 | 0.167 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
 | residual offset, calibrated at 1.2 V, read at 1.3 V | 5 corners at 1.2 V | -0.190 | 0.053 | 0.053 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
 | input offset before trim, code 64 | 5 corners | 1.061 | 1.118 | 1.171 | mV | within +-15, project | met | extracted | R1 |
-| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | 0.238 | 0.898 | 1.541 | mV | within +-15, project | met | extracted | R1 |
+| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | 0.274 | 0.875 | 1.349 | mV | within +-15, project | met | extracted | R1 |
+| model's final code against the transistors', at tt | tt | 0 | 0 | 0 | codes | <= 1, project | met | model | R1 |
 | gain at 1 kHz, tap 0 | 5 corners | 28.98 | 29.11 | 29.20 | V/V | 27.95 to 30.28, project | met | extracted | R1 |
 | gain at 1 kHz, tap 7 | 5 corners | 30.46 | 30.64 | 30.72 | V/V | 29.47 to 31.93, project | met | extracted | R1 |
 | smallest step between adjacent taps | 5 corners | 0.698 | 0.718 | 0.721 | % | >= 0.38, project | met | extracted | R1 |
@@ -125,7 +126,7 @@ of +0.45 mV. The DAC can cancel -15.75 to +16 mV.
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, code 64 | 10 draws at tt | 0.238 | 0.898 | 1.541 | 0.420 | mV | extracted |
+| input offset before trim, code 64 | 10 draws at tt | 0.274 | 0.875 | 1.349 | 0.404 | mV | extracted |
 
 ## Residual offset against supply
 
@@ -180,12 +181,13 @@ figure.
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 89.98 | 104.3 | 122.2 | 10.91 | dB | extracted |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_hot and ff_hot_1v1 | 90.76 | 101.7 | 128.0 | 9.504 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 89.96 | 104.1 | 120.4 | 10.40 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 85.09 | 97.75 | 117.6 | 8.878 | dB | extracted |
 
 ## Curves
 
-Each curve is from a `make plots` run at tt with the extracted core; its title names the bench and the run.
+Each curve is from a `make plots` run at tt with all five blocks extracted (2026-12-24 06:26 UTC); its title
+names the bench and the run.
 
 ![Power-up calibration at tt](plot_calibration.png)
 
@@ -207,10 +209,20 @@ whole macro. The calibration logic is placed by the digital flow and is not in t
 | gg_bias | 4,833 | LVS, R3 |
 | gg_dda | 85,623 | LVS, R4 |
 | gg_fbstring | 18,499 | LVS, R5 |
-| gg_dac | 137,643 | LVS, R6 |
+| gg_dac | 78,754 | LVS, R6 |
 | gg_comp | 3,081 | LVS, R7 |
-| the five blocks | 249,679 | their sum |
-| gg_analog, the analog macro | 394,303 | LVS, R2 |
+| the five blocks | 190,791 | their sum |
+| gg_analog, the analog macro | 332,260 | LVS, R2 |
+
+The macro's LEF obstructs nwell, li1 and metal 1 to 4 over its drawn extent and leaves metal 5 to the chip.
+Its release GDS (`make fill`) adds fill blockage on metal 1 to 5 (GDS 62/24, 105/52, 107/24, 112/4 and
+117/4) over the core's two rings with every matched row inside them and Cc, the feedback string's units and
+the DAC's resistor array with its dummy ring, 108,575 um^2 on each layer, so that the chip's metal fill keeps
+off the matched devices. Diffusion and poly fill are not blocked. The GDS that sign-off judges carries no
+blockage, since Magic's sky130A technology reads it back as obstruction types on the metal planes and then
+misjudges both DRC and extraction. Magic's antenna check of the macro (`make antenna`) finds no net over the
+kit's ratios; the nearest, the comparator's input gates on metal 2, is at 138.5 : 1 against 400 (both
+figures from the `make test` of the clean-clone `.ci/run` of 2026-12-24 07:03 UTC (commit 7c3aeb1)).
 
 ## Model sweep
 
@@ -231,11 +243,11 @@ From the model's sweep (R8).
 
 | run | what | finished (UTC) | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-24 00:47 | PASS |
-| R2 | `signoff run signoff/gg_analog.toml` | 2026-12-24 00:18 | PASS |
-| R3 | `signoff run signoff/gg_bias.toml` | 2026-12-24 00:18 | PASS |
-| R4 | `signoff run signoff/gg_dda.toml` | 2026-12-24 00:27 | PASS |
-| R5 | `signoff run signoff/gg_fbstring.toml` | 2026-12-24 00:29 | PASS |
-| R6 | `signoff run signoff/gg_dac.toml` | 2026-12-24 00:25 | PASS |
-| R7 | `signoff run signoff/gg_comp.toml` | 2026-12-24 00:21 | PASS |
+| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-24 07:25 | PASS |
+| R2 | `signoff run signoff/gg_analog.toml` | 2026-12-24 07:11 | PASS |
+| R3 | `signoff run signoff/gg_bias.toml` | 2026-12-24 07:08 | PASS |
+| R4 | `signoff run signoff/gg_dda.toml` | 2026-12-24 07:11 | PASS |
+| R5 | `signoff run signoff/gg_fbstring.toml` | 2026-12-24 07:08 | PASS |
+| R6 | `signoff run signoff/gg_dac.toml` | 2026-12-24 07:09 | PASS |
+| R7 | `signoff run signoff/gg_comp.toml` | 2026-12-24 07:09 | PASS |
 | R8 | make cal-sweep of 2026-12-23 12:11 UTC, model | | |

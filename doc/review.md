@@ -46,7 +46,8 @@ the transistor-level evidence for the logic there, and they calibrated. FB's The
 
 ## Figures at the five corners
 
-From the same run, nominal (no mismatch), at the calibrated code.
+From the same run, nominal (no mismatch), at the calibrated code; the clean-clone run of 2026-12-24 07:03 gave
+the same figures to the digits shown.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 |
 |---|---|---|---|---|---|
@@ -84,21 +85,26 @@ every block's extraction, gives totals within 0.5 nV/rtHz of these. The groups a
 ## The drawn blocks and the macro
 
 Every block is drawn by its own script and signed off on its own; figures from the `signoff run` of each
-configuration in the clean-clone `.ci/run` of 2026-12-24 00:10, where every one ended SIGNOFF PASS.
+configuration in the clean-clone `.ci/run` of 2026-12-24 07:03 (commit 7c3aeb1), where every one ended
+SIGNOFF PASS.
 
-| configuration | DRC, LVS | area (um^2, LVS) | its own row on its extraction | planted layout fault |
+| configuration | DRC, LVS | area (um^2, LVS) | its own rows on its extraction | planted fault |
 |---|---|---|---|---|
-| `signoff/gg_dda.toml` | clean; 16 devices, 8 ports | 85,623 | headroom_feedback_pair_core 273.8 / 324.2 / 180.5 mV (tt / ss_cold / ff_hot_1v1), >= 140 | sense_drain_swapped, caught by lvs |
-| `signoff/gg_fbstring.toml` | clean; 45 devices, 7 ports | 18,499 | fb_thevenin_string 7.70 / 8.61 / 9.04 kOhm, <= 10 | string_tap_gate_swapped, caught by lvs |
-| `signoff/gg_dac.toml` | clean; 2635 devices, 11 ports | 137,643 | dnl_drawn 5e-5 / 8e-6 / 0.0026 LSB, <= 0.5; code0_drawn 4.000 mV, code127_drawn 35.750 mV at tt | dac_tap_via_missing, caught by lvs |
-| `signoff/gg_comp.toml` | clean; 27 devices, 6 ports | 3,081 | comparator_offset_mean_drawn -0.39 mV over 30 draws at tt with OUT's and MID's loads, within +-1.5 | comp_cross_couple_opened, caught by lvs |
-| `signoff/gg_bias.toml` | clean; 19 devices, 3 ports | 4,833 | bias_reference_drawn 1.023 / 0.809 / 0.970 uA after 1 ms and 1 us supply ramps, 0.5 to 2 | (the start-up fault of the macro's configuration patches the bias) |
-| `signoff/gg_analog.toml` | clean; 2742 devices, 17 ports; LEF check passed | 394,303 (747.5 x 527.5 um) | offset_after_trim_macro 0.109 mV at tt, within +-0.75 | |
+| `signoff/gg_dda.toml` | clean, the five blocks (its bench wires them all) | 85,623 | headroom_feedback_pair_core 264.4 / 310.5 / 166.9 mV (tt / ss_cold / ff_hot_1v1) with the real bias, string, DAC and comparator at the calibrated code, >= 140 | sense_drain_swapped, caught by lvs |
+| `signoff/gg_fbstring.toml` | clean | 18,499 | fb_thevenin_string 7.70 / 8.61 / 9.04 kOhm, <= 10 | string_tap_gate_swapped, caught by lvs |
+| `signoff/gg_dac.toml` | clean; 2635 devices, 11 ports | 78,754 (111 x 709.5 um) | code0_drawn 4.000 mV and code127_drawn 35.750 mV at tt; the ends scaled to 1.2 V 3.9999 to 4.0000 and 35.747 to 35.750 mV and MID within -0.00024 % at three corners (`dac_ends`) | dac_tap_via_missing, caught by lvs |
+| `signoff/gg_comp.toml` | clean | 3,081 | comparator_offset_drawn 0.254 / 0.215 / 0.529 mV with OUT's and MID's loads, within +-1.5 | comp_cross_couple_opened, caught by lvs |
+| `signoff/gg_bias.toml` | clean | 4,833 | bias_reference_drawn 1.023 / 0.809 / 0.970 uA, smallest of a 1 ms and a 1 us ramp and 300 us held in the zero state, 0.5 to 2 | startup_gate_on_vn, caught by bias_reference_drawn |
+| `signoff/gg_analog.toml` | clean; LEF check passed | 332,260 (747.5 x 444.5 um) | offset_after_trim_macro 0.109 mV at tt, within +-0.75 | |
 
 The macro: `layout/gg_analog.tcl` places the five and wires them; Magic's and KLayout's DRC are clean, LVS
 matches the macro's schematic, the LEF check passes, and the calibration on the macro's own C-only extraction
-(the wires between the blocks included, 14.4 pF of wiring in all) leaves 0.109 mV of input offset at tt, done
-at 0.824 ms, 31.9 uA.
+(14.3 pF of wiring in all) leaves 0.109 mV of input offset at tt. In the same run `make fill` drew 108,575 um^2
+of fill blockage on each of metals 1 to 5 into the release GDS (the core 78,723, the DAC 25,165 and the string
+4,688 um^2), and `make antenna` listed 75 nets above a hundredth of their limits, none over, the largest
+138.5 : 1 against 400 on metal 2 at the comparator's input gates (34.6 %). The core's extraction with its
+blockage drawn into the GDS came to 5,506 fF in all against the signed-off 7,086 fF (`signoff extract` of
+2026-12-24 05:21), which is why the signed-off GDS carries none.
 
 ### The core's cover and its mirror nodes
 
@@ -166,7 +172,7 @@ high. The specification bounds it at 1.2 V and 27 C only.
 
 ## Bench run times
 
-From the clean-clone `.ci/run` of 2026-12-24 00:10 (commit 1100273) on 8 cores, one ngspice thread a run, as the
+Before the fifth review's repairs, from the clean-clone `.ci/run` of 2026-12-24 00:10 (commit 1100273) on 8 cores, one ngspice thread a run, as the
 time between a run's deck and the end of its log; for its first quarter hour a second sign-off run, two cores wide, shared
 the machine. The whole `.ci/run` (`make`, then `make test`: unit
 tests, the six layouts, `signoff run` on all seven configurations) took 37 min 07 s of wall time and 147.8 min of
@@ -202,59 +208,61 @@ minutes each; the macro's DRC took 49 s and its LVS 24 s.
 
 ### After the repeats went (fifth review, r5-4)
 
-Not yet from a clean-clone `.ci/run`. Single-corner `signoff sim ... --corner tt` runs of 2026-12-24 at 05:03
-to 05:16 UTC, one core each (`taskset`), four at a time on a machine that two other sign-off workers shared; CPU
-is user seconds from `/usr/bin/time`, each run's extraction included. "Before" is commit 2dfa75c, "after" the
-commit that runs the draws once.
+Two clean-clone `.ci/run`s with an empty HOME on 8 cores, each `make`, then `make test` with the seven
+configurations side by side and the antenna check beside them; CPU is user plus system time from
+`/usr/bin/time`, the bench figures the time between a run's deck and the end of its log in the second run.
 
-| bench (configuration) | run | before | after |
-|---|---|---|---|
-| comp (gimgauge), 11 decisions in place of 14 | tt, 2 draws | 87.9 s | 46.8 s |
-| dac (gimgauge), with `.ac` | tt, nominal and 2 draws | 192.8 s | nominal alone 75.5 s |
-| dac_draws (gimgauge), no `.ac` | tt, 2 draws | (in `dac`) | 71.9 s |
-| comp_offset (gg_comp) | tt, 2 draws / nominal | 32.4 s | 11.6 s (three corners 38.9 s) |
-| dac (gg_dac) / dac_ends | tt | 69.1 s | 6.1 s |
-| model (gimgauge) | tt | 114.9 s | 120.8 s (deck unchanged but REF's tap load) |
-| bias_ramp (gg_bias), with the held case | tt | 1.75 s | 1.55 s (three corners 2.57 s) |
-| core (gg_dda), the real blocks and the trim search | tt | 8.45 s | 10.5 s with the leaves' schematics |
+| run | commit | wall | CPU | every configuration |
+|---|---|---|---|---|
+| 2026-12-24 00:10, before | 1100273 | 37 min 07 s | 147.8 min | SIGNOFF PASS |
+| 2026-12-24 06:31, the repeats gone, configurations side by side | 7555bb8 | 21 min 55 s | 111.8 min | SIGNOFF PASS |
+| 2026-12-24 07:03, and the search from the bracket's middle, draws of ac and cmrr reading their rows alone, no second drawing | 7c3aeb1 | 22 min 09 s | 117.5 min | SIGNOFF PASS |
 
-Whole configurations, `signoff run ... -j 2` on two cores (cores 0-3 of the machine), all SIGNOFF PASS: gg_bias
-11 s, gg_comp 56 s, gg_dac 67 s, gg_dda 139 s of CPU (gg_dda now extracts and checks all five blocks, since
-its bench simulates them). `signoff run signoff/gimgauge.toml -j 4` (05:29 to 05:57 UTC, the machine shared as
-above): SIGNOFF PASS, 47 of 47 rows, faults 2 of 2 in 122 s; 27 min 16 s of wall time and 100.9 min of CPU
-(5,983 s user, 72 s system). Its ngspice runs, read from `ps` every 2 s (the model's and the calibration's decks
-run outside the run folder's path and were not read):
+Wall time is under the 25 minutes set for it. CPU time is under the 150 CPU-minutes allowed but over the 100
+aimed at, and it moved the wrong way between the two runs although the second did less: every bench of the
+second run took 7 to 17 % longer than the same bench in the first (cal 1051 against 901 s, tone 909 against
+800 s), and gg_analog's single cal 219 against 143 s. The machine itself slows under load. One `ac` deck of
+the first run's folder took 10.1 s of user time alone and 12.9 to 15.5 s with eight copies at once
+(2026-12-24 06:55), so a fully loaded machine adds about 38 % to every run's CPU time. The work the two
+runs did, taken alone, comes to about 81 to 85 CPU-minutes, an estimate from that factor, not a run. This
+stands in `signoff/pending` as ci_cpu_time.
 
-| bench | runs | longest | all runs |
-|---|---|---|---|
-| comp | 30 draws at tt | 44 s | 1096 s |
-| tone | 5 | 145 s | 688 s |
-| cmrr | 47 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot, ff_hot_1v1, ff_hot, ss_cold) | 17 s | 556 s |
-| dac_draws | 10 draws at tt | 46 s | 406 s |
-| dac | 5 | 85 s | 345 s |
-| supply | 5 | 69 s | 312 s |
-| ac | 21 | 16 s | 269 s |
-| startup | 5 | 50 s | 229 s |
-| taps | 5 | 16 s | 68 s |
-| drift | 5 | 9 s | 42 s |
-
-The comparator's draws took 36.5 s each in that run against 20.5 s alone, so the shared machine stretched CPU
-times by up to 1.8; the clean-clone figures will be lower. An estimate from the runs above, applied to the
-clean-clone run of 00:10 (147.8 CPU-minutes): comp -12 min, dac -7, gg_comp -12, gg_dac -4, the model's fault
--7.5, the start-up fault's move -4.5, the layout faults' builds -4, the CMRR draws at ff_hot and ss_cold +4.5
-and gg_dda +1.5, about 46 minutes in all: about 100 CPU-minutes, not yet measured.
+| configuration | bench | runs | longest run | all runs |
+|---|---|---|---|---|
+| gimgauge | cal | 10 (2 draws at 5 corners) | 113 s | 1051 s |
+| gimgauge | comp | 30 draws at tt, 9 decisions each | 43 s | 1043 s |
+| gimgauge | tone | 5 | 185 s | 909 s |
+| gimgauge | model (block runs, model and transistor calibration) | 5 | 149 s | 717 s |
+| gimgauge | cmrr | 57 (5 corners, ff at 1.1 V, ss_cold at 1.3 V, 10 draws at tt, ss_hot, ff_hot_1v1, ff_hot, ss_cold) | 20 s | 662 s |
+| gimgauge | dac_draws | 10 draws at tt, no `.ac` | 41 s | 363 s |
+| gimgauge | supply | 5 | 72 s | 342 s |
+| gimgauge | ac | 26 (5 corners, ff at 1.1 V, 10 draws at tt and at ff_hot_1v1) | 26 s | 325 s |
+| gimgauge | dac | 5 | 72 s | 314 s |
+| gimgauge | startup | 5 | 60 s | 274 s |
+| gimgauge | taps | 5 | 18 s | 79 s |
+| gimgauge | noise | 5 | 18 s | 75 s |
+| gimgauge | flow (OpenROAD, 2 cores) | 1 | 73 s | 73 s |
+| gimgauge | drift | 5 | 15 s | 61 s |
+| gimgauge | logic | 1 | 0 s | 0 s |
+| gimgauge | faults (model at tt, logic once) | 2 | 129 s wall | |
+| gg_analog | cal, on the macro's own extraction | 1 | 219 s | 219 s |
+| gg_comp | comp_offset, nominal at 3 corners | 3 | 58 s | 136 s |
+| gg_dda | core, the real blocks and the trim search | 3 | 39 s | 87 s |
+| gg_dac | dac_ends | 3 | 9 s | 127 s with its extraction |
+| gg_bias, gg_fbstring | bias_ramp, string | 3 each | 6 s | 16 and 17 s |
 
 ### Rows changed after the fifth review
 
-From the `signoff run` of each configuration and the `signoff sim` runs above (2026-12-24), not from a
-clean-clone run:
+From the clean-clone `.ci/run` of 2026-12-24 07:03:
 
 | finding | row | figure |
 |---|---|---|
-| r5-2 the bias's row could not fail | bias_reference_drawn (gg_bias), smallest of the 1 ms ramp, the 1 us ramp and 300 us held in the zero state | 1.023 / 0.809 / 0.970 uA (tt / ss_cold / ff_hot_1v1); with startup_gate_on_vn planted the held case reads 4.5e-11 / 2.3e-15 / 1.3e-5 uA and the fault is caught there |
+| r5-1 the DAC and the macro | gg_dac.area_um2, gg_analog.area_um2 (LVS) | 78,754 um^2 (from 137,643) and 332,260 um^2 (from 394,303) |
+| r5-2 the bias's row could not fail | bias_reference_drawn (gg_bias), smallest of the 1 ms ramp, the 1 us ramp and 300 us held in the zero state | 1.023 / 0.809 / 0.970 uA (tt / ss_cold / ff_hot_1v1); with startup_gate_on_vn planted the held case reads near zero and the row fails |
 | r5-4 repeats | comparator_offset_drawn (gg_comp), nominal offset at its three corners | 0.254 / 0.215 / 0.529 mV, within +-1.5 |
 | r5-4 repeats | code0_drawn, code127_drawn at tt; code0_ratiometric_drawn, code127_ratiometric_drawn, mid_drawn at three corners (gg_dac, `dac_ends`) | 4.000 and 35.750 mV; scaled to 1.2 V 3.9999 to 4.0000 and 35.747 to 35.750 mV; MID -0.00024 to 0.0000 % |
-| r5-4 repeats | comparator_offset_sigma and comparator_offset_mean (30 draws, +-10 mV bracket), dac_dnl_mismatch (`dac_draws`) | 1.386 mV and +0.125 mV; 0.027 to 0.038 LSB |
-| r5-4 repeats | model_code_typical (model.code_err at tt), where comparator_inputs_swapped is aimed | 0 codes; 67 codes with the fault |
-| r5-5 CMRR draws at the weak corners | cmrr_mismatch_corners, now also at ff_hot and ss_cold | worst of 10 draws 85.06 dB at ff_hot, 88.10 dB at ss_cold; 85.06 to 127.95 dB over its 40 draws |
-| r5-6 ideal parts in the core's bench | headroom_feedback_pair_core (gg_dda), the real blocks, at the calibrated code with no input and +-9 mV | 264.4 / 310.5 / 166.9 mV, from 273.8 / 324.2 / 180.5 mV with the ideal parts at no input |
+| r5-4 repeats | comparator_offset_sigma and comparator_offset_mean (30 draws, +-10 mV bracket from its middle), dac_dnl_mismatch (`dac_draws`) | 1.392 mV and +0.122 mV; 0.026 to 0.042 LSB |
+| r5-4 repeats | model_code_typical (model.code_err at tt), where comparator_inputs_swapped is aimed | 0 codes, and the fault caught |
+| r5-5 CMRR draws at the weak corners | cmrr_mismatch_corners, now also at ff_hot and ss_cold | worst of 10 draws 85.09 dB at ff_hot, 88.10 dB at ss_cold, 92.84 dB at ss_hot, 89.72 dB at ff_hot_1v1 |
+| r5-6 ideal parts in the core's bench | headroom_feedback_pair_core (gg_dda), the real blocks, at the calibrated code with no input and +-9 mV | 264.4 / 310.5 / 166.9 mV, from 273.8 / 324.2 / 180.5 mV with the ideal parts; `ac` reads the same at those corners |
+| r5-7 fill and antennas | `make fill`, `make antenna` | 108,575 um^2 of blockage on each of metals 1 to 5 in the release GDS; no antenna violation, largest 138.5 : 1 against 400 |

@@ -137,7 +137,7 @@ off the matched devices. Diffusion and poly fill are not blocked. The GDS that s
 blockage, since Magic's sky130A technology reads it back as obstruction types on the metal planes and then
 misjudges both DRC and extraction. Magic's antenna check of the macro (`make antenna`) finds no net over the
 kit's ratios; the nearest, the comparator's input gates on metal 2, is at 138.5 : 1 against 400 (both
-figures from the `make test` of the clean-clone `.ci/run` of @CIRUN@).
+figures from the `make test` of the clean-clone `.ci/run` of 2026-12-24 07:03 UTC (commit 7c3aeb1)).
 
 ## Model sweep
 
