@@ -1,7 +1,7 @@
 .subckt gg_bias VDD VSS VBP
 
 * PMOS MIRROR
-* W/L 12.5/8: one eighth of a DDA tail, 1 uA
+* W/L 12.5/8: one eighth of a DDA tail, 0.875 uA
 xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xp2 VN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
@@ -18,9 +18,10 @@ xn2g VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 xn2h VBP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DEGENERATION
-* n Ut ln(8) over R sets 1 uA
-xr1 RS RM VSS sky130_fd_pr__res_high_po_0p69 l=70
-xr2 RM VSS VSS sky130_fd_pr__res_high_po_0p69 l=70
+* n Ut ln(8) over R sets 0.875 uA: two 80 um units put a tail at 7 uA at tt, so the macro stays
+* under 40 uA at ff_hot, where the current runs highest (low passives, 70 C, 1.3 V)
+xr1 RS RM VSS sky130_fd_pr__res_high_po_0p69 l=80
+xr2 RM VSS VSS sky130_fd_pr__res_high_po_0p69 l=80
 
 * START-UP
 * The leaker charges S while the core is off, so xs pulls VBP down. Once VN is up,

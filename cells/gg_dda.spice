@@ -1,7 +1,7 @@
 .subckt gg_dda VDD VSS INP INN FB REF OUT VBP
 
 * TAILS
-* W/L 100/8: gm/I about 10 /V and 800 um^2, so the tails' ratio sigma stays near 0.5 %
+* W/L 100/8, 7 uA: gm/I about 10 /V and 800 um^2, so the tails' ratio sigma stays near 0.5 %
 xts SS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 xtf SF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 
@@ -21,11 +21,11 @@ xlx X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=16
 xly Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1600 l=4 nf=80 ad=232 as=232 pd=1623.2 ps=1623.2
 
 * OUTPUT STAGE
-* The load's 8 uA less the string's 2.5 uA leaves about 5.8 uA, 0.69 of a mirror load's current at
-* tt and 0.75 at 70 C, 1.1 V, so Y - X moves by about 3 mV over the corners. W = 1160 at the loads'
-* finger width and L puts the CMRR's best point, near Y - X = -2 mV at tt, in the middle of that range.
-xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1160 l=4 nf=58 ad=168.2 as=168.2 pd=1176.8 ps=1176.8
-* one tail's size, 8 uA
+* The load's 7 uA less the string's 2.5 uA leaves about 4.5 uA, 0.64 of a mirror load's current at
+* tt, so Y - X moves by about 3 mV over the corners. W = 1080 at the loads' finger width and L puts
+* the CMRR's best point, near Y - X = -2 mV at tt, in the middle of that range (1160 at 8 uA tails).
+xo OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1080 l=4 nf=54 ad=156.6 as=156.6 pd=1095.6 ps=1095.6
+* one tail's size, 7 uA
 xpo OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 nf=4 ad=14.5 as=14.5 pd=101.16 ps=101.16
 
 * COMPENSATION

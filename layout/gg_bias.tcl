@@ -54,10 +54,10 @@ set labels {VN RS S}
 set edge_pins {{below_mirror VBP} right}
 
 # DEGENERATION
-# The two 70 um units lie side by side under the pair, RM joined at their right ends: RS leaves the
+# The two 80 um units lie side by side under the pair, RM joined at their right ends: RS leaves the
 # upper unit's left end, the lower unit's left end drops to the ring (VSS). A unit lies along x once
 # turned; its end contacts' metal 1 spans 0.03 to 2.135 um from either end, 0.05 um in from its sides.
-set resistor_l 70
+set resistor_l 80
 set resistor_gap 3.0
 set resistor_margin 1.5
 set pad_in 0.03

@@ -6,8 +6,8 @@ set pair_w 24;  set pair_l 6;  set pair_nf 5;  set pair_units 4
 set tail_w 25;  set tail_l 8;  set tail_nf 1;  set tail_units 4;  set load_out_units 4
 # loads 1600/4 each
 set load_w 20;  set load_l 4;  set load_nf 10; set load_units 8
-# output device 1160/4 at the loads' finger width: 58 fingers as 2 x 29
-set cs_w $load_w;  set cs_l $load_l;  set cs_nf 29;  set cs_units 2
+# output device 1080/4 at the loads' finger width: 54 fingers as 2 x 27
+set cs_w $load_w;  set cs_l $load_l;  set cs_nf 27;  set cs_units 2
 set dummy_nf 2
 # Cc in one row below the NMOS ring, clear of every matched device
 set cc_units 6;  set cc_side 29
