@@ -20,11 +20,11 @@ vsig_n inn_foot 0 dc 0 ac 0
 
 * AMPLIFIER
 * The leaves are wired as in gg_analog, except for the injection source between the string's FB and the DDA's.
-xbias vdd 0 vbp gg_bias
+xbias vdd 0 en vbp gg_bias
 xdda vdd 0 inp inn fb_dda ref out vbp gg_dda
 xfb vdd 0 out fb_string gt0 gt1 gt2 gg_fbstring
 vinj fb_dda fb_string dc 0 ac 0
-xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+xdac vdd 0 en d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 xcomp vdd 0 cmp_clk out mid cmp_q gg_comp
 cload out 0 20p
 

@@ -11,7 +11,9 @@ vsupply vdd 0 pwl(0 {held*vdd} {t_ramp} {vdd})
 * stay; a ramp from zero starts every node of the bias at ground, from where the core starts by itself.
 .ic v(vbp)={held*vdd} v(xbias.vn)=0 v(xbias.rs)=0
 
-xbias vdd 0 vbp gg_bias
+* EN held high through 1 kOhm
+ren en vdd 1k
+xbias vdd 0 en vbp gg_bias
 
 * VBP'S LOAD
 * The DDA's two tails and its output-stage load, 100/8 in four fingers each, drains to ground.

@@ -11,7 +11,9 @@ vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 {vdd}
-xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref inn gg_dac
+* EN held high through 1 kOhm
+ren en vdd 1k
+xdac vdd 0 en d0 d1 d2 d3 d4 d5 d6 ref inn gg_dac
 * the drawn core's extracted REF capacitance: the DDA's V-- gate and its route
 cref ref 0 4.4p
 

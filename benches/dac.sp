@@ -13,7 +13,9 @@ vd4 d4 0 0
 vd5 d5 0 0
 vd6 d6 0 0
 
-xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+* EN held high through 1 kOhm
+ren en vdd 1k
+xdac vdd 0 en d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 
 * REF LOAD
 * the drawn core's extracted REF capacitance: the DDA's V-- gate and its route

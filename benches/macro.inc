@@ -54,5 +54,5 @@ xbuferr cal_err_drive 0 0 vdd vdd cal_err sky130_fd_sc_hd__buf_2
 * MACRO
 .include cells/gg_analog.spice
 * gain-trim tap 4
-xmacro vdd 0 inp inn out 0 0 vdd d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
+xmacro vdd 0 en inp inn out 0 0 vdd d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
 cload out 0 20p

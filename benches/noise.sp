@@ -17,7 +17,7 @@ rinn_low inn 0 {1k*(1 - arm_mismatch)}
 .include benches/code_pins.inc
 
 * AMPLIFIER
-xdut vdd 0 inp inn out gt0 gt1 gt2 d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
+xdut vdd 0 en inp inn out gt0 gt1 gt2 d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
 cload out 0 20p
 
 .include cells/gg_analog.spice

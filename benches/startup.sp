@@ -30,13 +30,14 @@ rd3 d3 0 1k
 rd4 d4 0 1k
 rd5 d5 0 1k
 rd6 d6 vdd 1k
+ren en vdd 1k
 
 * BIAS AND ITS LOADS
 * VBP drives both DDA tails and the output-stage load, closed loop as in gg_analog.
-xbias vdd 0 vbp gg_bias
+xbias vdd 0 en vbp gg_bias
 xdda vdd 0 inp inn fb ref out vbp gg_dda
 xfb vdd 0 out fb gt0 gt1 gt2 gg_fbstring
-xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
+xdac vdd 0 en d0 d1 d2 d3 d4 d5 d6 ref mid gg_dac
 cload out 0 20p
 
 * REFERENCE READ

@@ -23,10 +23,11 @@ rgt0 gt0_source gt0 1k
 rgt1 gt1_source gt1 1k
 rgt2 gt2_source gt2 1k
 rclk cmp_clk 0 1k
+ren en vdd 1k
 .include benches/code_pins.inc
 
 * AMPLIFIER
-xdut vdd 0 inp inn out gt0 gt1 gt2 d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
+xdut vdd 0 en inp inn out gt0 gt1 gt2 d0 d1 d2 d3 d4 d5 d6 cmp_clk cmp_q gg_analog
 cload out 0 20p
 
 .include cells/gg_analog.spice

@@ -1,4 +1,4 @@
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 
 * COMPLEMENTS
 xi0 VDD VSS D0 D0B gg_dac_inv
@@ -107,7 +107,16 @@ xu20 U20 U19 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xu21 U21 U20 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xu22 U22 U21 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
 xu23 U23 U22 VSS sky130_fd_pr__res_high_po_0p69 l=0.51
-xu24 VDD U23 VSS gg_dac_step
+xu24 TOP U23 VSS gg_dac_step
+
+* POWER-DOWN
+* EN low opens the string at its VDD end, so the string, REF and MID rest at VSS. At the top the
+* switch's resistance scales every tap alike, a ratio that the calibration takes out: 100/0.3 is
+* under 0.5 kOhm at ss_cold, 0.2 % of the string, and leaks a few pA when off at ff_hot (L 0.15
+* would leak 0.5 uA). Regular Vt and L 1 in the inverter for the same reason.
+xen ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtop TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.3 nf=25 ad=14.5 as=15.08 pd=107 ps=111
 
 * TREE, D3 TO D6
 xm30 VSS Y0 Y1 D3 D3B Z0 gg_dac_mux

@@ -1,12 +1,14 @@
 # UNITS
 # kind: device w l nf. The pair's 10/1 devices are 2 x 5 um fingers, the mirror's 12.5/8 devices
-# two units each.
+# two units each; the power-down devices one unit each.
 array set kinds {
     pair     {sky130_fd_pr__nfet_01v8_lvt 5 1 2}
     mirror   {sky130_fd_pr__pfet_01v8_lvt 6.25 8 1}
     keeper   {sky130_fd_pr__nfet_01v8_lvt 2 1 2}
     starter  {sky130_fd_pr__nfet_01v8 1 1 1}
     leaker   {sky130_fd_pr__pfet_01v8_lvt 0.42 20 1}
+    nswitch  {sky130_fd_pr__nfet_01v8 0.42 1 1}
+    pswitch  {sky130_fd_pr__pfet_01v8 0.84 1 1}
 }
 
 # NETS
@@ -16,18 +18,23 @@ array set devices {
     P1    {mirror VDD VBP VBP}   P2    {mirror VDD VN VBP}
     XK    {keeper VSS S VN}      XS    {starter VSS VBP S}
     LK1   {leaker L1 S VN}       LK2   {leaker L2 L1 VN}
-    LK3   {leaker L3 L2 VN}      LK4   {leaker VDD L3 VN}
+    LK3   {leaker L3 L2 VN}      LK4   {leaker L4 L3 VN}
+    CUT   {pswitch VDD L4 ENB}   OFF   {pswitch VDD VBP EN}
+    HS    {nswitch VSS S ENB}    HN    {nswitch VSS VN ENB}
+    ENP   {pswitch VDD ENB EN}   ENN   {nswitch VSS ENB EN}
 }
 
 # ROWS
 # Bottom to top, each centred on the axis x = 0, above the degeneration resistor. The 1 : 8 pair is
 # one row with the 1 in the middle of the 8 (xn2a..h around xn1) and a dummy at each end; the
-# mirror's units are interdigitated, 1 2 2 1; the start-up devices take rows of their own.
+# mirror's units are interdigitated, 1 2 2 1; the start-up devices take rows of their own, the
+# power-down devices beside them (the cut in series with the leakers at their VDD end), the inverter
+# that makes ENB at the rows' left ends.
 set rows {
     pair     {DN N2 N2 N2 N2 N1 N2 N2 N2 N2 DN}
-    start    {XK XS}
+    start    {ENN HN XK XS HS}
     mirror   {P1 P2 P2 P1}
-    leak     {LK4 LK3 LK2 LK1}
+    leak     {ENP OFF CUT LK4 LK3 LK2 LK1}
 }
 set nmos_rows {pair start}
 
@@ -35,23 +42,23 @@ set nmos_rows {pair start}
 # Bottom to top, one metal 2 track a slot: the stripes of the row below, the gates of the row above.
 set channels {
     below_pair      {RS VN VSS}
-    pair_start      {VSS RS VBP VN S}
-    above_start     {VSS S VBP}
+    pair_start      {VSS RS VBP VN S ENB EN}
+    above_start     {VSS S VBP VN ENB}
     below_mirror    {VBP}
-    mirror_leak     {VDD VBP VN}
-    above_leak      {VDD {L1 L2 L3} S}
+    mirror_leak     {VDD VBP VN ENB EN}
+    above_leak      {VDD {L1 L2 L3 L4} S VBP ENB}
 }
 
 # SPINES
 # Metal 3, joining a net's tracks, counted in pitches out from the rows.
-set spines {VN -1 S -2 VBP 1 RS 2}
+set spines {VN -1 S -2 EN -3 VBP 1 RS 2 ENB 3}
 set inner_spines {}
 set tap_channels {}
-set ports {VDD VSS VBP}
-set labels {VN RS S}
+set ports {VDD VSS EN VBP}
+set labels {VN RS S ENB}
 # EDGE PINS
 # A signal port leaves on its metal 2 track for the cell's edge.
-set edge_pins {{below_mirror VBP} right}
+set edge_pins {{below_mirror VBP} right {mirror_leak EN} left}
 
 # DEGENERATION
 # The two 80 um units lie side by side under the pair, RM joined at their right ends: RS leaves the

@@ -40,7 +40,7 @@ set unit_h 4.66
 set plate_left 0.395
 set plate_right 1.855
 set gds_file build/layout/gg_dac.gds
-set ports {VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID}
+set ports {VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID}
 
 # HELPERS
 set block gg_dac
@@ -51,6 +51,11 @@ generate res_unit sky130_fd_pr__res_high_po_0p69 l $unit_l guard 0
 generate switch_unit sky130_fd_pr__nfet_01v8_lvt w $switch_w l $switch_l nf 1 guard 0 botc 0
 generate inv_n sky130_fd_pr__nfet_01v8 w 1 guard 0 botc 0
 generate inv_p sky130_fd_pr__pfet_01v8 w 2 guard 0 topc 0
+# power-down: the string's top switch 100/0.3 as 25 fingers of 4 um, gate contacts on top; its
+# inverter pfet 0.84/1 (gate pad below) and nfet 0.42/1 (gate pad on top)
+lassign [generate top_switch sky130_fd_pr__pfet_01v8 w 4 l 0.3 nf 25 guard 0 botc 0] switch_wide switch_high
+generate en_p sky130_fd_pr__pfet_01v8 w 0.84 l 1 guard 0 topc 0
+generate en_n sky130_fd_pr__nfet_01v8 w 0.42 l 1 guard 0 botc 0
 lassign [generate mim_unit sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side] mim_bw mim_bh
 
 load gg_dac
@@ -119,8 +124,9 @@ foreach y $tap_y {
 }
 for {set column $first_code} {$column < $last_column} {incr column} { via via1 [head $column] $p_y }
 
-# LONE STEP AND VDD
-# The lone step's 16 units run from P to VDD; their top heads are joined on metal 1.
+# LONE STEP AND TOP
+# The lone step's 16 units run from P to TOP, the power-down switch's drain; their top heads are joined
+# on metal 1.
 set vdd_y [expr {[ry $lone_row] + ($head_high + 2.525) / 2.0}]
 rect metal1 [expr {[cx $first_code] + 0.05}] [expr {[ry $lone_row] + 2.525}] [expr {[cx [expr {$last_column - 1}]] + 0.64}] [expr {[ry $lone_row] + $head_high}]
 
@@ -367,11 +373,72 @@ rect metal1 0.05 [expr {[ry $rows] + $head_high}] [expr {$array_right - 0.05}] [
 wire metal2 0.6 1.0 $vss_top [expr {$column_tap + 0.3}] $vss_top
 for {set column 1} {$column < $last_column} {incr column 2} { via via1 [head $column] $vss_top }
 pin VSS metal1 -2.5 $rail_low
-via via1 [head [expr {$last_column - 1}]] $vdd_y {} {} 0.03
-wire metal2 0.8 [head [expr {$last_column - 1}]] $vdd_y [expr {$x_vdd + 0.4}] $vdd_y
-wire metal2 0.8 $x_vdd [expr {$vdd_y - 0.4}] $x_vdd $pin_y
-wire metal2 0.8 [expr {[level_x 0] + 15.0}] $vdd_top [expr {$x_vdd + 0.4}] $vdd_top
+wire metal2 0.8 $x_vdd [expr {$vdd_top - 0.4}] $x_vdd $pin_y
+wire metal2 0.8 0.5 $vdd_top [expr {$x_vdd + 0.4}] $vdd_top
 pin VDD metal2 $x_vdd [expr {$pin_y - 0.2}]
+
+# POWER-DOWN
+# Over the array's top left corner, above the VSS line: the top switch in an n-well of its own, its
+# sources on a metal 2 line to VDD, its drains on another that TOP reaches on metal 3 from the lone
+# step's heads straight below; the inverter that makes ENB from EN to its right, EN's pin in the row of
+# the D pins. A stripe's via sits on it; stripe k of a unit is at its first plus k (l + 0.29).
+set sx 2.0
+set sy $yp
+place top_switch $sx $sy
+set first [expr {$sx + 0.325}]
+set pitch 0.59
+set y_source [expr {$sy + 1.0}]
+set y_drain [expr {$sy + 3.3}]
+for {set k 0} {$k <= 25} {incr k} {
+    via via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $y_drain : $y_source}]
+}
+wire metal2 0.3 [expr {$sx - 0.9}] $y_source [expr {$first + 25 * $pitch + 0.2}] $y_source
+wire metal2 0.3 [expr {$first + $pitch - 0.2}] $y_drain [expr {$first + 24 * $pitch + 0.2}] $y_drain
+set gate_top [expr {$sy + $switch_high - 0.065}]
+rect metal1 [expr {$first + 0.165}] [expr {$gate_top - 0.23}] [expr {$first + 25 * $pitch - 0.165}] $gate_top
+# the well's tap, a stripe down the switch's left side, and VDD's line up to the top rail
+set tx [expr {$sx - 0.9}]
+set cut [tap_stripe nsd [expr {$tx - 0.3}] [expr {$sy + 0.3}] [expr {$tx + 0.3}] [expr {$sy + $switch_high - 0.3}]]
+rect viali {*}$cut
+rect metal1 [expr {$tx - 0.2}] [expr {[lindex $cut 1] - 0.05}] [expr {$tx + 0.2}] [expr {[lindex $cut 3] + 0.05}]
+via via1 $tx $y_source
+wire metal2 0.3 $tx [expr {$y_source - 0.15}] $tx $vdd_top
+# TOP: the lone step's heads, metal 2, then metal 3 up across the VSS lines onto the drains' line
+set x_top [expr {$first + 14 * $pitch}]
+via via1 [expr {$x_top - 0.6}] $vdd_y
+wire metal2 0.4 [expr {$x_top - 0.6}] $vdd_y $x_top $vdd_y
+via via2 $x_top $vdd_y
+wire metal3 0.4 $x_top $vdd_y $x_top $y_drain
+via via2 $x_top $y_drain
+pin TOP metal3 $x_top [expr {($vdd_y + $y_drain) / 2.0}]
+# inverter: nfet above the VSS line, pfet over it in the switch's well, gate pads facing
+set xn [expr {$sx + $switch_wide + 1.5}]
+set xp [expr {$xn - 0.18}]
+place en_n $xn $yn
+place en_p $xp $yp
+rect metal1 [expr {$xn + 0.645}] [expr {$yn + 0.71}] [expr {$xn + 0.935}] [expr {$yp + 0.295}]
+set y_in [expr {($yn + 0.94 + $yp + 0.065) / 2.0}]
+set x_en [expr {$xn + 3.5}]
+via via1 [expr {$xn + 0.79}] $y_in
+via via1 $x_en $y_in
+wire metal2 0.26 [expr {$xn + 0.79}] $y_in $x_en $y_in
+wire metal1 $line_w $x_en [expr {$y_in - 0.19}] $x_en $pin_y
+pin EN metal1 $x_en [expr {$pin_y - 0.2}]
+# ENB: both drains, then up and left onto the switch's gate strap
+rect metal1 [expr {$xn + 1.32}] [expr {$yn + 0.3}] [expr {$xn + 1.55}] $gate_top
+rect metal1 [expr {$first + 24 * $pitch}] [expr {$gate_top - 0.23}] [expr {$xn + 1.55}] $gate_top
+pin ENB metal1 [expr {$xn + 1.435}] [expr {$yp + 3.0}]
+# sources: nfet to the VSS line, pfet to the VDD line
+via via1 [expr {$xn + 0.145}] [expr {$yn + 0.45}]
+wire metal2 0.3 [expr {$xn + 0.145}] $vss_top [expr {$xn + 0.145}] [expr {$yn + 0.45}]
+via via1 [expr {$xn + 0.145}] [expr {$yp + 1.0}]
+wire metal2 0.3 [expr {$xn + 0.145}] [expr {$yp + 1.0}] [expr {$xn + 0.145}] $vdd_top
+rect nwell [expr {$tx - 0.8}] [expr {$sy - 0.2}] [expr {$xp + 2.3}] [expr {$sy + $switch_high + 0.2}]
+# a substrate tap beside the inverter's nfet, under the VSS line
+set px [expr {$xn + 2.5}]
+set cut [tap_stripe psd [expr {$px - 0.3}] [expr {$vss_top - 1.0}] [expr {$px + 0.3}] [expr {$yn + 1.5}]]
+rect viali {*}$cut
+rect metal1 [expr {$px - 0.2}] [expr {[lindex $cut 1] - 0.05}] [expr {$px + 0.2}] [expr {[lindex $cut 3] + 0.05}]
 
 # MID DECOUPLING
 # MIM units in one column over levels 0 and 1, short of level 1's gate lines, clear of the string, with MID's line

@@ -27,7 +27,7 @@ rref ref_source ref 8k
 
 * AMPLIFIER
 * Wired as in gg_analog, with REF from the bench and an injection source between the string's FB and the DDA's.
-xbias vdd 0 vbp gg_bias
+xbias vdd 0 en vbp gg_bias
 xdda vdd 0 inp inn fb_dda ref out vbp gg_dda
 xfb vdd 0 out fb_string gt0 gt1 gt2 gg_fbstring
 vinj fb_dda fb_string dc 0 ac 0
@@ -36,7 +36,7 @@ cload out 0 20p
 * MID TAP AND COMPARATOR LOAD
 * The DAC's own REF carries the drawn core's extracted REF capacitance (the DDA's V-- gate and its route),
 * as in the DAC's and the comparator's benches, and the current probe reads its Thevenin.
-xdac vdd 0 d0 d1 d2 d3 d4 d5 d6 ref_tap mid gg_dac
+xdac vdd 0 en d0 d1 d2 d3 d4 d5 d6 ref_tap mid gg_dac
 cref_tap ref_tap 0 4.4p
 iprobe 0 ref_tap dc 0 ac 0
 xcomp vdd 0 cmp_clk out mid cmp_q gg_comp

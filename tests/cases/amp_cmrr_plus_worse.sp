@@ -10,7 +10,7 @@ amp cmrr figures test: full-scale CMRR worse at +9 mV
 .param arm_mismatch = 0
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -28,7 +28,7 @@ csecond OUT VSS 5.2851648n
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 emid MID VSS VDD VSS 0.5
 .ends gg_dac

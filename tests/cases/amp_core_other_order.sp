@@ -16,7 +16,7 @@ vy Y VSS 0.25
 vout OUT VSS 0.6
 .ends gg_dda
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -24,7 +24,7 @@ rload VBP VSS 1meg
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 emid MID VSS VDD VSS 0.5
 .ends gg_dac

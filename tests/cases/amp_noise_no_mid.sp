@@ -8,7 +8,7 @@ amp noise figures test: no MID tap
 .param arm_mismatch = 0
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -26,7 +26,7 @@ rtop OUT FB 290k
 rbottom FB VSS 10k
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 .ends gg_dac
 

@@ -5,7 +5,7 @@ amp startup figures test: a reference stuck near zero
 * miss the stub is a lone PMOS diode on an ideal sink, which the bench's copy of the bias's output branch does not fit: the copy's gate doubles VBP's capacitance, so a 1 nA sink has not settled VBP in the 300 us window and the copy reads 0.168 nA (Design review, Revision 5, r5-3); amp_startup_two_branch has both branches of the real mirror, and amp_startup_no_starter the real bias with no start-up device
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 isink VBP VSS 1n
 rvn VN VSS 1meg
@@ -31,7 +31,7 @@ csecond OUT VSS 5.2851648n
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 emid MID VSS VDD VSS 0.5
 .ends gg_dac

@@ -6,7 +6,7 @@ amp startup figures test: the slow ramp lowest
 * miss the stub is a lone PMOS diode on an ideal sink, which the bench's copy of the bias's output branch does not fit: the copy's drain sits on its NMOS diode (0.433 V at tt) against the diode's 0.568 V, and with 0.134 V more source-drain voltage it reads 1.0025 uA of 1 uA, outside the case's 0.1 % (Design review, Revision 5, r5-3); amp_startup_two_branch has both branches of the real mirror and reads within 0.01 %
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 isink VBP VSS {2u - 1u*(t_ramp > 0.5m)}
 rvn VN VSS 1meg
@@ -32,7 +32,7 @@ csecond OUT VSS 5.2851648n
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 emid MID VSS VDD VSS 0.5
 .ends gg_dac

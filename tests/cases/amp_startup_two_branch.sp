@@ -8,7 +8,7 @@ amp startup figures test: a stub with both branches of the real mirror on an ide
 * expect iref_held_ua 1.00247 0.0001
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 * both branches of the real mirror: xp1 on the sink, xp2 into the 10/1 NMOS diode xn1 as in gg_bias
 xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 isink VBP VSS 1u
@@ -36,7 +36,7 @@ csecond OUT VSS 5.2851648n
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1/60}
 emid MID VSS VDD VSS 0.5
 .ends gg_dac

@@ -8,7 +8,7 @@ amp supply figures test: the bench's bridge imbalance through the whole calibrat
 * expect vos_1v3_mv -0.33287 0.003
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -25,7 +25,7 @@ rsecond N2 OUT 1k
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 * REF = VDD (16 + code)/4800 as in the real string, each pin read at half the supply
 bref REF VSS v = v(VDD)*(16 + u(v(D0) - v(VDD)/2) + 2*u(v(D1) - v(VDD)/2) + 4*u(v(D2) - v(VDD)/2)
 + + 8*u(v(D3) - v(VDD)/2) + 16*u(v(D4) - v(VDD)/2) + 32*u(v(D5) - v(VDD)/2) + 64*u(v(D6) - v(VDD)/2))/4800

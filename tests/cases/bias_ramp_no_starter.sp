@@ -6,7 +6,7 @@ bias_ramp figures test: the real bias with its start-up device removed
 * expect iref_ua 0 0.01
 * expect iref_slow_ua any
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 * gg_bias as drawn, its start-up device xs removed
 
 * PMOS MIRROR
@@ -38,7 +38,19 @@ xr2 RM VSS VSS sky130_fd_pr__res_high_po_0p69 l=70
 xleak1 S VN L1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xleak2 L1 VN L2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xleak3 L2 VN L3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xleak4 L3 VN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xleak4 L3 VN L4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xk S VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* POWER-DOWN
+* EN low: VBP at VDD turns the tails, the output-stage load and the mirror off; the leakers are cut
+* from VDD and S and VN held at VSS, so the start-up cannot pull VBP down and no DC path remains.
+* EN rising releases the zero state, from which the start-up runs as after a supply ramp.
+* Regular Vt and L 1: each leaks a few pA or less onto VBP, VN or S while EN is high.
+xen ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcut L4 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhs S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn VN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends gg_bias

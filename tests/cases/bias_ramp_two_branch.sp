@@ -6,7 +6,7 @@ bias_ramp figures test: a stub with both branches of the real mirror on an ideal
 * expect iref_fast_ua 1.00247 0.0001
 * expect iref_held_ua 1.00247 0.0001
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 * both branches of the real mirror: xp1 on the sink, xp2 into the 10/1 NMOS diode xn1 as in gg_bias
 xp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=8 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 isink VBP VSS 1u
