@@ -1,5 +1,6 @@
 gimgauge power-up calibration of the whole macro
 .include benches/macro.inc
+.include benches/enable_high.inc
 
 * NO STRAIN
 vstrain strain 0 0

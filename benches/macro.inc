@@ -26,11 +26,11 @@ creset rst_n 0 5f
 
 * CALIBRATION LOGIC
 * The input bridge has one threshold at mid-supply, because a gap between in_low and in_high passes X
-* and a 0-X-1 edge is two rising edges in Verilog.
-ainputs [clk rst_n cmp_q] [clk_logic rst_n_logic cmp_q_logic] logic_in
+* and a 0-X-1 edge is two rising edges in Verilog. The including bench drives node en.
+ainputs [clk rst_n en cmp_q] [clk_logic rst_n_logic en_logic cmp_q_logic] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10n fall_delay=10n
 * Ports map in the module's declaration order, each vector MSB first.
-acal [clk_logic rst_n_logic cmp_q_logic]
+acal [clk_logic rst_n_logic en_logic cmp_q_logic]
 + [code6 code5 code4 code3 code2 code1 code0 cmp_clk_logic done_logic cal_err_logic] gg_cal
 .model gg_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/gg_cal.vvp"] delay=10n
 aoutputs [code6 code5 code4 code3 code2 code1 code0 cmp_clk_logic done_logic cal_err_logic]

@@ -1,5 +1,6 @@
 gimgauge residual offset after a power-up calibration, with the supply moved to 1.1 V and 1.3 V
 .include benches/macro.inc
+.include benches/enable_high.inc
 
 * NO STRAIN
 vstrain strain 0 0

@@ -1,5 +1,6 @@
 gimgauge 1 kHz strain tone after power-up calibration
 .include benches/macro.inc
+.include benches/enable_high.inc
 
 * STRAIN
 * Peak strain 0.015 from 1.0 ms: 9 mV peak between INP and INN at 0.3 V of excitation.

@@ -12,7 +12,7 @@ set_timing_derate -late 1.05 -net_delay
 # DRIVERS AND LOADS
 # cmp_q is a NAND gate of the comparator's SR latch, so the smallest NAND stands in for it. The code pins
 # drive the DAC's switch gates, about 31 fF each: 64 on code[0], halving to one on code[6].
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp_q]
 set index 0
 foreach load {2.0 1.0 0.5 0.25 0.13 0.07 0.04} {
@@ -42,5 +42,5 @@ set_output_delay -clock clk -max [expr {$period / 2}] [get_ports {done cal_err}]
 set_output_delay -clock clk -min 0 [get_ports {done cal_err}]
 
 # RESET
-# rst_n is asynchronous and only clears the two-stage synchroniser, whose output releases the rest.
-set_false_path -from [get_ports rst_n]
+# rst_n and en are asynchronous and only clear the two-stage synchroniser, whose output releases the rest.
+set_false_path -from [get_ports {rst_n en}]

@@ -24,9 +24,15 @@
 //   gg_cmp_vos   comparator input offset, V                (the comp bench's search, one nominal run)
 //   gg_cmp_vn    comparator input noise, V rms a decision  (an estimate: ngspice's devices are silent in
 //                                                           transient; comparator_noise.inc)
+//   gg_idd_ua    supply current with EN high, uA, bridge excluded (the cal deck's idd_ua)
+//   gg_idd_standby_ua  supply current with EN low, uA (the enable deck's idd_standby_ua)
+// The model bench reads neither current: their defaults are the supply's operating point at tt (28.9 uA)
+// and the standby bound of 0.1 uA, which a bench's figure replaces through the plusarg.
 //   gg_seed      seed of both noise sequences
 // The noise is white at the 1 kHz density; flicker noise is not modelled.
-// Outside the supply's working range (below gg_vdd_min) the output rests at VSS and Q at 0.
+// Outside the supply's working range (below gg_vdd_min), or with EN low, the output rests at VSS and Q at 0.
+// EN low is standby: the logic is held in reset and idd is the standby figure. EN rising is a power-up, and
+// the logic's own reset release and eight settle cycles then run a full calibration.
 
 `timescale 1ns / 1ps
 
@@ -37,7 +43,9 @@ module gg_macro (
     input  logic [2:0] gt,       // static gain trim; 3'b100 is the nominal gain of 30
     input  logic       clk,      // 32.768 kHz
     input  logic       rst_n,
+    input  logic       en,       // static; low is standby
     output real        out,      // V
+    output real        idd,      // supply current, A
     output logic       done,
     output logic       cal_err
 );
@@ -56,6 +64,8 @@ module gg_macro (
   real cmp_vos = -0.107381e-3;
   real cmp_vn  = 0.125e-3;
   real vdd_min = 0.9;
+  real idd_ua = 28.9;
+  real idd_standby_ua = 0.1;
   integer seed = 1;
 
   // The feedback string: tap k sits (7 - k) steps above the bottom resistor (gg_fbstring).
@@ -79,6 +89,8 @@ module gg_macro (
     void'($value$plusargs("gg_cmp_vos=%f", cmp_vos));
     void'($value$plusargs("gg_cmp_vn=%f", cmp_vn));
     void'($value$plusargs("gg_vdd_min=%f", vdd_min));
+    void'($value$plusargs("gg_idd_ua=%f", idd_ua));
+    void'($value$plusargs("gg_idd_standby_ua=%f", idd_standby_ua));
     void'($value$plusargs("gg_seed=%d", seed));
   end
 
@@ -90,6 +102,7 @@ module gg_macro (
   gg_cal u_cal (
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (en),
       .cmp_q  (cmp_q),
       .code   (code),
       .cmp_clk(cmp_clk),
@@ -116,7 +129,15 @@ module gg_macro (
     return g_ideal * t / (1.0 + t);
   endfunction
 
+  // SUPPLY CURRENT
+  logic powered;
+  always_comb begin
+    powered = (en === 1'b1) && (vdd >= vdd_min);
+    idd = (powered ? idd_ua : idd_standby_ua) * 1.0e-6;
+  end
+
   // AMPLIFIER
+  // With EN low the output stage is off and the feedback string pulls OUT to VSS, within the same pole.
   // White input noise over the step's Nyquist band: sigma = vn sqrt(1/(2 dt)). The pole is stepped exactly:
   // out += (target - out)(1 - exp(-2 pi bw dt)).
   real linear, deviation, target, noise_in;
@@ -129,6 +150,8 @@ module gg_macro (
     alpha    = 1.0 - $exp(-2.0 * 3.14159265358979 * bw_hz * DtNs * 1.0e-9);
     if (vdd < vdd_min) begin
       out = 0.0;
+    end else if (!powered) begin
+      out = out * (1.0 - alpha);
     end else begin
       linear = closed_gain(gt) * (inp - inn + v_ref - vos + noise_in);
       deviation = linear - v_mid;
@@ -146,7 +169,7 @@ module gg_macro (
   always @(posedge cmp_clk) begin
     real noise_cmp;
     noise_cmp = cmp_vn * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
-    if (vdd < vdd_min) cmp_q <= 1'b0;
+    if (!powered) cmp_q <= 1'b0;
     else               cmp_q <= (out - v_mid) > (cmp_vos + noise_cmp);
   end
 

@@ -5,6 +5,7 @@
 module gg_cal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       en,       // static; low is power-down and holds the logic in reset
     input  logic       cmp_q,    // 1 when OUT is above MID
     output logic [6:0] code,
     output logic       cmp_clk,
@@ -15,12 +16,17 @@ module gg_cal (
   localparam logic [2:0] WaitLast = 3'd7;  // eight cycles of bias settling
 
   // RESET SYNCHRONISER
+  // EN low resets exactly as rst_n does, so EN rising releases a full calibration through the same two
+  // flip-flops and the eight settle cycles cover the bias's start-up after power-down.
+  logic       rst_any_n;
   logic [1:0] rst_pipe;
   logic       rst_sync_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rst_pipe <= 2'b00;
-    else        rst_pipe <= {rst_pipe[0], 1'b1};
+  assign rst_any_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge rst_any_n)
+    if (!rst_any_n) rst_pipe <= 2'b00;
+    else            rst_pipe <= {rst_pipe[0], 1'b1};
 
   assign rst_sync_n = rst_pipe[1];
 

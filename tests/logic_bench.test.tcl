@@ -32,13 +32,13 @@ set r [run_bench ""]
 check "the RTL as it stands passes every check" {[figures_are $r 0 0]}
 
 set r [run_bench logic_done_late.patch]
-check "done one cycle late fails each of eleven calibrations" {[figures_are $r 11 0]}
+check "done one cycle late fails each of twelve calibrations" {[figures_are $r 12 0]}
 
 set r [run_bench logic_strobe_first_half.patch]
-check "cmp_clk in the first half fails each of eleven calibrations" {[figures_are $r 11 0]}
+check "cmp_clk in the first half fails each of twelve calibrations" {[figures_are $r 12 0]}
 
 set r [run_bench logic_strobe_after_done.patch]
-check "cmp_clk after done fails each of eleven calibrations" {[figures_are $r 11 0]}
+check "cmp_clk after done fails each of twelve calibrations" {[figures_are $r 12 0]}
 
 set r [run_bench logic_no_error_at_zero.patch]
 check "no cal_err at code 0 fails the one search beyond that end" {[figures_are $r 1 0]}
@@ -48,14 +48,20 @@ check "no cal_err at code 0 fails the one search beyond that end" {[figures_are 
 set r [run_bench logic_error_flag_unreset.patch]
 check "cal_err without reset is one unknown output and four failed resets" {[figures_are $r 4 1]}
 
-# Every reset then leaves the last code (12 failures), nine searches from it end wrong, and the first
-# misses its cal_err.
+# Every reset and the power-down then leave the last code (14 failures), ten searches from it end wrong,
+# and the first misses its cal_err.
 set r [run_bench logic_code_unreset.patch]
-check "the code without reset is seven unknown outputs" {[figures_are $r 22 7]}
+check "the code without reset is seven unknown outputs" {[figures_are $r 25 7]}
 
-# No pulse in eleven calibrations; Q never moves, so ten codes run to 127 and nine flags are wrong.
+# No pulse in twelve calibrations; Q never moves, so eleven codes run to 127 and ten flags are wrong; cmp_clk
+# is unknown in the power-down.
 set r [run_bench logic_strobe_undriven.patch]
-check "an undriven cmp_clk is unknown, and so is cal_err" {[figures_are $r 30 2]}
+check "an undriven cmp_clk is unknown, and so is cal_err" {[figures_are $r 34 2]}
+
+# The power-down leaves the search running (code 108), and en's rise restarts nothing: done four edges
+# later, at the running search's code, after two strobes.
+set r [run_bench logic_enable_ignored.patch]
+check "en left out of the reset fails the power-down and the calibration after it" {[figures_are $r 4 0]}
 
 # BROKEN INPUTS
 set r [run_bench logic_syntax_error.patch]

@@ -9,6 +9,7 @@ module gg_cal_bench;
   localparam int  FirstStrobeEdge = 11;  // bit 6's second cycle starts on this edge
   localparam int  WatchEdges = 32;       // edges watched after a release
   localparam real MarginMin = 1.0e-3;    // V at OUT; a closer decision is no test of the logic
+  localparam real StandbyOutMax = 1.0e-3;  // V at OUT after three cycles with en low
 
   // MACRO
   real        vdd = 1.2;
@@ -17,6 +18,8 @@ module gg_cal_bench;
   logic [2:0] gt = 3'b100;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
+  real        idd;
   real        out;
   logic       done, cal_err;
 
@@ -27,7 +30,9 @@ module gg_cal_bench;
       .gt     (gt),
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (en),
       .out    (out),
+      .idd    (idd),
       .done   (done),
       .cal_err(cal_err)
   );
@@ -132,9 +137,35 @@ module gg_cal_bench;
       fail(name, $sformatf("cmp_clk pulsed %0d times in reset", strobe_rises.size() - strobes));
   endtask
 
+  // POWER-DOWN
+  // Pull en low a third of a cycle after a rising edge, rst_n high, and hold it for three cycles. The search
+  // under way must be abandoned: the code back at 64, the flags low, the comparator resting.
+  task automatic hold_enable_low(input string name);
+    int strobes;
+    @(posedge clk);
+    #(PeriodNs / 3.0);
+    if (dut.u_cal.code === 7'd64 || done !== 1'b0)
+      fail(name, $sformatf("code %0d, done %b before en fell: no search under way to abandon",
+                           dut.u_cal.code, done));
+    en      = 1'b0;
+    strobes = strobe_rises.size();
+    repeat (3) @(posedge clk);
+    #(PeriodNs * 0.7);
+    if (dut.u_cal.code !== 7'd64 || done !== 1'b0 || cal_err !== 1'b0 || dut.cmp_clk !== 1'b0)
+      fail(name, $sformatf("with en low code %0d, done %b, cal_err %b, cmp_clk %b; expected 64, 0, 0, 0",
+                           dut.u_cal.code, done, cal_err, dut.cmp_clk));
+    else if (strobe_rises.size() != strobes)
+      fail(name, $sformatf("cmp_clk pulsed %0d times with en low", strobe_rises.size() - strobes));
+
+    // The model in standby: OUT pulled low, the standby current drawn
+    if (out > StandbyOutMax || idd != dut.idd_standby_ua * 1.0e-6)
+      fail(name, $sformatf("with en low OUT %.4f V, idd %.4g A; expected under %.3f V and %.4g A", out, idd,
+                           StandbyOutMax, dut.idd_standby_ua * 1.0e-6));
+  endtask
+
   // ONE CALIBRATION
-  // Release rst_n 0.7 cycle after a rising edge, watch 32 edges, then hold every check.
-  task automatic calibrate(input string name, input real imbalance);
+  // Release rst_n, or raise en, 0.7 cycle after a rising edge, watch 32 edges, then hold every check.
+  task automatic calibrate(input string name, input real imbalance, input logic by_enable = 1'b0);
     realtime release_time, done_time, slot_start, slot_end;
     int      expected_code, strobes_before, strobes_in_search, strobes_after, done_edge;
     logic    expected_error;
@@ -148,7 +179,8 @@ module gg_cal_bench;
                            MarginMin * 1e3));
 
     release_time = $realtime;
-    rst_n = 1'b1;
+    if (by_enable) en = 1'b1;
+    else           rst_n = 1'b1;
     first_strobe = strobe_rises.size();
     repeat (WatchEdges) @(posedge clk);
     #(PeriodNs / 4.0);
@@ -197,6 +229,10 @@ module gg_cal_bench;
     if (strobes_after != 0)
       fail(name, $sformatf("%0d cmp_clk pulses after done", strobes_after));
 
+    // powered
+    if (idd != dut.idd_ua * 1.0e-6)
+      fail(name, $sformatf("idd %.4g A after done; expected %.4g A", idd, dut.idd_ua * 1.0e-6));
+
     // nothing moves after done
     if (done !== 1'b1 || dut.u_cal.code !== code_at_done)
       fail(name, $sformatf("after done: done %b, code %0d, %0d at done", done, dut.u_cal.code, code_at_done));
@@ -230,6 +266,14 @@ module gg_cal_bench;
     repeat (17) @(posedge clk);
     hold_reset("mid-search reset");
     calibrate("after mid-search reset", imbalances[6]);
+
+    // power-down in mid-search, after bit 5's decision, then a power-up by en alone
+    hold_reset("first release before the mid-search power-down");
+    inp = inn + imbalances[3];
+    rst_n = 1'b1;
+    repeat (15) @(posedge clk);
+    hold_enable_low("mid-search power-down");
+    calibrate("after mid-search power-down", imbalances[3], 1'b1);
 
     $display("failures = %0d", failures);
     $finish;

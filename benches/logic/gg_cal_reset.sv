@@ -8,6 +8,7 @@ module gg_cal_reset;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       en = 1'b1;
   logic       cmp_q = 1'bx;  // the comparator's latch powers up undecided
   logic [6:0] code;
   logic       cmp_clk, done, cal_err;
@@ -15,6 +16,7 @@ module gg_cal_reset;
   gg_cal dut (
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (en),
       .cmp_q  (cmp_q),
       .code   (code),
       .cmp_clk(cmp_clk),

@@ -18,6 +18,8 @@ module gg_macro_cal;
   logic clk = 1'b0, rst_n = 1'b0;
   logic done, cal_err;
 
+  real idd;  // A
+
   gg_macro dut (
       .vdd    (vdd),
       .inp    (inp),
@@ -25,7 +27,9 @@ module gg_macro_cal;
       .gt     (3'b100),
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (1'b1),
       .out    (out),
+      .idd    (idd),
       .done   (done),
       .cal_err(cal_err)
   );

@@ -33,6 +33,8 @@ module gg_macro_sweep;
   logic clk = 1'b0, rst_n = 1'b0;
   logic done, cal_err;
 
+  real idd;  // A
+
   gg_macro dut (
       .vdd    (vdd),
       .inp    (inp),
@@ -40,7 +42,9 @@ module gg_macro_sweep;
       .gt     (3'b100),
       .clk    (clk),
       .rst_n  (rst_n),
+      .en     (1'b1),
       .out    (out),
+      .idd    (idd),
       .done   (done),
       .cal_err(cal_err)
   );

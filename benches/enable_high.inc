@@ -1,0 +1,2 @@
+* EN HELD HIGH
+ren en vdd 1k
