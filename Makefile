@@ -64,6 +64,7 @@ layout: gds
 unit: rtl
 	tclsh tests/tone_figures.test.tcl
 	ngspice -b tests/cal_figures.test.sp
+	ngspice -b tests/enable_figures.test.sp
 	ngspice -b tests/tap_drift_figures.test.sp
 	tclsh tests/bench_figures.test.tcl
 	tclsh tests/datasheet.test.tcl
