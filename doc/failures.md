@@ -301,3 +301,49 @@ of 2026-12-24 in a working copy, one ngspice thread a run; CPU times are user se
   bracket's centre with a 1 mV comparator, so its crossing lay at 11 mV, past the new +10 mV end, and the
   search failed at the end as it should. INN is now 5 mV off the centre; new cases at +-12 mV fail at the
   ends and cases at +-9 mV read their offset.
+
+## Full-scale CMRR
+
+The stretch row cmrr_full_scale (80 dB) reads the worse of the 50 Hz CMRR at +9 and -9 mV of DC input after
+calibration. Figures are from `signoff sim signoff/gimgauge.toml BENCH --corner CORNER --schematic -j 1`, one
+corner a run, on 2026-12-24 (start times UTC); "scratch" marks ngspice on a copy of the deck that signoff
+wrote for that corner with the core alone changed. Before the attempts: 60.9 dB at ss_cold (14:43), 64.1 at tt
+and 67.2 at ff_hot (14:46). Each attempt was taken out again; the core is as it was.
+
+- **Sense-pair cascodes with their gates on VSS: 69.0 dB at ss_cold.** Two lvt PMOS, 480/1, between the sense
+  pair's drains and Y and X, gates on VSS, the lowest bias there is (480/2 at 0.1 and 0.2 V left the pair
+  almost no Vsd, 34 and 18 dB, scratch; on VSS 480/2 and 960/1 read 64.4 dB, 480/4 54.9). Worse of +-9 mV: tt
+  85.9, ss_cold 69.0, ss_hot 81.3, ff_hot 71.5, ff_hot_1v1 71.6 dB (`cmrr`, 14:58 ss_cold, then 14:59 to
+  15:03). `ac` and `noise` at ss_cold / ff_hot_1v1 (15:05 to 15:07) met every row: phase margin 85.2 / 86.1
+  deg, bandwidth 25.6 / 26.7 kHz, feedback-pair headroom 307.9 / 164.0 mV, Y - X -2.25 / +0.69 mV, T0 32.4 /
+  23.8, 54.4 / 60.0 nV/rtHz. From the pair's source (0.60 V) to Y (0.28 V) ff_hot leaves the cascode 0.10 V,
+  3.4 Ut at 70 C, and elsewhere it removes only part of the error, since Y is not its main cause (below).
+- **Cascodes bootstrapped to the inputs: 61.3 dB at ss_cold.** The same place, each gate on its own pair
+  device's gate, 960/1 with the bulk on the source in its own well, so the pair's drain rides on the input
+  common mode at a fixed Vsd (0.21 V at ss_cold) and sees neither Y nor the common mode. tt 64.9, ss_cold
+  61.3, ss_hot 64.2, ff_hot 72.5, ff_hot_1v1 83.0 dB (15:08 to 15:13); `ac` and `noise` at ss_cold /
+  ff_hot_1v1 met every row (85.3 / 86.1 deg, 25.6 / 26.7 kHz, 307.9 / 164.0 mV, -2.25 / +0.69 mV, T0 32.4 /
+  22.9, 54.0 / 59.7 nV/rtHz; 15:14 to 15:16). Holding the drains did not move the error: it does not enter
+  there.
+- **Twice the second stage's gain: 60.6 dB at ss_cold.** The string's 241 kOhm sets the output conductance, so
+  a longer common-source device (2160/8, scratch) left Y's swing at 22.1 mV from +9 to -9 mV (ss_cold) and
+  61.1 dB; only its current raises the gain. Two load units (14 uA) and W = 2520 at the loads' density halved
+  the swing to 11.1 mV and raised T0 from 32 to 56 (ss_cold) and 24 to 41 (ff_hot_1v1): tt 63.4, ss_cold 60.6,
+  ss_hot 63.4, ff_hot 65.7, ff_hot_1v1 66.2 dB (15:16 to 15:21), with `ac` and `noise` met (86.0 / 86.4 deg,
+  24.4 / 25.5 kHz, Y - X +0.54 / +1.66 mV, 54.3 / 59.8 nV/rtHz; 15:22 to 15:24) and the supply current at
+  ff_hot 48.6 and 49.6 uA over the two `cal` draws against 40 (15:32). Y's swing is not the cause.
+- **The cause: the sense pair's body effect and its tail, at unequal pair currents.** At +9 mV the loop holds
+  the two sense devices at 2.62 and 3.14 uA (ss_cold; the feedback pair the other way). The common mode moves
+  their source (0.82 V a volt) against a bulk on VDD, and at different currents they change threshold by
+  different amounts (gmb/gm 0.2271 and 0.2265): 0.0006 of 0.82 V is -66 dB. The tail's change in current also
+  splits in their ratio. In scratch copies at ss_cold (14:51 to 14:57) an ideal tail gave 65.7 dB, cascodes on
+  ideally bootstrapped gates with it 66.4, and the pair's bulk on SS with an ideal tail 95.9. As circuits: the
+  bulk on SS alone gave 70.0 dB at ss_cold but 44.7 at ff_hot (15:25, 15:27), and with a 1600/4 device, in its
+  own well, below each 100/8 tail and the output-stage load, 86.4 at ss_cold, 44.6 at ff_hot, 67.4 at tt
+  (15:28 to 15:31). At ff_hot the pair's bulk on its source lowers its Vsg by 0.16 V and leaves it 0.16 V of
+  Vsd, 5.5 Ut at 70 C, where its output conductance still changes fast with Vsd: the CMRR with no input falls
+  from 98 to 60 dB and the gain to 27.5 (an ideal tail and ideal drains at a fixed Vsd remove it, scratch).
+  The fix needs the sense pair in a well on its own source with room for its Vsd at ff, 70 C (there its source
+  sits at 0.44 V over the loads' 0.28 V) and a tail of higher output resistance; in scratch, a feedback tail
+  fed through a copy of the sense pair (gates on INP and INN), so both tails move alike with the common mode,
+  took ss_cold from 60.9 to 65.5 dB with no bias of its own.
