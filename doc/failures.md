@@ -342,8 +342,13 @@ and 67.2 at ff_hot (14:46). Each attempt was taken out again; the core is as it 
   own well, below each 100/8 tail and the output-stage load, 86.4 at ss_cold, 44.6 at ff_hot, 67.4 at tt
   (15:28 to 15:31). At ff_hot the pair's bulk on its source lowers its Vsg by 0.16 V and leaves it 0.16 V of
   Vsd, 5.5 Ut at 70 C, where its output conductance still changes fast with Vsd: the CMRR with no input falls
-  from 98 to 60 dB and the gain to 27.5 (an ideal tail and ideal drains at a fixed Vsd remove it, scratch).
-  The fix needs the sense pair in a well on its own source with room for its Vsd at ff, 70 C (there its source
-  sits at 0.44 V over the loads' 0.28 V) and a tail of higher output resistance; in scratch, a feedback tail
-  fed through a copy of the sense pair (gates on INP and INN), so both tails move alike with the common mode,
-  took ss_cold from 60.9 to 65.5 dB with no bias of its own.
+  from 98 to 60 dB and the gain to 27.5 (an ideal tail and ideal drains at a fixed Vsd remove it, scratch). A
+  fix needs at least the sense pair in a well on its own source with room for its Vsd at ff, 70 C (there its
+  source sits at 0.44 V over the loads' 0.28 V) and a tail of higher output resistance; in scratch, a feedback
+  tail fed through a copy of the sense pair (gates on INP and INN), so both tails move alike with the common
+  mode, took ss_cold from 60.9 to 65.5 dB with no bias of its own. Pairs of 120/12 (Vsg up, SS at 0.61 V at
+  ff_hot), both pairs' bulks on their sources and the self-cascoded tails still read 58.6 dB at ff_hot and
+  59.9 at ff_hot_1v1 (scratch, 15:35 to 15:37; an ideal tail the same), and cascodes bootstrapped to the
+  inputs on top of them 56.5 to 58.2 (15:39). The likely reading: at 70 C the pair, now in moderate inversion,
+  no longer has gds in step with gm, and whichever device stands between the moving source and the fixed Y
+  carries the common mode across it, with 0.33 V for both.
