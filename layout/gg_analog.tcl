@@ -9,8 +9,8 @@
 #   - a VSS ring inside a VDD ring, both on metal 4; every signal leaves under them on metal 2 or 3;
 #   - every leaf's rails strap to the rings; the comparator's, which reach its right edge only, go down its
 #     side and under it to the left rings.
-# Pins: D0..D6, GT0..GT2, CMP_CLK and CMP_Q on the left edge (the logic's side); OUT, INP, INN, VDD and VSS on
-# the lower edge.
+# Pins: EN, D0..D6, GT0..GT2, CMP_CLK and CMP_Q on the left edge (the logic's side); OUT, INP, INN, VDD and VSS
+# on the lower edge. EN enters the DAC beside the D pins; the bias's EN joins it by a line left of MID's route.
 # FB and REF, the core's inputs, are short and shielded by VSS: FB crosses the gap on metal 2 between a
 # metal 1 plate and a metal 3 plate; REF rises on metal 3 between two metal 3 guards under a metal 4 cover.
 # MID goes round the DAC's left side on metal 3 (never over its resistor array) and down on metal 4; OUT runs
@@ -20,7 +20,7 @@
 set leaves {gg_bias gg_comp gg_dac gg_dda gg_fbstring}
 set gds_file build/layout/gg_analog.gds
 set lef_file build/lef/gg_analog
-set ports {VDD VSS INP INN OUT GT0 GT1 GT2 D0 D1 D2 D3 D4 D5 D6 CMP_CLK CMP_Q}
+set ports {VDD VSS EN INP INN OUT GT0 GT1 GT2 D0 D1 D2 D3 D4 D5 D6 CMP_CLK CMP_Q}
 
 # PARAMETERS
 # clearance between blocks, and the gap between the string and the core that carries FB, REF and VBP
@@ -85,9 +85,9 @@ gds readonly true
 array set used {
     gg_dda {VDD VSS INP INN FB REF OUT VBP}
     gg_fbstring {VDD VSS OUT FB GT0 GT1 GT2}
-    gg_dac {VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID}
+    gg_dac {VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID}
     gg_comp {VDD VSS CLK INP INN Q}
-    gg_bias {VDD VSS VBP}
+    gg_bias {VDD VSS EN VBP}
 }
 foreach leaf $leaves {
     set path build/layout/$leaf.gds
@@ -360,7 +360,7 @@ foreach net {GT0 GT1 GT2} k {0 1 2} {
     wire metal2 $wire $edge_x1 $low [expr {$x4 - 0.6}] $low
     pin $net metal2 [expr {$edge_x1 + 0.3}] $low
 }
-foreach net {D0 D1 D2 D3 D4 D5 D6} {
+foreach net {EN D0 D1 D2 D3 D4 D5 D6} {
     lassign [at xdac $net] x y
     set vx [expr {$dac_x1 - 2.3}]
     wire metal1 0.3 $vx $y [expr {$x + 0.1}] $y
@@ -368,6 +368,15 @@ foreach net {D0 D1 D2 D3 D4 D5 D6} {
     wire metal2 $wire $edge_x1 $y $vx $y
     pin $net metal2 [expr {$edge_x1 + 0.3}] $y
 }
+# the bias's EN: out of its left edge on metal 2, then up on metal 3 beside MID's route, 1.2 um to its left,
+# onto the DAC's EN line
+lassign [at xbias EN] x y
+set en_x [expr {$mid_side - 1.2}]
+wire metal2 $wire [expr {$en_x - 0.26}] $y [expr {$x + 0.3}] $y
+via via2 $en_x $y {*}$::cut
+lassign [at xdac EN] - en_y
+wire metal3 $wire $en_x $y $en_x $en_y
+via via2 $en_x $en_y {*}$::cut
 # CLK and Q: the comparator's own lines reach its left edge; straight on to the macro's edge
 foreach net {CLK Q} port {CMP_CLK CMP_Q} {
     lassign [at xcomp $net] - y

@@ -393,23 +393,23 @@ for {set k 0} {$k <= 25} {incr k} {
     via via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $y_drain : $y_source}]
 }
 wire metal2 0.3 [expr {$sx - 0.9}] $y_source [expr {$first + 25 * $pitch + 0.2}] $y_source
-wire metal2 0.3 [expr {$first + $pitch - 0.2}] $y_drain [expr {$first + 24 * $pitch + 0.2}] $y_drain
+wire metal2 0.3 [expr {$first + $pitch - 0.2}] $y_drain [expr {$first + 25 * $pitch + 0.2}] $y_drain
 set gate_top [expr {$sy + $switch_high - 0.065}]
 rect metal1 [expr {$first + 0.165}] [expr {$gate_top - 0.23}] [expr {$first + 25 * $pitch - 0.165}] $gate_top
 # the well's tap, a stripe down the switch's left side, and VDD's line up to the top rail
 set tx [expr {$sx - 0.9}]
 set cut [tap_stripe nsd [expr {$tx - 0.3}] [expr {$sy + 0.3}] [expr {$tx + 0.3}] [expr {$sy + $switch_high - 0.3}]]
 rect viali {*}$cut
-rect metal1 [expr {$tx - 0.2}] [expr {[lindex $cut 1] - 0.05}] [expr {$tx + 0.2}] [expr {[lindex $cut 3] + 0.05}]
+rect metal1 [expr {$tx - 0.2}] [expr {$y_source - 0.19}] [expr {$tx + 0.2}] [expr {[lindex $cut 3] + 0.05}]
 via via1 $tx $y_source
 wire metal2 0.3 $tx [expr {$y_source - 0.15}] $tx $vdd_top
 # TOP: the lone step's heads, metal 2, then metal 3 up across the VSS lines onto the drains' line
 set x_top [expr {$first + 14 * $pitch}]
 via via1 [expr {$x_top - 0.6}] $vdd_y
 wire metal2 0.4 [expr {$x_top - 0.6}] $vdd_y $x_top $vdd_y
-via via2 $x_top $vdd_y
+via via2 $x_top $vdd_y {} {} 0.03
 wire metal3 0.4 $x_top $vdd_y $x_top $y_drain
-via via2 $x_top $y_drain
+via via2 $x_top $y_drain {} {} 0.03
 pin TOP metal3 $x_top [expr {($vdd_y + $y_drain) / 2.0}]
 # inverter: nfet above the VSS line, pfet over it in the switch's well, gate pads facing
 set xn [expr {$sx + $switch_wide + 1.5}]
@@ -424,16 +424,27 @@ via via1 $x_en $y_in
 wire metal2 0.26 [expr {$xn + 0.79}] $y_in $x_en $y_in
 wire metal1 $line_w $x_en [expr {$y_in - 0.19}] $x_en $pin_y
 pin EN metal1 $x_en [expr {$pin_y - 0.2}]
-# ENB: both drains, then up and left onto the switch's gate strap
-rect metal1 [expr {$xn + 1.32}] [expr {$yn + 0.3}] [expr {$xn + 1.55}] $gate_top
+# ENB: both drains, joined by a jog to their right that keeps 0.14 um from the gate pads between them, then
+# up from the pfet's drain and left onto the switch's gate strap
+rect metal1 [expr {$xn + 1.32}] [expr {$yn + 0.3}] [expr {$xn + 1.93}] [expr {$yn + 0.56}]
+rect metal1 [expr {$xn + 1.7}] [expr {$yn + 0.3}] [expr {$xn + 1.93}] [expr {$yp + 1.05}]
+rect metal1 [expr {$xn + 1.32}] [expr {$yp + 0.61}] [expr {$xn + 1.93}] [expr {$yp + 1.05}]
+rect metal1 [expr {$xn + 1.32}] [expr {$yp + 0.61}] [expr {$xn + 1.55}] $gate_top
 rect metal1 [expr {$first + 24 * $pitch}] [expr {$gate_top - 0.23}] [expr {$xn + 1.55}] $gate_top
 pin ENB metal1 [expr {$xn + 1.435}] [expr {$yp + 3.0}]
 # sources: nfet to the VSS line, pfet to the VDD line
-via via1 [expr {$xn + 0.145}] [expr {$yn + 0.45}]
-wire metal2 0.3 [expr {$xn + 0.145}] $vss_top [expr {$xn + 0.145}] [expr {$yn + 0.45}]
+via via1 [expr {$xn + 0.145}] [expr {$yn + 0.32}]
+wire metal2 0.3 [expr {$xn + 0.145}] $vss_top [expr {$xn + 0.145}] [expr {$yn + 0.32}]
 via via1 [expr {$xn + 0.145}] [expr {$yp + 1.0}]
 wire metal2 0.3 [expr {$xn + 0.145}] [expr {$yp + 1.0}] [expr {$xn + 0.145}] $vdd_top
-rect nwell [expr {$tx - 0.8}] [expr {$sy - 0.2}] [expr {$xp + 2.3}] [expr {$sy + $switch_high + 0.2}]
+# the well's second tap, right of the inverter, so that no p-diffusion lies 15 um from a tap (LU.3)
+set tx2 [expr {$xn + 2.5}]
+set cut [tap_stripe nsd [expr {$tx2 - 0.3}] [expr {$sy + 0.3}] [expr {$tx2 + 0.3}] [expr {$sy + $switch_high - 0.3}]]
+rect viali {*}$cut
+rect metal1 [expr {$tx2 - 0.2}] [expr {[lindex $cut 1] - 0.05}] [expr {$tx2 + 0.2}] [expr {[lindex $cut 3] + 0.05}]
+via via1 $tx2 [expr {[lindex $cut 3] - 0.2}]
+wire metal2 0.3 $tx2 [expr {[lindex $cut 3] - 0.35}] $tx2 $vdd_top
+rect nwell [expr {$tx - 0.8}] [expr {$sy - 0.2}] [expr {$tx2 + 0.8}] [expr {$sy + $switch_high + 0.2}]
 # a substrate tap beside the inverter's nfet, under the VSS line
 set px [expr {$xn + 2.5}]
 set cut [tap_stripe psd [expr {$px - 0.3}] [expr {$vss_top - 1.0}] [expr {$px + 0.3}] [expr {$yn + 1.5}]]
