@@ -31,10 +31,10 @@ xbuf0 d0 0 0 vdd vdd d0_pin sky130_fd_sc_hd__buf_2
 
 * AMPLIFIER
 * The leaves wired as in gg_analog
-xbias vdd 0 vbp gg_bias
+xbias vdd 0 en vbp gg_bias
 xdda vdd 0 inp inn fb ref out vbp gg_dda
 xfb vdd 0 out fb gt0 gt1 gt2 gg_fbstring
-xdac vdd 0 d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin ref mid gg_dac
+xdac vdd 0 en d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin ref mid gg_dac
 xcomp vdd 0 cmp_clk out mid cmp_q gg_comp
 cload out 0 20p
 

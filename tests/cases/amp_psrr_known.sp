@@ -11,7 +11,7 @@ amp psrr figures test: a supply term of 1e-3 at the DDA's input
 .param arm_mismatch = 0
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -24,7 +24,7 @@ rout N0 OUT 1k
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 * REF times the closed-loop gain of 3000/101 is exactly VDD/2.
 eref REF VSS VDD VSS {1.01/60}
 emid MID VSS VDD VSS 0.503125

@@ -8,7 +8,7 @@ amp psrr figures test: no amplifier at all
 .param arm_mismatch = 0
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -18,7 +18,7 @@ rload VBP VSS 1meg
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 * REF times the closed-loop gain of 3000/101 is exactly VDD/2.
 eref REF VSS VDD VSS {1.01/60}
 emid MID VSS VDD VSS 0.503125

@@ -8,7 +8,7 @@ amp psrr figures test: a DAC ratio off by 1e-4 of VDD, no supply term in the DDA
 .param arm_mismatch = 0
 .param vexc=0.3
 
-.subckt gg_bias VDD VSS VBP
+.subckt gg_bias VDD VSS EN VBP
 rload VBP VSS 1meg
 .ends gg_bias
 
@@ -21,7 +21,7 @@ rout N0 OUT 1k
 etap FB VSS OUT VSS {1/30}
 .ends gg_fbstring
 
-.subckt gg_dac VDD VSS D0 D1 D2 D3 D4 D5 D6 REF MID
+.subckt gg_dac VDD VSS EN D0 D1 D2 D3 D4 D5 D6 REF MID
 eref REF VSS VDD VSS {1.01/60 + 1e-4}
 emid MID VSS VDD VSS 0.503125
 .ends gg_dac
