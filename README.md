@@ -39,18 +39,25 @@ those extractions.
 
 | block | schematic, layout | ports |
 |---|---|---|
-| bias | `cells/gg_bias.spice`, `layout/gg_bias.tcl` | VDD VSS VBP |
+| bias | `cells/gg_bias.spice`, `layout/gg_bias.tcl` | VDD VSS EN VBP |
 | amplifier | `cells/gg_dda.spice`, `layout/gg_dda.tcl` | VDD VSS INP INN FB REF OUT VBP |
 | feedback string and gain trim | `cells/gg_fbstring.spice`, `layout/gg_fbstring.tcl` | VDD VSS OUT FB GT0 GT1 GT2 |
-| offset DAC and mid-supply tap | `cells/gg_dac.spice`, `layout/gg_dac.tcl` | VDD VSS D0 .. D6 REF MID |
+| offset DAC and mid-supply tap | `cells/gg_dac.spice`, `layout/gg_dac.tcl` | VDD VSS EN D0 .. D6 REF MID |
 | comparator | `cells/gg_comp.spice`, `layout/gg_comp.tcl` | VDD VSS CLK INP INN Q |
-| analog macro | `cells/gg_analog.spice`, `layout/gg_analog.tcl`, LEF in `build/lef/` | VDD VSS INP INN OUT GT0 GT1 GT2 D0 .. D6 CMP_CLK CMP_Q |
-| calibration logic | `rtl/gg_cal.sv`, `flow/` | clk rst_n cmp_q, code[6:0] cmp_clk done cal_err |
-| real-number model of the macro | `model/gg_macro.sv` | vdd inp inn (real) gt[2:0] clk rst_n, out (real) done cal_err |
+| analog macro | `cells/gg_analog.spice`, `layout/gg_analog.tcl`, LEF in `build/lef/` | VDD VSS EN INP INN OUT GT0 GT1 GT2 D0 .. D6 CMP_CLK CMP_Q |
+| calibration logic | `rtl/gg_cal.sv`, `flow/` | clk rst_n en cmp_q, code[6:0] cmp_clk done cal_err |
+| real-number model of the macro | `model/gg_macro.sv` | vdd inp inn (real) gt[2:0] clk rst_n en, out idd (real) done cal_err |
 
 The calibration runs on reset: eight clock cycles of settling, then two cycles a bit from bit 6 down to bit 0,
 and `done` rises 24 cycles after `rst_n`. `cal_err` is set when the search ends at code 0 or 127 with the
 crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is the nominal gain of 30.
+
+EN is a static pin, high for on. EN low is standby: the bias is pulled off (VBP to VDD) with its start-up's
+leakers cut and its start-up node held low, the DAC's string is opened at its VDD end so that REF and MID rest
+at VSS, the output stage loses its load current and OUT rests at VSS through the feedback string, and the
+logic is held in reset, which holds the comparator's clock low and its latch in reset. EN rising is a
+power-up: the bias starts from its zero state, and the logic calibrates as after a reset, `done` rising 24
+cycles after EN.
 
 ## Results
 

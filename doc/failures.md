@@ -301,3 +301,23 @@ of 2026-12-24 in a working copy, one ngspice thread a run; CPU times are user se
   bracket's centre with a 1 mV comparator, so its crossing lay at 11 mV, past the new +10 mV end, and the
   search failed at the end as it should. INN is now 5 mV off the centre; new cases at +-12 mV fail at the
   ends and cases at +-9 mV read their offset.
+
+## Power-down, supply current at every corner and supply rejection
+
+- **The macro drew 41.6 uA at ff_hot.** The constant-gm bias's current rises at ff and 70 C, and the tails,
+  the output stage's load and the string all follow it: 32.3 uA at tt and 41.6 uA at ff_hot in an operating
+  point of the extracted blocks, over the 40 uA that a harvester sized for its worst corner needs. The
+  bias's two degeneration units are 80 um long in place of 70 (0.875 uA a branch, tails of 7 uA at tt), and
+  the output stage's common-source device is 1080/4 in place of 1160/4 for the same mirror balance at the
+  lower current: 28.9 uA at tt and 37.1 uA at ff_hot in the same operating point, bandwidth, phase margin,
+  noise and THD met again at every corner (their margins in the Review figures).
+- **The DAC's power-down failed DRC and LVS as first drawn.** The line that joins the ENB inverter's drains ran
+  straight between them, 0.05 um from both gate pads (m1.2), and the inverter's NMOS source via sat 0.12 um
+  under its gate pad; the top switch's drain line stopped one finger short, so its 25th finger stood alone (LVS:
+  10 pfet_01v8 in the layout against 9); and its p-diffusion reached 17 um from the well's one tap (LU.3). The
+  line now jogs 0.4 um to the drains' right, the via sits lower, the drain line reaches the last finger and a
+  second well tap stands right of the inverter (`signoff run signoff/gg_dac.toml --only drc,lvs`: both pass).
+- **A start-up left running in standby.** With the leaker chain of the bias's start-up left on VDD while EN is
+  low, the chain feeds the start-up node that the hold-down keeps at VSS: 70 nA at tt of a 0.1 uA limit
+  (standby bench, schematics, the cut's gate on VSS). The chain is cut at its VDD end by a PMOS on ENB: 1.2 nA
+  at tt and 54 nA at ff_hot on the extracted blocks.

@@ -15,6 +15,7 @@ for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V an
 | VSS | ground | |
 | INP, INN | analog input | bridge outputs, common mode near half the excitation (0.15 V) |
 | OUT | analog output | VDD/2 with no strain after calibration, 30 V/V on INP - INN, 20 pF load |
+| EN | static input | high: on; low: standby, the bias with its start-up, the DAC's string and the output stage off, OUT at VSS, the logic held in reset; its rise is a power-up followed by a calibration |
 | GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, adjacent taps about 0.75 % apart (see Gain trim) |
 | CLK | input | 32.768 kHz calibration clock |
 | RST_N | input | active-low reset; its release starts a calibration |
@@ -45,7 +46,27 @@ comparator decides 1.5 periods later, and the bit is kept if OUT is still below 
 24 cycles after the release (0.73 ms) and holds; CAL_ERR rises with it when the search ended at an end code.
 REF and the mid-supply tap are both taps of VDD, so the output stays centred on VDD/2 at the supply present
 during calibration, and moves little when the supply moves afterwards (see below). A new calibration needs a
-new reset.
+new reset or a power-up by EN.
+
+## Modes
+
+| mode | EN | what runs | supply current |
+|---|---|---|---|
+| on | high | the whole macro; a calibration after RST_N's release or EN's rise, then the amplifier | under 40 uA at every corner (below) |
+| standby | low | nothing: the bias is pulled off and its start-up cut, the DAC's string is opened at its VDD end, the output stage has no load current; OUT, REF and MID rest at VSS, the comparator's latch is held in reset by CMP_CLK, and the logic is held in reset | under 0.1 uA (below) |
+
+EN is static. Its fall is a power-down at any time, a calibration under way included; its rise is a power-up:
+the bias starts from its zero state, the logic's reset is released through the same two flip-flops as
+RST_N's, the eight settle cycles cover the bias's start-up, and DONE rises 24 cycles after EN. The `standby`
+bench runs the macro with EN high for 50 us, lowers EN and takes the mean supply current 50 to 90 us after
+the fall from the transient, with OUT's level; the `enable` bench lowers EN for 100 us in the middle of the
+first calibration's search and reads the calibration that follows EN's rise as the cal bench reads its own.
+
+{{corners standby_current standby_current_hot standby_out_low}}
+
+{{corners done_after_enable residual_after_enable}}
+
+{{corners supply_current_corners}}
 
 ## Electrical characteristics
 
@@ -96,6 +117,18 @@ reads the closed-loop gain at 1 kHz on every tap at that code, at every corner; 
 adjacent taps.
 
 {{taps}}
+
+## Supply rejection
+
+The `psrr` bench excites the bridge from its own source, finds the calibrated code with the same search as the
+logic's, and puts a tone on VDD alone at 50 Hz, 1 kHz and 100 kHz. REF and the mid-supply tap are taps of VDD,
+so the trimmed output should follow VDD/2; OUT - VDD/2, divided by the closed-loop gain at the same frequency,
+is the input-referred error, and the rejection is the tone over that error. The offset that the calibration
+cancels (the amplifier's own and the bridge's +0.45 mV) is cancelled by a ratiometric REF, so it returns as
+that offset times the tone over VDD: a millivolt of it alone leaves about 61 dB at 1.1 V. Above the
+closed-loop bandwidth the output no longer follows, so 100 kHz is reported against the same limit.
+
+{{corners psrr_50hz psrr_1khz psrr_100khz}}
 
 ## Common-mode rejection
 
