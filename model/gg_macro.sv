@@ -131,10 +131,8 @@ module gg_macro (
 
   // SUPPLY CURRENT
   logic powered;
-  always_comb begin
-    powered = (en === 1'b1) && (vdd >= vdd_min);
-    idd = (powered ? idd_ua : idd_standby_ua) * 1.0e-6;
-  end
+  assign powered = (en === 1'b1) && (vdd >= vdd_min);
+  assign idd = (powered ? idd_ua : idd_standby_ua) * 1.0e-6;
 
   // AMPLIFIER
   // With EN low the output stage is off and the feedback string pulls OUT to VSS, within the same pole.
