@@ -327,8 +327,9 @@ of 2026-12-24 in a working copy, one ngspice thread a run; CPU times are user se
 The stretch row cmrr_full_scale (80 dB) reads the worse of the 50 Hz CMRR at +9 and -9 mV of DC input after
 calibration. Figures are from `signoff sim signoff/gimgauge.toml BENCH --corner CORNER --schematic -j 1`, one
 corner a run, on 2026-12-24 (start times UTC); "scratch" marks ngspice on a copy of the deck that signoff
-wrote for that corner with the core alone changed. Before the attempts: 60.9 dB at ss_cold (14:43), 64.1 at tt
-and 67.2 at ff_hot (14:46). Each attempt was taken out again; the core is as it was.
+wrote for that corner with the core alone changed. Before the attempts: tt 64.1, ss_cold 60.9, ss_hot 63.9,
+ff_hot 67.2, ff_hot_1v1 68.6 dB (14:46, 14:43, 15:44, 14:46, 15:45). Each attempt was taken out again; the
+core is as it was.
 
 - **Sense-pair cascodes with their gates on VSS: 69.0 dB at ss_cold.** Two lvt PMOS, 480/1, between the sense
   pair's drains and Y and X, gates on VSS, the lowest bias there is (480/2 at 0.1 and 0.2 V left the pair
