@@ -339,3 +339,66 @@ The runs named below are from the clean-clone ``.ci/run`` of 2026-12-24 07:03 UT
        stays in its own script.
      - KLayout's LayoutDiff: the four converted blocks' GDS identical before and after; layout Tcl 2,751 to
        2,355 lines with the fill lists and their check added
+
+Sixth review
+------------
+
+Power-down, the supply current at every corner, supply rejection and full-scale CMRR, read against the
+harvested sensor that runs the macro in bursts and sizes its harvester for the worst corner. The runs named
+below are from the clean-clone ``.ci/run`` of RUN_DATE (commit RUN_COMMIT) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - r4-4: the macro drew 42 to 44 uA at ff_hot; the specification binds tt only, but a harvester is sized
+       for its worst corner.
+     - serious
+     - The constant-gm bias's two degeneration units 80 um long (0.875 uA a branch, tails of 7 uA at tt), the
+       output stage's common-source device 1080/4 for the same mirror balance; the project row
+       supply_current_corners holds the specification's 40 uA at all five corners.
+     - ``cal``: 22.5 to 37.0 uA over two draws at each of the five corners (28.2 and 28.3 uA at tt); bandwidth,
+       phase margin, noise and THD met again at every corner, their margins in the Review figures
+   * - r4-3: CMRR was 60 to 68 dB at full-scale strain (+-9 mV after calibration) against 80.
+     - serious
+     - Three attempts, each recorded and taken out again (Design failures, Full-scale CMRR): cascodes on the sense
+       pair's drains with their gates on VSS, cascodes bootstrapped to the inputs, twice the second stage's
+       gain. None holds 80 dB at every corner; the runs show the cause is the sense pair's body effect and its
+       tail's output conductance at unequal pair currents, not Y's swing. The row stays a stretch row and in
+       ``signoff/pending`` with the attempts and the best figure at each corner.
+     - ``cmrr``: cmrr_full_scale 61.0 (ss_cold) to 69.0 dB (ff_hot_1v1); best of the attempts 85.9 / 69.0 / 81.3 /
+       72.5 / 83.0 dB (tt / ss_cold / ss_hot / ff_hot / ff_hot_1v1, ``signoff sim cmrr --schematic``,
+       2026-12-24 14:58 to 15:13 UTC)
+   * - The macro had no power-down: between bursts it would draw its full current.
+     - serious
+     - A static pin EN. Low: the bias's VBP pulled to VDD, its start-up's leakers cut at VDD and its start-up
+       node and NMOS gate held at VSS; the DAC's string opened at its VDD end (REF and MID at VSS); the output
+       stage without load current (OUT to VSS through the string); the logic held in reset (CMP_CLK low, the
+       comparator's latch in reset). Rising: a power-up and a calibration. A planted fault,
+       bias_enb_gate_on_vbp, leaves the bias's ENB inverter on VBP.
+     - ``standby``: 1.2 nA at tt (row standby_current), 53.6 nA at ff_hot, OUT at 0.60 and 1.01 mV;
+       ``enable``: done 0.715 ms after EN at every corner, residual -0.123 to +0.099 mV; the planted fault
+       draws microamperes in standby and standby_current fails (faults)
+   * - The macro had no supply-rejection figure, although its trimmed output is ratiometric and a harvested
+       supply ripples.
+     - serious
+     - The ``psrr`` bench: the bridge on its own source, the code calibrated in the run, a tone on VDD alone,
+       (OUT - VDD/2) over the gain. The rows at 50 Hz and 1 kHz are missed at some corners: the offset that the
+       ratiometric REF cancels returns as that offset times the tone over VDD, and at 1 kHz the output's lag
+       adds to it. Three attempts are recorded in the rows (out_of_reach) and the rows stand in
+       ``signoff/pending``.
+     - ``psrr``: 59.97 to 64.5 dB at 50 Hz, 56.97 to 61.0 dB at 1 kHz, 20.4 to 24.9 dB at 100 kHz (stretch)
+   * - Lesser: the model's supply current, a real, was assigned in an always_comb, which Icarus warns cannot be
+       synthesised; the model's figure tests read the warning as a failed build.
+     - lesser
+     - A continuous assignment.
+     - ``make unit``: the model's and the logic bench's tests pass
+   * - Lesser: the shared architecture and design review put full-scale CMRR down to Y's swing over the second
+       stage's gain, which the attempts refute.
+     - lesser
+     - Written down as a find in documents the project cannot change.
+     - ``signoff/pending``, shared_r4_3_cause

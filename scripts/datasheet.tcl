@@ -537,6 +537,15 @@ set labels {
     drift_residual_hot              "residual offset, calibrated at 27 C, read at 70 C"
     dac_dnl_mismatch                "DAC DNL over draws"
     model_code_typical              "model's final code against the transistors', at tt"
+    supply_current_corners          "supply current after calibration at every corner, bridge excluded"
+    standby_current                 "standby current, EN low"
+    standby_current_hot             "standby current, EN low, at ff, 70 C, 1.3 V"
+    standby_out_low                 "OUT with EN low"
+    done_after_enable               "done after EN rises, after a power-down in mid-search"
+    residual_after_enable           "residual input offset after a power-down and power-up by EN"
+    psrr_50hz                       "supply rejection at 50 Hz, input-referred"
+    psrr_1khz                       "supply rejection at 1 kHz, input-referred"
+    psrr_100khz                     "supply rejection at 100 kHz, input-referred"
 }
 
 # Command benches run no deck, so their figures are marked here.
