@@ -1,5 +1,11 @@
 gimgauge ac: headroom, loop gain and closed-loop gain at the calibrated code, tap 4, 20 pF
 
+* SOLVER
+* Each operating point goes straight to gmin stepping: the first plain Newton attempt from zero fails
+* here at nearly every point and cost a quarter to a third of the run at tt; the figures printed there
+* were the same to the last digit with and without it.
+.option noopiter
+
 * SUPPLY
 vsupply vdd 0 {vdd}
 

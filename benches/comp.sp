@@ -1,5 +1,11 @@
 gg_comp offset with OUT's load and the DAC's MID tap on its inputs
 
+* SOLVER
+* Each operating point goes straight to gmin stepping: the first plain Newton attempt from zero fails
+* here at nearly every point and cost a quarter to a third of the run at tt; the figures printed there
+* were the same to the last digit with and without it.
+.option noopiter
+
 * SUPPLY
 vsup vdd 0 {vdd}
 

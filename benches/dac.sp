@@ -1,5 +1,11 @@
 gg_dac alone: REF and its Thevenin at every code, MID tap
 
+* SOLVER
+* Each operating point goes straight to gmin stepping: the first plain Newton attempt from zero fails
+* here at nearly every point and cost a quarter to a third of the run at tt; the figures printed there
+* were the same to the last digit with and without it.
+.option noopiter
+
 * The nominal rows: REF's ends and DNL at tt, its Thevenin at every corner. The mismatch draws run
 * benches/dac_draws.sp, the same sweep without the .ac.
 

@@ -1,5 +1,11 @@
 gg_dac alone over mismatch draws: REF at every code for the DNL, MID tap
 
+* SOLVER
+* Each operating point goes straight to gmin stepping: the first plain Newton attempt from zero fails
+* here at nearly every point and cost a quarter to a third of the run at tt; the figures printed there
+* were the same to the last digit with and without it.
+.option noopiter
+
 * The same circuit and code sweep as benches/dac.sp, without its .ac: the row over the draws reads only
 * the DNL, and REF's Thevenin is a nominal row of that bench.
 

@@ -1,5 +1,11 @@
 gg_dac alone: REF at codes 0 and 127 and the MID tap, by operating points
 
+* SOLVER
+* Each operating point goes straight to gmin stepping: the first plain Newton attempt from zero fails
+* here at nearly every point and cost a quarter to a third of the run at tt; the figures printed there
+* were the same to the last digit with and without it.
+.option noopiter
+
 * The extracted DAC's own rows in its configuration: its two ends and MID, two operating points a
 * corner. The DNL over all 128 codes and REF's Thevenin are rows of the macro's configuration
 * (benches/dac.sp and benches/dac_draws.sp).
