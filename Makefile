@@ -73,22 +73,26 @@ unit: rtl
 	tclsh tests/model_figures.test.tcl
 	tclsh tests/antenna_figures.test.tcl
 
-# The configurations run side by side, each with its own log in build/test/: the macro's with all the
-# cores that the process may use (signoff counts them by its affinity) less one, at least one; each block's
-# with one; Magic's antenna check of the macro beside them. Each log's verdict is printed, a failed run's
-# whole log too, and any failure fails the target.
+# Each configuration has its own log in build/test/. The macro's runs with all the cores that the process
+# may use (signoff counts them by its affinity) less one, at least one; the blocks' run one after another,
+# each with one core, beside it, so that no more runs than cores share the machine (seven block runs on top
+# of the macro's, side by side, put 154 CPU-minutes on the whole .ci/run); Magic's antenna check of the
+# macro runs beside them. Each log's verdict is printed, a failed run's whole log too, and any failure fails
+# the target.
 TEST_LOGS := $(BUILD)/test
 
 test: unit layouts fill
 	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
 	( ( $(ANTENNA_CHECK) ) > $(TEST_LOGS)/antenna.log 2>&1; echo $$? > $(TEST_LOGS)/antenna.status ) & \
 	cores=$$(nproc); main=$$((cores > 1 ? cores - 1 : 1)); \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); jobs=1; \
-	  [ $$config = $(SIGNOFF_CONFIG) ] && jobs=$$main; \
-	  echo "signoff run $$config -j $$jobs > $(TEST_LOGS)/$$name.log"; \
-	  ( signoff run $$config -j $$jobs > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.status ) & \
-	done; \
+	echo "signoff run $(SIGNOFF_CONFIG) -j $$main > $(TEST_LOGS)/$$(basename $(SIGNOFF_CONFIG) .toml).log"; \
+	( signoff run $(SIGNOFF_CONFIG) -j $$main > $(TEST_LOGS)/$$(basename $(SIGNOFF_CONFIG) .toml).log 2>&1; \
+	  echo $$? > $(TEST_LOGS)/$$(basename $(SIGNOFF_CONFIG) .toml).status ) & \
+	( for config in $(filter-out $(SIGNOFF_CONFIG),$(SIGNOFF_CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config -j 1 > $(TEST_LOGS)/$$name.log"; \
+	    signoff run $$config -j 1 > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.status; \
+	  done ) & \
 	wait; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -345,7 +345,7 @@ Sixth review
 
 Power-down, the supply current at every corner, supply rejection and full-scale CMRR, read against the
 harvested sensor that runs the macro in bursts and sizes its harvester for the worst corner. The runs named
-below are from the clean-clone ``.ci/run`` of RUN_DATE (commit RUN_COMMIT) unless a line says otherwise.
+below are from the clean-clone ``.ci/run`` of 2026-12-24 17:17 UTC (commit 4152903) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -387,9 +387,9 @@ below are from the clean-clone ``.ci/run`` of RUN_DATE (commit RUN_COMMIT) unles
        supply ripples.
      - serious
      - The ``psrr`` bench: the bridge on its own source, the code calibrated in the run, a tone on VDD alone,
-       (OUT - VDD/2) over the gain. The rows at 50 Hz and 1 kHz are missed at some corners: the offset that the
-       ratiometric REF cancels returns as that offset times the tone over VDD, and at 1 kHz the output's lag
-       adds to it. Three attempts are recorded in the rows (out_of_reach) and the rows stand in
+       (OUT - VDD/2) over the gain. The rows at 50 Hz and 1 kHz are missed at some corners: the bridge's
+       imbalance, cancelled by the ratiometric REF, returns with the tone, the amplifier's output follows the
+       supply about 3.4 % short of VDD/2 at ff_hot_1v1, and at 1 kHz the output's lag adds to both. Three attempts are recorded in the rows (out_of_reach) and the rows stand in
        ``signoff/pending``.
      - ``psrr``: 59.97 to 64.5 dB at 50 Hz, 56.97 to 61.0 dB at 1 kHz, 20.4 to 24.9 dB at 100 kHz (stretch)
    * - Lesser: the model's supply current, a real, was assigned in an always_comb, which Icarus warns cannot be
@@ -402,3 +402,11 @@ below are from the clean-clone ``.ci/run`` of RUN_DATE (commit RUN_COMMIT) unles
      - lesser
      - Written down as a find in documents the project cannot change.
      - ``signoff/pending``, shared_r4_3_cause
+   * - The whole clean-clone ``.ci/run`` took 154 CPU-minutes with the three new benches, over the 150 allowed,
+       and signoff's spec check stopped on the supply-rejection rows, whose out_of_reach named sentences where
+       it reads records' paths.
+     - serious
+     - The DAC's, the comparator's and the ac benches go straight to gmin stepping (the figures the same to the
+       last digit); the three attempts are records of their own under doc/attempts.
+     - the clean-clone ``.ci/run`` of 2026-12-24 17:17 UTC: CI_CPU CPU-minutes in CI_WALL; every bench's time in
+       the Review figures

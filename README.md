@@ -4,7 +4,8 @@ gimgauge is a 1.2 V strain-gauge instrumentation amplifier macro for SKY130 (sky
 At power-up it cancels its own offset and its Wheatstone bridge's imbalance together: a successive-approximation
 search moves a ratiometric 7-bit DAC on the V-- input of a differential difference amplifier (DDA) until the
 output crosses a mid-supply tap. It is meant for an energy-harvested wireless strain sensor and draws about
-32 uA at 1.2 V. All five analog blocks are drawn, and the analog macro is a 747.5 x 444.5 um block with its LEF.
+28 uA at 1.2 V and under 40 uA at every corner, and about a nanoampere in standby (EN low). All five analog
+blocks are drawn, and the analog macro is a 747.5 x 447.7 um block with its LEF.
 
 ```
  bridge 4 x 1 kOhm, vexc 0.3 V        +-------------------------- gg_dda --------------------------+
@@ -63,34 +64,39 @@ cycles after EN.
 
 The datasheet (`doc/datasheet.md`) has every figure as min, typical and max over the five corners, each marked
 with the netlist signoff simulated, with the area, the offset before trim, the residual against supply, the
-drift, the gain taps and the model's sweep. Its headline figures, from the clean-clone `.ci/run` of 2026-12-24
-started at 07:03 UTC (commit 7c3aeb1, its `signoff run` of each configuration) and the `make cal-sweep` of 2026-12-23 12:11
-(model), are below. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot
+drift, the gain taps, the modes, the supply rejection and the model's sweep. Its headline figures, from the
+clean-clone `.ci/run` of 2026-12-24 started at 17:17 UTC (commit 4152903, its `signoff run` of each
+configuration) and the `make cal-sweep` of 2026-12-23 12:11 (model; run before the bias's current was lowered
+and not run again since), are below. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot
 (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The whole macro runs on transistors with all five
 analog blocks from their C-only extractions and the logic in ngspice's d_cosim; the kit's logic buffers that
 drive the pins in the benches come from the kit's SPICE.
 
 | figure | limit | result | from |
 |---|---|---|---|
-| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.174 to +0.132 mV | extracted blocks |
-| the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | +0.109 mV | extracted macro |
-| residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model |
-| residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.190 to +0.167 mV | extracted blocks |
-| residual offset after calibrating at 27 C, read at 0 C and 70 C (project) | within +-0.75 mV | -0.106 to +0.167 mV; drift 1.26 to 1.38 uV/C | extracted blocks |
+| residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.101 to +0.226 mV | extracted blocks |
+| the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | MACRO_VOS mV | extracted macro |
+| residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model (2026-12-23) |
+| residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.184 to +0.156 mV | extracted blocks |
+| residual offset after calibrating at 27 C, read at 0 C and 70 C (project) | within +-0.75 mV | -0.123 to +0.173 mV | extracted blocks |
 | done after the supply crosses 1.1 V | <= 1.5 ms | 0.816 to 0.831 ms | extracted blocks |
-| supply current after calibration at tt, bridge excluded | <= 40 uA | 31.7 to 32.1 uA | extracted blocks |
-| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.95 at tt, 29.78 to 30.03 | extracted blocks |
-| gain taps 0 to 7 (project) | steps 0.38 to 1.14 % | 28.98 to 30.72 V/V, steps 0.698 to 0.752 % | extracted blocks |
-| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.091 to 0.136 % | extracted blocks |
-| nonlinearity over +-15,000 microstrain after calibration | | <= 0.090 % of full scale | model |
-| phase margin and bandwidth into 20 pF | >= 55 deg, >= 20 kHz | 83.7 to 86.1 deg, 27.3 to 49.1 kHz | extracted blocks |
-| input noise at 1 kHz | <= 80 nV/rtHz | 50.7 to 57.5 nV/rtHz | extracted blocks |
-| CMRR at 50 Hz at the calibrated code, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 90.0 dB | extracted blocks |
-| CMRR at full-scale strain (+-9 mV after calibration, stretch) | >= 80 dB (project) | 60.3 to 68.3 dB | extracted blocks |
+| supply current after calibration at tt, bridge excluded | <= 40 uA | 28.2 to 28.3 uA | extracted blocks |
+| the same at every corner (project) | <= 40 uA | 22.5 to 37.0 uA | extracted blocks |
+| standby current, EN low, tt (ff_hot reported) | <= 0.1 uA | 0.0012 uA (0.054 uA) | extracted blocks |
+| done after EN rises, after EN low in mid-search, and the residual then (project) | <= 1.5 ms, within +-0.75 mV | 0.715 ms; -0.123 to +0.099 mV | extracted blocks |
+| gain at 1 kHz, tap 4 | 29.4 to 30.6 at tt, 28.8 to 31.2 all corners | 29.80 at tt, 29.59 to 29.90 | extracted blocks |
+| gain taps 0 to 7 (project) | steps 0.38 to 1.14 % | 28.81 to 30.59 V/V, steps 0.692 to 0.743 % | extracted blocks |
+| THD, 18 mV peak-to-peak at 1 kHz | <= 1 % | 0.132 to 0.208 % | extracted blocks |
+| nonlinearity over +-15,000 microstrain after calibration | | <= 0.090 % of full scale | model (2026-12-23) |
+| phase margin and bandwidth into 20 pF | >= 55 deg, >= 20 kHz | 84.0 to 86.5 deg, 23.8 to 43.3 kHz | extracted blocks |
+| input noise at 1 kHz | <= 80 nV/rtHz | 52.9 to 60.3 nV/rtHz | extracted blocks |
+| CMRR at 50 Hz at the calibrated code, worst of 10 draws at tt | >= 80 dB (stretch 95 dB) | 85.6 dB | extracted blocks |
+| CMRR at full-scale strain (+-9 mV after calibration, stretch) | >= 80 dB (project) | 61.0 to 69.0 dB | extracted blocks |
+| supply rejection at 50 Hz and 1 kHz, input-referred (project) | >= 60 dB | 59.97 to 64.5 dB; 56.97 to 61.0 dB | extracted blocks |
 | model's final code against the transistors' | within 1 code | 0 at every corner | model and extracted blocks |
 | calibration logic: bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL around the model |
-| routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.21 ns | OpenROAD flow |
-| area of the analog macro, from its LVS | | 332,260 um^2 (747.5 x 444.5 um); the five blocks 190,790 um^2 | layout |
+| routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.20 ns | OpenROAD flow |
+| area of the analog macro, from its LVS | | MACRO_AREA um^2 (747.5 x 447.7 um); the five blocks BLOCKS_AREA um^2 | layout |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
 `make crossings` ran outside CI on the drawn blocks (ff and ss at 0 C and 1.3 V, run of 2026-12-24 06:12),

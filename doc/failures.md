@@ -373,3 +373,20 @@ core is as it was.
   inputs on top of them 56.5 to 58.2 (15:39). The likely reading: at 70 C the pair, now in moderate inversion,
   no longer has gds in step with gm, and whichever device stands between the moving source and the fixed Y
   carries the common mode across it, with 0.33 V for both.
+
+## Sign-off's run after the power-down
+
+- **The whole clean-clone `.ci/run` took 154 CPU-minutes**, over the 150 allowed (2026-12-24 16:26 UTC, commit
+  4df7a8c): the three new benches add about 8 minutes (enable 346 s, psrr 97 s, standby 29 s), and the DAC's
+  benches ran 60 % longer than before the power-down (dac 493 s against 314 s, dac_draws 558 s against 363 s).
+  Every operating point of the DAC's sweep fails its first plain Newton attempt from zero and then converges
+  by gmin stepping (211 times in one `dac` run, before and after the power-down); with the string's new top
+  switch the same deck at tt took 106 s against 85 s with the DAC as it was (ngspice alone), and the rest of
+  the rise is the load of that run. The DAC's, the comparator's and the ac benches now go straight to gmin
+  stepping (`.option noopiter`): at tt one `dac` run 106 s to 66 s, one `comp` draw 32.7 s to 22.9 s, one
+  `ac` run 19.4 s to 14.9 s, the printed figures the same to the last digit (ngspice alone on signoff's decks,
+  2026-12-24 17:00 to 17:10 UTC). `cmrr` gained nothing from it and keeps its default.
+- **Signoff's spec check stopped on the supply-rejection rows.** Their out_of_reach listed the three attempts
+  as sentences, where signoff reads each entry as the path of a record; the first was taken for a file name
+  and the check ended in an error before it judged any row, so the planted faults could not run either. Each
+  attempt is now a record of its own under doc/attempts, which the rows name.

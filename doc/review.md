@@ -266,3 +266,31 @@ From the clean-clone `.ci/run` of 2026-12-24 07:03:
 | r5-5 CMRR draws at the weak corners | cmrr_mismatch_corners, now also at ff_hot and ss_cold | worst of 10 draws 85.09 dB at ff_hot, 88.10 dB at ss_cold, 92.84 dB at ss_hot, 89.72 dB at ff_hot_1v1 |
 | r5-6 ideal parts in the core's bench | headroom_feedback_pair_core (gg_dda), the real blocks, at the calibrated code with no input and +-9 mV | 264.4 / 310.5 / 166.9 mV, from 273.8 / 324.2 / 180.5 mV with the ideal parts; `ac` reads the same at those corners |
 | r5-7 fill and antennas | `make fill`, `make antenna` | 108,575 um^2 of blockage on each of metals 1 to 5 in the release GDS; no antenna violation, largest 138.5 : 1 against 400 |
+
+## Sixth review: supply current at every corner, power-down and supply rejection
+
+From the clean-clone `.ci/run` of 2026-12-24 17:17 UTC (commit 4152903), its `signoff run signoff/gimgauge.toml`, every block
+from its drawn layout's extraction, nominal at the calibrated code unless a row says draws. The margin is
+the least distance to the limit over the five corners, as a share of the limit.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | least margin |
+|---|---|---|---|---|---|---|---|
+| closed-loop bandwidth into 20 pF (kHz) | >= 20 | 31.76 | 23.82 | 25.66 | 43.25 | 24.83 | 3.82 kHz, 19 % |
+| phase margin (deg) | >= 55 | 84.75 | 85.70 | 85.44 | 84.03 | 86.52 | 29.0 deg, 53 % |
+| input noise at 1 kHz (nV/rtHz) | <= 80 | 53.43 | 54.75 | 59.61 | 52.93 | 60.25 | 19.75, 25 % |
+| THD, 18 mV pp at 1 kHz (%) | <= 1 | 0.171 | 0.208 | 0.143 | 0.132 | 0.136 | 0.79, 79 % |
+| supply current after calibration, larger of 2 draws (uA) | <= 40 | 28.28 | 22.52 | 26.26 | 37.04 | 26.06 | 2.96 uA, 7.4 % |
+| standby current, EN low (uA) | <= 0.1 | 0.0012 | | | 0.0536 (reported) | | 0.046 uA, 46 % |
+| OUT with EN low (mV) | <= 20 | 0.60 | | | 1.01 | | 19.0 mV |
+| done after EN's rise (ms) | <= 1.5 | 0.715 | 0.715 | 0.715 | 0.715 | 0.715 | 0.785 ms, 52 % |
+| residual after EN low in mid-search and a power-up (mV) | within +-0.75 | +0.099 | -0.123 | +0.007 | +0.086 | +0.012 | 0.627 mV, 84 % |
+| supply rejection at 50 Hz (dB) | >= 60 | 64.48 | 63.88 | 62.14 | 63.70 | 59.97 | -0.03 dB, missed |
+| supply rejection at 1 kHz (dB) | >= 60 | 60.03 | 58.27 | 58.06 | 61.01 | 56.97 | -3.03 dB, missed |
+| supply rejection at 100 kHz, stretch (dB) | >= 60 | 22.58 | 20.39 | 21.04 | 24.85 | 20.83 | missed |
+| CMRR at full-scale strain, stretch (dB) | >= 80 | 64.20 | 61.03 | 63.99 | 67.17 | 69.01 | missed |
+| CMRR, worst of 10 draws (dB) | >= 80 | 85.63 | 82.60 | 82.90 | 90.03 | 83.57 | 2.60 dB |
+
+At tt the macro draws 28.3 uA, which leaves 11.7 uA of the 40 for the filter that follows. The standby
+current is the mean from 50 to 90 us after EN falls, never an operating point; its two halves agree within
+0.1 % at ff_hot and within 0.15 nA at tt, where it is 1.2 nA. The supply rejection's analysis and its three attempts are in the rows' out_of_reach and in
+`signoff/pending`; full-scale CMRR's three attempts in the Design failures.

@@ -123,10 +123,12 @@ adjacent taps.
 The `psrr` bench excites the bridge from its own source, finds the calibrated code with the same search as the
 logic's, and puts a tone on VDD alone at 50 Hz, 1 kHz and 100 kHz. REF and the mid-supply tap are taps of VDD,
 so the trimmed output should follow VDD/2; OUT - VDD/2, divided by the closed-loop gain at the same frequency,
-is the input-referred error, and the rejection is the tone over that error. The offset that the calibration
-cancels (the amplifier's own and the bridge's +0.45 mV) is cancelled by a ratiometric REF, so it returns as
-that offset times the tone over VDD: a millivolt of it alone leaves about 61 dB at 1.1 V. Above the
-closed-loop bandwidth the output no longer follows, so 100 kHz is reported against the same limit.
+is the input-referred error, and the rejection is the tone over that error. The bridge's imbalance (+0.45 mV
+here) is cancelled by a ratiometric REF, so it returns as that imbalance times the tone over VDD, 67.8 dB at
+1.1 V alone; the amplifier's own output follows the supply a few per cent short of VDD/2, and the two add.
+At 1 kHz the output's lag behind REF's share of the tone adds a term in quadrature. Above the closed-loop
+bandwidth the output no longer follows, so 100 kHz is reported against the same limit. The rows at 50 Hz
+and 1 kHz are missed at some corners and stand open in `signoff/pending` with three recorded attempts.
 
 {{corners psrr_50hz psrr_1khz psrr_100khz}}
 

@@ -15,5 +15,6 @@ units of the extracted core commented out; 2026-12-24, 15:00 to 15:20 UTC.
 | ff_hot_1v1 | 59.97 dB | 59.97 dB | 57.0 dB | 58.3 dB |
 
 Result: 1 kHz gains 1.4 to 2.2 dB and still misses at ff_hot_1v1; 50 Hz does not move, since its error is in
-phase with the tone and set by the offset that the calibration cancels (see the pending list). Not kept:
-it spends phase margin and a redrawn core for no row met.
+phase with the tone: the bridge's imbalance returning through the ratiometric REF and the amplifier's own
+supply sensitivity (see the pending list). Not kept: it spends phase margin and a redrawn core for no row
+met.
