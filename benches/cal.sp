@@ -9,8 +9,10 @@ vstrain strain 0 0
 
 .control
 * Clock and logic edges force the small steps, and 2 us resolves the output's settling between them.
-tran 1u 1.3m 0 2u
-let t_to = 1.3e-3
+* done rises by 0.93 ms at every corner; the window from 50 us after it to 1.1 ms holds at least four
+* clock periods of the settled output.
+tran 1u 1.1m 0 2u
+let t_to = 1.1e-3
 
 * WAVEFORM FOR THE DATASHEET
 * Columns: time, v(vdd), v(out), v(done), the code on the D pins

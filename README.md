@@ -98,14 +98,20 @@ drive the pins in the benches come from the kit's SPICE.
 | routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.20 ns | OpenROAD flow |
 | area of the analog macro, from its LVS | | MACRO_AREA um^2 (747.5 x 447.7 um); the five blocks BLOCKS_AREA um^2 | layout |
 
-The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed. At two crossings that
-`make crossings` ran outside CI on the drawn blocks (ff and ss at 0 C and 1.3 V, run of 2026-12-24 06:12),
-Y - X reaches -5.77 mV, outside the project's +-3.5 mV, while the nominal CMRR there stays at 97.2 dB or more.
-signoff runs no antenna rules on analog cells, and a GDS that carries fill blockage is misjudged by Magic's
-sky130A technology, so the antenna check and the blockage stand in the project's own steps (The drawn macro,
-below). The clean-clone `.ci/run` takes about 22 minutes on 8 cores and 112 to 118 CPU-minutes, over the 100
-aimed at, since a fully loaded machine here adds about 38 % to every run (Review figures). `signoff/pending`
-lists these six with their reasons and best figures. signoff prints some of the macro's rows
+The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed; three attempts at
+full-scale CMRR (sense-pair cascodes with their gates on VSS, cascodes bootstrapped to the inputs, twice the
+second stage's gain) reached 69.0 to 85.9 dB at best, and their runs show the cause to be the sense pair's
+body effect and its tail at unequal pair currents (Design failures, Full-scale CMRR). The supply-rejection
+rows at 50 Hz and 1 kHz are missed at some corners (59.97 and 56.97 dB at ff_hot_1v1 against 60) and stand
+open with three recorded attempts (`doc/attempts/`): the bridge's imbalance, cancelled by the ratiometric
+REF, returns with the supply's tone, and the amplifier's output follows the supply a few per cent short of
+VDD/2. At two crossings that `make crossings` ran outside CI before the bias's current was lowered (ff and ss
+at 0 C and 1.3 V, run of 2026-12-24 06:12), Y - X reached -5.77 mV, outside the project's +-3.5 mV, while the
+nominal CMRR there stayed at 97.2 dB or more. signoff runs no antenna rules on analog cells, and a GDS that
+carries fill blockage is misjudged by Magic's sky130A technology, so the antenna check and the blockage stand
+in the project's own steps (The drawn macro, below). The clean-clone `.ci/run` takes about CI_WALL on 8 cores
+and CI_CPU CPU-minutes, under the 150 allowed and over the 100 aimed at (Review figures). `signoff/pending`
+lists these with their reasons and best figures. signoff prints some of the macro's rows
 as "on the schematic" because the kit's logic buffers in those benches have no layout; its notes name them.
 The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V; the transistor-level cal
 runs at the three 1.1 V corners are the evidence there. The Review figures give the figures behind each finding
@@ -121,12 +127,14 @@ feedback string, flipped, with FB and VDD level with the core's; the bias above 
 under it. FB and REF, the core's inputs, run short between VSS plates and guards; MID goes round the DAC (never
 over its resistor array) and enters the comparator's INN at one edge as OUT enters INP at the other. The
 comparator's VSS and VDD leave its right edge, go down its side on metal 3 and under it to the left rings, VSS
-to the inner one. The code, gain-trim and comparator pins are on the left edge, OUT, INP, INN and the supplies
-on the lower edge, and Magic writes the LEF (`build/lef/gg_analog.lef`), whose obstructions cover nwell, li1
-and metal 1 to 4 over the drawn extent and leave metal 5 to the chip. The macro is 747.5 x 444.5 um,
-332,260 um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of 2026-12-24 07:03 UTC (commit 7c3aeb1),
-which passed DRC, LVS, the LEF check and the calibration on the macro's own extraction); the DAC's length,
-709.5 um, sets its width.
+to the inner one. EN, the code, gain-trim and comparator pins are on the left edge, OUT, INP, INN and the
+supplies on the lower edge; EN enters the DAC beside the D pins, and the bias's EN joins it on metal 3, left of
+MID's route round the DAC. Magic writes the LEF (`build/lef/gg_analog.lef`), whose obstructions cover nwell,
+li1 and metal 1 to 4 over the drawn extent and leave metal 5 to the chip. The macro is 747.5 x 447.7 um,
+MACRO_AREA um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of the
+clean-clone `.ci/run` of CI_DATE (commit CI_COMMIT), which passed DRC, LVS, the LEF check and the calibration
+on the macro's own extraction); the DAC's length, 709.5 um, sets its width. The bias grew by its power-down
+devices and the macro by 3.2 um in height with it.
 
 The DAC (`layout/gg_dac.tcl`) is 111 x 709.5 um: the resistor array, then switch levels 0 and 1 in a 21 um
 column each, then levels 2 to 6 together in one 26 um column, each of their 62 switches at its node of the tree
@@ -148,22 +156,22 @@ ratios, which signoff does not run on analog cells.
 
 | block | area (um^2, from its own LVS in the same `.ci/run`) | matching drawn |
 |---|---|---|
-| core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row above them, the 1600/4 mirror loads common-centroid in four rows below the pairs, the 1160/4 common-source device in two rows below the loads, Cc as six 29 x 29 um MIM units in one row below the NMOS ring; no matched device under MIM or metal 3/4 |
+| core gg_dda | 85,623 | four identical 480/6 pair devices in one common-centroid array and n-well, tails and output-stage load in one interdigitated row above them, the 1600/4 mirror loads common-centroid in four rows below the pairs, the 1080/4 common-source device in two rows below the loads, Cc as six 29 x 29 um MIM units in one row below the NMOS ring; no matched device under MIM or metal 3/4 |
 | feedback string gg_fbstring | 18,499 | the string's units in one row with dummies, taps in order, switch tree under the steps |
 | offset DAC gg_dac | 78,754 | one resistor array with a dummy ring, each step one row of 16 units across the array's width, MID's divider its own group of four columns at the array's edge, MID's MIM in units |
 | comparator gg_comp | 3,081 | input pair cross-coupled common-centroid with dummies, latch and reset mirror images, INP and INN routed alike |
-| bias gg_bias | 4,833 | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated |
+| bias gg_bias | BIAS_AREA | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated; the power-down devices in the start-up's and leakers' rows |
 
 ### The real-number model
 
 `model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
 measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
 DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
-with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of 2026-12-24 07:03
-(every block extracted, the compact DAC included) the final codes agreed at every corner (60, 59, 59, 60 and 59), against the
+with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of CI_DATE
+(every block extracted, the power-down included) the final codes agreed at every corner (MODEL_CODES), against the
 specification's one code; in the run of 2026-12-23 11:55, with only the core extracted, they had differed by one
 code at tt, where the crossing lies 0.003 mV of REF from code 60. The sweep below ran on the model's parameters
-of 2026-12-23, before the other blocks were drawn. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
+of 2026-12-23, before the other blocks were drawn and before the bias's current was lowered; it has not run since. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
 and the bridge's arms. Its run of 2026-12-23 12:11 (11.6 minutes on six processes) met the residual and done limits in every one of the 5000
 draws, with residuals from -0.33 to +0.30 mV, no cal_err, and an INL of at most 0.090 % over +-15,000
 microstrain (model figures). The Real-number model note gives the equations and where each parameter comes
@@ -173,11 +181,12 @@ from, and the generated Calibration sweep record gives the sweep's figures.
 
 `benches/logic/` holds a self-checking bench of `rtl/gg_cal.sv` around the model (ten bridge imbalances
 against a reference search, both end codes with cal_err, done 24 cycles after reset, one comparator strobe a
-bit in the second half of its second cycle, a reset mid-search) and a reset test in Icarus that counts outputs
+bit in the second half of its second cycle, a reset mid-search, EN low in mid-search and the calibration after
+it) and a reset test in Icarus that counts outputs
 still unknown after reset. `flow/` takes the logic through the stock OpenROAD flow on sky130hd at 32.768 kHz
 with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the clean-clone run
-of 2026-12-24 07:03 the bench found 0 failures and 0 unknown outputs, and the routed block had no
-DRC violation, 978 ns of setup slack and 0.21 ns of hold slack. The note Calibration logic: bench, reset test
+of CI_DATE the bench found 0 failures and 0 unknown outputs, and the routed block had no
+DRC violation, 978 ns of setup slack and 0.20 ns of hold slack. The note Calibration logic: bench, reset test
 and flow gives their checks.
 
 ## Use
@@ -193,8 +202,8 @@ make test     # the project's own measurement tests, the layouts, signoff run on
 `make` draws every layout first (`make layouts`, which redraws only a GDS whose script changed), since its
 benches simulate the blocks' extractions. `make test`
 is what `.ci/run` calls, after `make`. It draws the layouts and the release GDS (`make fill`), then runs
-`signoff run` on all seven configurations side by side, with `make antenna`'s check beside them, each with its
-log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
+`signoff run` on all seven configurations, the macro's beside the blocks', which run one after another, with
+`make antenna`'s check beside them, each with its log in `build/test/`: each block's (`signoff/gg_bias.toml`, `gg_comp.toml`,
 `gg_dac.toml`, `gg_dda.toml`, `gg_fbstring.toml`: DRC, LVS, extraction, the block's own rows and its planted
 fault, whose build redraws that block alone, `make gds CELLS=NAME`) with one core, `signoff/gg_analog.toml`
 (the whole macro: DRC, LVS, its LEF and the calibration on its own extraction at tt) with one, and

@@ -2,6 +2,8 @@
 
 The calibration logic `gg_cal` releases its reset through a two-stage synchroniser, waits eight cycles for
 the bias, then tries bits 6 to 0 for two cycles each and raises `done` on the 24th rising edge after `rst_n`.
+EN low (the macro's power-down) resets it exactly as `rst_n` does, through the same synchroniser, so EN's
+rise starts a full calibration and `done` rises on the 24th rising edge after it.
 We check it in three ways: a self-checking bench around the real-number model of the macro, a reset test of
 the RTL alone, and the stock OpenROAD flow on sky130hd. `make logic` runs the first two and `make flow` the
 third. In `signoff/gimgauge.toml` they are the command benches `logic` and `flow`.
@@ -21,6 +23,7 @@ so every decision is at least 1 mV from MID at OUT, and the bench fails a case t
 | in range | -16.17, -14.67, -9.67, -3.42, +0.33, +2.83, +9.08, +15.08 mV | 126, 120, 100, 75, 60, 50, 25, 1 |
 | beyond the range, low code | +19.58 mV | 0, cal_err |
 | reset after bit 3's decision, then a full search | +2.83 mV | 50 |
+| EN low after bit 5's decision for three cycles, then a full search from EN's rise alone | -9.67 mV | 100 |
 
 Each calibration is held to these checks, and each miss prints a line and adds one to `failures`:
 
@@ -31,7 +34,9 @@ Each calibration is held to these checks, and each miss prints a line and adds o
   end code with the crossing outside the range;
 - seven `cmp_clk` pulses before `done`, each rising after the falling edge of its bit's second cycle and
   falling by the next rising edge;
-- no `cmp_clk` pulse after `done`, and `done` and the code hold until the next reset.
+- no `cmp_clk` pulse after `done`, and `done` and the code hold until the next reset;
+- with EN low: code 64, `done`, `cal_err` and `cmp_clk` low and no `cmp_clk` pulse, the model's OUT under
+  1 mV and its supply current the standby figure; after `done`, the supply current the running figure.
 
 ## Reset test
 
@@ -50,13 +55,14 @@ quarter and three quarters into every cycle, from the end of reset to eight cycl
 | case | failures | unknown_outputs |
 |---|---|---|
 | the RTL as it stands | 0 | 0 |
-| `done` one cycle late | 11 | 0 |
-| `cmp_clk` in the first half of the cycle | 11 | 0 |
-| `cmp_clk` pulsing after `done` | 11 | 0 |
+| `done` one cycle late | 12 | 0 |
+| `cmp_clk` in the first half of the cycle | 12 | 0 |
+| `cmp_clk` pulsing after `done` | 12 | 0 |
 | no `cal_err` at code 0 | 1 | 0 |
 | `cal_err` without reset | 4 | 1 |
-| the code without reset | 22 | 7 |
-| `cmp_clk` never driven | 30 | 2 |
+| the code without reset | 25 | 7 |
+| `cmp_clk` never driven | 34 | 2 |
+| EN left out of the reset | 4 | 0 |
 | RTL that does not compile, or a missing file | run fails | run fails |
 
 The planted fault `sar_keeps_wrong_level` inverts the comparator level at which a bit is kept, and signoff

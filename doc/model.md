@@ -12,7 +12,11 @@ Q    = (OUT - MID > Vos_cmp + vn_cmp)                      at each rising edge o
 ```
 
 The other gain taps scale G and the loop gain T0 by the feedback string's ratio. Below 0.9 V of supply the
-output rests at ground and Q at 0. The noise vn is white at the measured 1 kHz density over the model's 250 ns
+output rests at ground and Q at 0. With EN low (standby) the output decays to ground through the same pole, Q
+rests at 0, the logic is held in reset and the supply current `idd` is the standby figure; EN's rise is a
+power-up, after which the logic's synchroniser and eight settle cycles run a full calibration. With EN high
+`idd` is the running figure. Both currents are plusargs (`+gg_idd_ua=`, `+gg_idd_standby_ua=`), defaulting to
+the operating point at tt (28.9 uA) and the standby limit (0.1 uA); the model bench sets neither. The noise vn is white at the measured 1 kHz density over the model's 250 ns
 step and is filtered by the pole; flicker noise is not modelled. Every parameter is a plusarg (`+gg_gain=`,
 and so on), so one compiled model serves every corner.
 
