@@ -345,7 +345,7 @@ Sixth review
 
 Power-down, the supply current at every corner, supply rejection and full-scale CMRR, read against the
 harvested sensor that runs the macro in bursts and sizes its harvester for the worst corner. The runs named
-below are from the clean-clone ``.ci/run`` of 2026-12-24 17:17 UTC (commit 4152903) unless a line says otherwise.
+below are from the clean-clone ``.ci/run`` of 2026-12-24 18:44 UTC (commit a891b44) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -408,5 +408,5 @@ below are from the clean-clone ``.ci/run`` of 2026-12-24 17:17 UTC (commit 41529
      - serious
      - The DAC's, the comparator's and the ac benches go straight to gmin stepping (the figures the same to the
        last digit); the three attempts are records of their own under doc/attempts.
-     - the clean-clone ``.ci/run`` of 2026-12-24 17:17 UTC: CI_CPU CPU-minutes in CI_WALL; every bench's time in
+     - the clean-clone ``.ci/run`` of 2026-12-24 18:44 UTC: 146.1 CPU-minutes in 25 min 50 s (153.7 and 150.6 in the runs of 17:17 and 17:53); every bench's time in
        the Review figures

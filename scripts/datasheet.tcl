@@ -309,8 +309,22 @@ proc corner_table {names} {
                     set found [number $value]
                 }
             }
+            # A row over draws alone gives the range of its draws at the corner; a row whose corners leave
+            # this one out says so; any other gap stops the generator.
             if {$found eq ""} {
-                fail "row $name has no nominal run at $corner"
+                set draws {}
+                foreach entry [dict get $::values $name] {
+                    lassign $entry where value
+                    if {[regexp "^${corner} sample \\d+\$" $where]} { lappend draws $value }
+                }
+                set fields [dict get $rows $name]
+                if {[llength $draws]} {
+                    set found "[number [tcl::mathfunc::min {*}$draws]] to [number [tcl::mathfunc::max {*}$draws]]"
+                } elseif {[dict exists $fields corners] && $corner ni [dict get $fields corners]} {
+                    set found "not run"
+                } else {
+                    fail "row $name has no nominal run at $corner"
+                }
             }
             lappend cells $found
         }

@@ -65,7 +65,7 @@ cycles after EN.
 The datasheet (`doc/datasheet.md`) has every figure as min, typical and max over the five corners, each marked
 with the netlist signoff simulated, with the area, the offset before trim, the residual against supply, the
 drift, the gain taps, the modes, the supply rejection and the model's sweep. Its headline figures, from the
-clean-clone `.ci/run` of 2026-12-24 started at 17:17 UTC (commit 4152903, its `signoff run` of each
+clean-clone `.ci/run` of 2026-12-24 started at 18:44 UTC (commit a891b44, its `signoff run` of each
 configuration) and the `make cal-sweep` of 2026-12-23 12:11 (model; run before the bias's current was lowered
 and not run again since), are below. "All corners" means tt (1.2 V, 27 C), ss_cold (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot
 (1.3 V, 70 C) and ff_hot_1v1 (ff, 1.1 V, 70 C, passives high). The whole macro runs on transistors with all five
@@ -75,7 +75,7 @@ drive the pins in the benches come from the kit's SPICE.
 | figure | limit | result | from |
 |---|---|---|---|
 | residual input offset after calibration, 2 draws a corner | within +-0.75 mV | -0.101 to +0.226 mV | extracted blocks |
-| the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | MACRO_VOS mV | extracted macro |
+| the same on the whole macro's own extraction (wires between the blocks included), tt | within +-0.75 mV | +0.099 mV | extracted macro |
 | residual offset over 1000 draws a corner of amplifier, comparator and bridge | within +-0.75 mV | 100 % of 5000 draws; largest 0.33 mV | model (2026-12-23) |
 | residual offset after calibrating at 1.2 V, supply then at 1.1 V and 1.3 V (project) | within +-0.75 mV | -0.184 to +0.156 mV | extracted blocks |
 | residual offset after calibrating at 27 C, read at 0 C and 70 C (project) | within +-0.75 mV | -0.123 to +0.173 mV | extracted blocks |
@@ -96,7 +96,7 @@ drive the pins in the benches come from the kit's SPICE.
 | model's final code against the transistors' | within 1 code | 0 at every corner | model and extracted blocks |
 | calibration logic: bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL around the model |
 | routed logic (sky130hd): DRC violations, setup and hold slack | 0, >= 0 ns | 0, 978 ns, 0.20 ns | OpenROAD flow |
-| area of the analog macro, from its LVS | | MACRO_AREA um^2 (747.5 x 447.7 um); the five blocks BLOCKS_AREA um^2 | layout |
+| area of the analog macro, from its LVS | | 334,670 um^2 (747.5 x 447.7 um); the five blocks 191,979 um^2 | layout |
 
 The two CMRR stretch rows (95 dB over draws, 80 dB at full-scale strain) are missed; three attempts at
 full-scale CMRR (sense-pair cascodes with their gates on VSS, cascodes bootstrapped to the inputs, twice the
@@ -109,8 +109,8 @@ VDD/2. At two crossings that `make crossings` ran outside CI before the bias's c
 at 0 C and 1.3 V, run of 2026-12-24 06:12), Y - X reached -5.77 mV, outside the project's +-3.5 mV, while the
 nominal CMRR there stayed at 97.2 dB or more. signoff runs no antenna rules on analog cells, and a GDS that
 carries fill blockage is misjudged by Magic's sky130A technology, so the antenna check and the blockage stand
-in the project's own steps (The drawn macro, below). The clean-clone `.ci/run` takes about CI_WALL on 8 cores
-and CI_CPU CPU-minutes, under the 150 allowed and over the 100 aimed at (Review figures). `signoff/pending`
+in the project's own steps (The drawn macro, below). The clean-clone `.ci/run` takes about 26 minutes on 8 cores
+and 146.1 CPU-minutes, under the 150 allowed and over the 100 aimed at (Review figures). `signoff/pending`
 lists these with their reasons and best figures. signoff prints some of the macro's rows
 as "on the schematic" because the kit's logic buffers in those benches have no layout; its notes name them.
 The hd Liberty's slowest corner is 1.28 V, so the flow's slack says nothing at 1.1 V; the transistor-level cal
@@ -131,8 +131,8 @@ to the inner one. EN, the code, gain-trim and comparator pins are on the left ed
 supplies on the lower edge; EN enters the DAC beside the D pins, and the bias's EN joins it on metal 3, left of
 MID's route round the DAC. Magic writes the LEF (`build/lef/gg_analog.lef`), whose obstructions cover nwell,
 li1 and metal 1 to 4 over the drawn extent and leave metal 5 to the chip. The macro is 747.5 x 447.7 um,
-MACRO_AREA um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of the
-clean-clone `.ci/run` of CI_DATE (commit CI_COMMIT), which passed DRC, LVS, the LEF check and the calibration
+334,670 um^2 (gg_analog.area_um2 from signoff's LVS in the `signoff run signoff/gg_analog.toml` of the
+clean-clone `.ci/run` of 2026-12-24 18:44 UTC (commit a891b44), which passed DRC, LVS, the LEF check and the calibration
 on the macro's own extraction); the DAC's length, 709.5 um, sets its width. The bias grew by its power-down
 devices and the macro by 3.2 um in height with it.
 
@@ -160,15 +160,15 @@ ratios, which signoff does not run on analog cells.
 | feedback string gg_fbstring | 18,499 | the string's units in one row with dummies, taps in order, switch tree under the steps |
 | offset DAC gg_dac | 78,754 | one resistor array with a dummy ring, each step one row of 16 units across the array's width, MID's divider its own group of four columns at the array's edge, MID's MIM in units |
 | comparator gg_comp | 3,081 | input pair cross-coupled common-centroid with dummies, latch and reset mirror images, INP and INN routed alike |
-| bias gg_bias | BIAS_AREA | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated; the power-down devices in the start-up's and leakers' rows |
+| bias gg_bias | 6,022 | the 1 : 8 pair common-centroid with the 1 in the middle, the mirror interdigitated; the power-down devices in the start-up's and leakers' rows |
 
 ### The real-number model
 
 `model/gg_macro.sv` holds the macro as real numbers, with `rtl/gg_cal.sv` inside it. The `model` bench
 measures its parameters at each corner in block runs (the DDA's offset, gain, loop gain, bandwidth, noise and
 DC transfer, the DAC's ends and MID, the comparator's offset and an estimate of its noise), calibrates the model
-with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of CI_DATE
-(every block extracted, the power-down included) the final codes agreed at every corner (MODEL_CODES), against the
+with the cal deck's bridge and calibrates the macro on transistors. In the clean-clone run of 2026-12-24 18:44 UTC
+(every block extracted, the power-down included) the final codes agreed at every corner (60, 59, 59, 60 and 59), against the
 specification's one code; in the run of 2026-12-23 11:55, with only the core extracted, they had differed by one
 code at tt, where the crossing lies 0.003 mV of REF from code 60. The sweep below ran on the model's parameters
 of 2026-12-23, before the other blocks were drawn and before the bias's current was lowered; it has not run since. `make cal-sweep` runs the model over 1000 draws a corner of the amplifier's and the comparator's offsets
@@ -185,7 +185,7 @@ bit in the second half of its second cycle, a reset mid-search, EN low in mid-se
 it) and a reset test in Icarus that counts outputs
 still unknown after reset. `flow/` takes the logic through the stock OpenROAD flow on sky130hd at 32.768 kHz
 with a 5 % derate at the slow (1.28 V, -40 C) and fast (1.95 V, -40 C) Liberty corners. In the clean-clone run
-of CI_DATE the bench found 0 failures and 0 unknown outputs, and the routed block had no
+of 2026-12-24 18:44 UTC the bench found 0 failures and 0 unknown outputs, and the routed block had no
 DRC violation, 978 ns of setup slack and 0.20 ns of hold slack. The note Calibration logic: bench, reset test
 and flow gives their checks.
 

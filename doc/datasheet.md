@@ -16,6 +16,7 @@ for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V an
 | VSS | ground | |
 | INP, INN | analog input | bridge outputs, common mode near half the excitation (0.15 V) |
 | OUT | analog output | VDD/2 with no strain after calibration, 30 V/V on INP - INN, 20 pF load |
+| EN | static input | high: on; low: standby, the bias with its start-up, the DAC's string and the output stage off, OUT at VSS, the logic held in reset; its rise is a power-up followed by a calibration |
 | GT0, GT1, GT2 | static input | gain-trim tap, binary; tap 4 (GT2 high, GT1 and GT0 low) is the nominal 30 V/V, adjacent taps about 0.75 % apart (see Gain trim) |
 | CLK | input | 32.768 kHz calibration clock |
 | RST_N | input | active-low reset; its release starts a calibration |
@@ -46,11 +47,40 @@ comparator decides 1.5 periods later, and the bit is kept if OUT is still below 
 24 cycles after the release (0.73 ms) and holds; CAL_ERR rises with it when the search ended at an end code.
 REF and the mid-supply tap are both taps of VDD, so the output stays centred on VDD/2 at the supply present
 during calibration, and moves little when the supply moves afterwards (see below). A new calibration needs a
-new reset.
+new reset or a power-up by EN.
+
+## Modes
+
+| mode | EN | what runs | supply current |
+|---|---|---|---|
+| on | high | the whole macro; a calibration after RST_N's release or EN's rise, then the amplifier | under 40 uA at every corner (below) |
+| standby | low | nothing: the bias is pulled off and its start-up cut, the DAC's string is opened at its VDD end, the output stage has no load current; OUT, REF and MID rest at VSS, the comparator's latch is held in reset by CMP_CLK, and the logic is held in reset | under 0.1 uA (below) |
+
+EN is static. Its fall is a power-down at any time, a calibration under way included; its rise is a power-up:
+the bias starts from its zero state, the logic's reset is released through the same two flip-flops as
+RST_N's, the eight settle cycles cover the bias's start-up, and DONE rises 24 cycles after EN. The `standby`
+bench runs the macro with EN high for 50 us, lowers EN and takes the mean supply current 50 to 90 us after
+the fall from the transient, with OUT's level; the `enable` bench lowers EN for 100 us in the middle of the
+first calibration's search and reads the calibration that follows EN's rise as the cal bench reads its own.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| standby current, EN low | 0.001 | not run | not run | not run | not run | uA | extracted |
+| standby current, EN low, at ff, 70 C, 1.3 V | not run | not run | not run | 0.054 | not run | uA | extracted |
+| OUT with EN low | 0.599 | not run | not run | 1.014 | not run | mV | extracted |
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| done after EN rises, after a power-down in mid-search | 0.715 | 0.715 | 0.715 | 0.715 | 0.715 | ms | extracted, kit cells from SPICE |
+| residual input offset after a power-down and power-up by EN | 0.099 | -0.123 | 0.007 | 0.086 | 0.012 | mV | extracted, kit cells from SPICE |
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| supply current after calibration at every corner, bridge excluded | 28.22 to 28.28 | 22.52 to 22.52 | 26.26 to 26.26 | 36.92 to 37.04 | 26.02 to 26.06 | uA | extracted, kit cells from SPICE |
 
 ## Electrical characteristics
 
-Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-24 07:25 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
+Every figure comes from R1, `signoff run signoff/gimgauge.toml` of 2026-12-24 19:10 UTC, at the five corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.1 V, 0 C), ss_hot (1.1 V, 70 C), ff_hot (1.3 V, 70 C) and ff_hot_1v1 (ff at 1.1 V, 70 C, passives high).
 Min and max are taken over every run of a row, and typ is the nominal tt run. Draws are signoff's fixed-seed
 mismatch samples. A limit is the specification's or the project's own, as marked. The netlist column is what
@@ -61,56 +91,65 @@ rows run no transistor netlist.
 
 | figure | runs | min | typ | max | unit | limit | status | netlist | run |
 |---|---|---|---|---|---|---|---|---|---|
-| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.174 | -0.008 | 0.132 | mV | within +-0.75, specification | met | extracted, kit cells from SPICE | R1 |
+| residual input offset after calibration | 2 draws at each of 5 corners (typ: mean of the draws) | -0.101 | 0.069 | 0.226 | mV | within +-0.75, specification | met | extracted, kit cells from SPICE | R1 |
 | done after the supply crosses 1.1 V | 2 draws at each of 5 corners (typ: mean of the draws) | 0.816 | 0.824 | 0.831 | ms | <= 1.5, specification | met | extracted, kit cells from SPICE | R1 |
-| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 31.72 | 31.90 | 32.08 | uA | <= 40, specification | met | extracted, kit cells from SPICE | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.96 | 104.1 | 120.4 | dB | >= 80, specification | met | extracted | R1 |
-| input noise density at 1 kHz | 5 corners | 50.69 | 50.89 | 57.51 | nV/rtHz | <= 80, specification | met | extracted | R1 |
-| phase margin into 20 pF | 5 corners | 83.68 | 84.40 | 86.12 | deg | >= 55, specification | met | extracted | R1 |
-| THD, 18 mV peak-to-peak at 1 kHz | 5 corners | 0.091 | 0.114 | 0.136 | % | <= 1.0, specification | met | extracted, kit cells from SPICE | R1 |
-| closed-loop bandwidth into 20 pF | 5 corners | 27.30 | 36.29 | 49.09 | kHz | >= 20, specification | met | extracted | R1 |
-| comparator offset, sigma | sigma of 30 draws at tt | 1.392 | 1.392 | 1.392 | mV | <= 3, specification | met | extracted, kit cells from SPICE | R1 |
-| DAC output at code 0 | tt | 4.000 | 4.000 | 4.000 | mV | 3.8 to 4.2, specification | met | extracted | R1 |
-| DAC output at code 127 | tt | 35.75 | 35.75 | 35.75 | mV | 35.0 to 36.5, specification | met | extracted | R1 |
-| DAC DNL | tt | 5.2e-05 | 5.2e-05 | 5.2e-05 | LSB | <= 0.5, specification | met | extracted | R1 |
-| gain at 1 kHz, tap 4 | tt | 29.95 | 29.95 | 29.95 | V/V | 29.4 to 30.6, specification | met | extracted, kit cells from SPICE | R1 |
-| gain at 1 kHz, tap 4 | 5 corners | 29.78 | 29.95 | 30.03 | V/V | 28.8 to 31.2, specification | met | extracted, kit cells from SPICE | R1 |
-| bias reference current after start-up | 5 corners | 0.809 | 1.023 | 1.353 | uA | >= 0.1, specification | met | extracted | R1 |
+| supply current after calibration, bridge excluded | 2 draws at tt (typ: mean of the draws) | 28.22 | 28.25 | 28.28 | uA | <= 40, specification | met | extracted, kit cells from SPICE | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 85.63 | 95.08 | 110.7 | dB | >= 80, specification | met | extracted | R1 |
+| input noise density at 1 kHz | 5 corners | 52.93 | 53.43 | 60.25 | nV/rtHz | <= 80, specification | met | extracted | R1 |
+| phase margin into 20 pF | 5 corners | 84.03 | 84.75 | 86.52 | deg | >= 55, specification | met | extracted | R1 |
+| THD, 18 mV peak-to-peak at 1 kHz | 5 corners | 0.132 | 0.171 | 0.208 | % | <= 1.0, specification | met | extracted, kit cells from SPICE | R1 |
+| closed-loop bandwidth into 20 pF | 5 corners | 23.82 | 31.76 | 43.25 | kHz | >= 20, specification | met | extracted | R1 |
+| comparator offset, sigma | sigma of 30 draws at tt | 1.274 | 1.274 | 1.274 | mV | <= 3, specification | met | extracted, kit cells from SPICE | R1 |
+| DAC output at code 0 | tt | 3.997 | 3.997 | 3.997 | mV | 3.8 to 4.2, specification | met | extracted | R1 |
+| DAC output at code 127 | tt | 35.72 | 35.72 | 35.72 | mV | 35.0 to 36.5, specification | met | extracted | R1 |
+| DAC DNL | tt | 8.3e-04 | 8.3e-04 | 8.3e-04 | LSB | <= 0.5, specification | met | extracted | R1 |
+| gain at 1 kHz, tap 4 | tt | 29.80 | 29.80 | 29.80 | V/V | 29.4 to 30.6, specification | met | extracted, kit cells from SPICE | R1 |
+| gain at 1 kHz, tap 4 | 5 corners | 29.59 | 29.80 | 29.90 | V/V | 28.8 to 31.2, specification | met | extracted, kit cells from SPICE | R1 |
+| bias reference current after start-up | 5 corners | 0.705 | 0.892 | 1.181 | uA | >= 0.1, specification | met | extracted | R1 |
 | model's final code against the transistors' | 5 corners | 0 | 0 | 0 | codes | <= 1, specification | met | model | R1 |
 | calibration logic bench, failures | tt | 0 | 0 | 0 | failures | <= 0, specification | met | RTL around the model | R1 |
 | logic outputs unknown after reset | tt | 0 | 0 | 0 | outputs | <= 0, specification | met | RTL around the model | R1 |
 | routed logic, DRC violations | tt | 0 | 0 | 0 | violations | <= 0, specification | met | routed logic | R1 |
-| routed logic, setup slack | tt | 978.4 | 978.4 | 978.4 | ns | >= 0, specification | met | routed logic | R1 |
-| routed logic, hold slack | tt | 0.209 | 0.209 | 0.209 | ns | >= 0, specification | met | routed logic | R1 |
-| input noise, 1 Hz to 2 kHz | 5 corners | 2.679 | 2.679 | 2.943 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 89.96 | 104.1 | 120.4 | dB | >= 95 (stretch), specification | missed (stretch) | extracted | R1 |
-| feedback pair's source-drain headroom | 5 corners | 166.9 | 264.4 | 310.5 | mV | >= 140, project | met | extracted | R1 |
-| feedback pair's source-drain headroom | ff_hot at 1.1 V | 169.5 | no tt run | 169.5 | mV | >= 140, project | met | extracted | R1 |
-| sense tail's source-drain headroom | 5 corners | 306.8 | 489.2 | 692.9 | mV | >= 150, project | met | extracted | R1 |
-| comparator offset, mean | mean of 30 draws at tt | 0.122 | 0.122 | 0.122 | mV | within +-1.5, project | met | extracted, kit cells from SPICE | R1 |
-| gain at 1 kHz over draws | 10 draws at tt (typ: mean of the draws) | 29.80 | 30.01 | 30.17 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | 5 corners | 92.53 | 105.1 | 108.3 | dB | >= 80, project | met | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | ff_hot at 1.1 V | 99.08 | no tt run | 99.08 | dB | >= 80, project | met | extracted | R1 |
-| gain at 1 kHz over draws | 10 draws at ff_hot_1v1 | 29.65 | no tt run | 30.00 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
-| loop gain T0 at 1 Hz | 5 corners | 24.58 | 33.05 | 35.32 | V/V | >= 20, project | met | extracted | R1 |
-| mirror balance Y - X | 5 corners | -3.219 | -3.219 | -0.142 | mV | within +-3.5, project | met | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 85.09 | no tt run | 117.6 | dB | >= 80, project | met | extracted | R1 |
-| CMRR at 50 Hz, +-9 mV of DC input after calibration | 5 corners | 60.30 | 63.61 | 68.33 | dB | >= 80 (stretch), project | missed (stretch) | extracted | R1 |
+| routed logic, setup slack | tt | 978.5 | 978.5 | 978.5 | ns | >= 0, specification | met | routed logic | R1 |
+| routed logic, hold slack | tt | 0.203 | 0.203 | 0.203 | ns | >= 0, specification | met | routed logic | R1 |
+| input noise, 1 Hz to 2 kHz | 5 corners | 2.771 | 2.773 | 3.046 | uVrms | <= 6 (stretch), specification | met (stretch) | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt (typ: mean of the draws) | 85.63 | 95.08 | 110.7 | dB | >= 95 (stretch), specification | missed (stretch) | extracted | R1 |
+| feedback pair's source-drain headroom | 5 corners | 163.9 | 261.7 | 307.9 | mV | >= 140, project | met | extracted | R1 |
+| feedback pair's source-drain headroom | ff_hot at 1.1 V | 166.3 | no tt run | 166.3 | mV | >= 140, project | met | extracted | R1 |
+| sense tail's source-drain headroom | 5 corners | 312.6 | 495.5 | 699.8 | mV | >= 150, project | met | extracted | R1 |
+| comparator offset, mean | mean of 30 draws at tt | 0.484 | 0.484 | 0.484 | mV | within +-1.5, project | met | extracted, kit cells from SPICE | R1 |
+| gain at 1 kHz over draws | 10 draws at tt (typ: mean of the draws) | 29.66 | 29.92 | 30.20 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 5 corners | 92.87 | 105.8 | 105.8 | dB | >= 80, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | ff_hot at 1.1 V | 90.23 | no tt run | 90.23 | dB | >= 80, project | met | extracted | R1 |
+| gain at 1 kHz over draws | 10 draws at ff_hot_1v1 | 29.47 | no tt run | 29.97 | V/V | 28.8 to 31.2, project | met | extracted | R1 |
+| loop gain T0 at 1 Hz | 5 corners | 21.33 | 28.06 | 30.50 | V/V | >= 20, project | met | extracted | R1 |
+| mirror balance Y - X | 5 corners | -3.064 | -3.064 | 0.652 | mV | within +-3.5, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 82.60 | no tt run | 118.8 | dB | >= 80, project | met | extracted | R1 |
+| CMRR at 50 Hz, +-9 mV of DC input after calibration | 5 corners | 61.03 | 64.20 | 69.01 | dB | >= 80 (stretch), project | missed (stretch) | extracted | R1 |
+| supply current after calibration at every corner, bridge excluded | 2 draws at each of 5 corners (typ: mean of the draws) | 22.52 | 28.25 | 37.04 | uA | <= 40, project | met | extracted, kit cells from SPICE | R1 |
 | FB's Thevenin resistance at 1 kHz | 5 corners | 6.786 | 7.705 | 9.044 | kOhm | <= 10, project | met | extracted | R1 |
-| DAC DNL over draws | 10 draws at tt (typ: mean of the draws) | 0.026 | 0.034 | 0.042 | LSB | <= 0.5, project | met | extracted | R1 |
-| REF's Thevenin resistance at 1 kHz, worst code | 5 corners | 6.372 | 7.168 | 8.338 | kOhm | <= 10, project | met | extracted | R1 |
-| CMRR at 50 Hz, at the calibrated code | ss_cold at 1.3 V | 100.6 | no tt run | 100.6 | dB | >= 80, project | met | extracted | R1 |
-| residual offset, calibrated at 1.2 V, read at 1.1 V | 5 corners at 1.2 V | -0.018 | 0.167 | 0.167 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
-| residual offset, calibrated at 1.2 V, read at 1.3 V | 5 corners at 1.2 V | -0.190 | 0.053 | 0.053 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
-| input offset before trim, code 64 | 5 corners | 1.061 | 1.118 | 1.171 | mV | within +-15, project | met | extracted | R1 |
-| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | 0.274 | 0.875 | 1.349 | mV | within +-15, project | met | extracted | R1 |
+| DAC DNL over draws | 10 draws at tt (typ: mean of the draws) | 0.026 | 0.032 | 0.038 | LSB | <= 0.5, project | met | extracted | R1 |
+| REF's Thevenin resistance at 1 kHz, worst code | 5 corners | 6.372 | 7.169 | 8.339 | kOhm | <= 10, project | met | extracted | R1 |
+| CMRR at 50 Hz, at the calibrated code | ss_cold at 1.3 V | 103.4 | no tt run | 103.4 | dB | >= 80, project | met | extracted | R1 |
+| residual offset, calibrated at 1.2 V, read at 1.1 V | 5 corners at 1.2 V | 0.001 | 0.156 | 0.156 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
+| residual offset, calibrated at 1.2 V, read at 1.3 V | 5 corners at 1.2 V | -0.184 | 0.039 | 0.039 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
+| input offset before trim, code 64 | 5 corners | 1.023 | 1.101 | 1.168 | mV | within +-15, project | met | extracted | R1 |
+| input offset before trim, code 64 | 10 draws at tt (typ: mean of the draws) | 0.688 | 1.284 | 2.032 | mV | within +-15, project | met | extracted | R1 |
 | model's final code against the transistors', at tt | tt | 0 | 0 | 0 | codes | <= 1, project | met | model | R1 |
-| gain at 1 kHz, tap 0 | 5 corners | 28.98 | 29.11 | 29.20 | V/V | 27.95 to 30.28, project | met | extracted | R1 |
-| gain at 1 kHz, tap 7 | 5 corners | 30.46 | 30.64 | 30.72 | V/V | 29.47 to 31.93, project | met | extracted | R1 |
-| smallest step between adjacent taps | 5 corners | 0.698 | 0.718 | 0.721 | % | >= 0.38, project | met | extracted | R1 |
-| largest step between adjacent taps | 5 corners | 0.727 | 0.749 | 0.752 | % | <= 1.14, project | met | extracted | R1 |
-| residual offset, calibrated at 27 C, read at 0 C | 5 corners | -0.106 | 0.072 | 0.072 | mV | within +-0.75, project | met | extracted | R1 |
-| residual offset, calibrated at 27 C, read at 70 C | 5 corners | -0.009 | 0.167 | 0.167 | mV | within +-0.75, project | met | extracted | R1 |
+| gain at 1 kHz, tap 0 | 5 corners | 28.81 | 28.97 | 29.08 | V/V | 27.95 to 30.28, project | met | extracted | R1 |
+| gain at 1 kHz, tap 7 | 5 corners | 30.27 | 30.48 | 30.59 | V/V | 29.47 to 31.93, project | met | extracted | R1 |
+| smallest step between adjacent taps | 5 corners | 0.692 | 0.711 | 0.713 | % | >= 0.38, project | met | extracted | R1 |
+| largest step between adjacent taps | 5 corners | 0.720 | 0.741 | 0.743 | % | <= 1.14, project | met | extracted | R1 |
+| residual offset, calibrated at 27 C, read at 0 C | 5 corners | -0.123 | 0.050 | 0.050 | mV | within +-0.75, project | met | extracted | R1 |
+| residual offset, calibrated at 27 C, read at 70 C | 5 corners | 0.007 | 0.173 | 0.173 | mV | within +-0.75, project | met | extracted | R1 |
+| supply rejection at 50 Hz, input-referred | 5 corners | 59.97 | 64.48 | 64.48 | dB | >= 60, project | missed, open | extracted, kit cells from SPICE | R1 |
+| supply rejection at 1 kHz, input-referred | 5 corners | 56.97 | 60.03 | 61.01 | dB | >= 60, project | missed, open | extracted, kit cells from SPICE | R1 |
+| supply rejection at 100 kHz, input-referred | 5 corners | 20.39 | 22.58 | 24.85 | dB | >= 60 (stretch), project | missed (stretch) | extracted, kit cells from SPICE | R1 |
+| done after EN rises, after a power-down in mid-search | 5 corners | 0.715 | 0.715 | 0.715 | ms | <= 1.5, project | met | extracted, kit cells from SPICE | R1 |
+| residual input offset after a power-down and power-up by EN | 5 corners | -0.123 | 0.099 | 0.099 | mV | within +-0.75, project | met | extracted, kit cells from SPICE | R1 |
+| standby current, EN low | tt | 0.001 | 0.001 | 0.001 | uA | <= 0.1, project | met | extracted | R1 |
+| standby current, EN low, at ff, 70 C, 1.3 V | ff_hot | 0.054 | no tt run | 0.054 | uA | <= 0.1 (stretch), project | met (stretch) | extracted | R1 |
+| OUT with EN low | tt, ff_hot | 0.599 | 0.599 | 1.014 | mV | <= 20, project | met | extracted | R1 |
 
 Every row of the configuration is in the table.
 
@@ -122,11 +161,11 @@ of +0.45 mV. The DAC can cancel -15.75 to +16 mV.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, code 64 | 1.118 | 1.061 | 1.159 | 1.171 | 1.136 | mV | extracted |
+| input offset before trim, code 64 | 1.101 | 1.023 | 1.160 | 1.168 | 1.149 | mV | extracted |
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| input offset before trim, code 64 | 10 draws at tt | 0.274 | 0.875 | 1.349 | 0.404 | mV | extracted |
+| input offset before trim, code 64 | 10 draws at tt | 0.688 | 1.284 | 2.032 | 0.407 | mV | extracted |
 
 ## Residual offset against supply
 
@@ -137,8 +176,8 @@ limit is the specification's residual limit.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| residual offset, calibrated at 1.2 V, read at 1.1 V | 0.167 | 0.137 | 6.6e-04 | -0.018 | -0.009 | mV | extracted, kit cells from SPICE |
-| residual offset, calibrated at 1.2 V, read at 1.3 V | 0.053 | 0.023 | -0.151 | -0.190 | -0.175 | mV | extracted, kit cells from SPICE |
+| residual offset, calibrated at 1.2 V, read at 1.1 V | 0.156 | 0.107 | 0.007 | 0.001 | 0.012 | mV | extracted, kit cells from SPICE |
+| residual offset, calibrated at 1.2 V, read at 1.3 V | 0.039 | -0.003 | -0.150 | -0.184 | -0.168 | mV | extracted, kit cells from SPICE |
 
 ## Offset drift
 
@@ -148,11 +187,11 @@ drift is the slope between the two readings.
 
 | corner | at 0 C (mV) | at 70 C (mV) | drift (uV/C) |
 |---|---|---|---|
-| tt | 0.072 | 0.167 | 1.355 |
-| ss_cold | -0.094 | 6.6e-04 | 1.348 |
-| ss_hot | -0.094 | 6.6e-04 | 1.348 |
-| ff_hot | -0.006 | 0.082 | 1.264 |
-| ff_hot_1v1 | -0.106 | -0.009 | 1.381 |
+| tt | 0.050 | 0.173 | 1.757 |
+| ss_cold | -0.123 | 0.007 | 1.858 |
+| ss_hot | -0.123 | 0.007 | 1.858 |
+| ff_hot | -0.030 | 0.086 | 1.662 |
+| ff_hot_1v1 | -0.123 | 0.012 | 1.925 |
 
 ## Gain trim
 
@@ -162,11 +201,29 @@ adjacent taps.
 
 | corner | tap 0 | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 | step min (%) | step max (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 29.11 | 29.32 | 29.53 | 29.74 | 29.96 | 30.18 | 30.41 | 30.64 | 0.718 | 0.749 |
-| ss_cold | 28.99 | 29.20 | 29.42 | 29.63 | 29.85 | 30.07 | 30.30 | 30.52 | 0.721 | 0.753 |
-| ss_hot | 29.20 | 29.41 | 29.62 | 29.83 | 30.05 | 30.27 | 30.49 | 30.72 | 0.713 | 0.744 |
-| ff_hot | 29.10 | 29.31 | 29.52 | 29.73 | 29.95 | 30.17 | 30.39 | 30.62 | 0.713 | 0.744 |
-| ff_hot_1v1 | 28.98 | 29.18 | 29.39 | 29.60 | 29.81 | 30.02 | 30.24 | 30.46 | 0.698 | 0.728 |
+| tt | 28.97 | 29.18 | 29.39 | 29.60 | 29.82 | 30.03 | 30.25 | 30.48 | 0.711 | 0.741 |
+| ss_cold | 28.86 | 29.07 | 29.27 | 29.49 | 29.70 | 29.92 | 30.14 | 30.36 | 0.713 | 0.744 |
+| ss_hot | 29.08 | 29.29 | 29.50 | 29.71 | 29.92 | 30.14 | 30.36 | 30.59 | 0.708 | 0.738 |
+| ff_hot | 28.95 | 29.16 | 29.37 | 29.58 | 29.79 | 30.01 | 30.23 | 30.45 | 0.707 | 0.737 |
+| ff_hot_1v1 | 28.81 | 29.01 | 29.21 | 29.42 | 29.62 | 29.84 | 30.05 | 30.27 | 0.692 | 0.720 |
+
+## Supply rejection
+
+The `psrr` bench excites the bridge from its own source, finds the calibrated code with the same search as the
+logic's, and puts a tone on VDD alone at 50 Hz, 1 kHz and 100 kHz. REF and the mid-supply tap are taps of VDD,
+so the trimmed output should follow VDD/2; OUT - VDD/2, divided by the closed-loop gain at the same frequency,
+is the input-referred error, and the rejection is the tone over that error. The bridge's imbalance (+0.45 mV
+here) is cancelled by a ratiometric REF, so it returns as that imbalance times the tone over VDD, 67.8 dB at
+1.1 V alone; the amplifier's own output follows the supply a few per cent short of VDD/2, and the two add.
+At 1 kHz the output's lag behind REF's share of the tone adds a term in quadrature. Above the closed-loop
+bandwidth the output no longer follows, so 100 kHz is reported against the same limit. The rows at 50 Hz
+and 1 kHz are missed at some corners and stand open in `signoff/pending` with three recorded attempts.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| supply rejection at 50 Hz, input-referred | 64.48 | 63.88 | 62.14 | 63.70 | 59.97 | dB | extracted, kit cells from SPICE |
+| supply rejection at 1 kHz, input-referred | 60.03 | 58.27 | 58.06 | 61.01 | 56.97 | dB | extracted, kit cells from SPICE |
+| supply rejection at 100 kHz, input-referred | 22.58 | 20.39 | 21.04 | 24.85 | 20.83 | dB | extracted, kit cells from SPICE |
 
 ## Common-mode rejection
 
@@ -176,13 +233,13 @@ figure.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v1 | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| CMRR at 50 Hz, at the calibrated code | 105.1 | 96.39 | 94.74 | 92.53 | 108.3 | dB | extracted |
-| CMRR at 50 Hz, +-9 mV of DC input after calibration | 63.61 | 60.30 | 63.51 | 66.32 | 68.33 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 105.8 | 96.98 | 92.87 | 95.20 | 93.41 | dB | extracted |
+| CMRR at 50 Hz, +-9 mV of DC input after calibration | 64.20 | 61.03 | 63.99 | 67.17 | 69.01 | dB | extracted |
 
 | figure | runs | min | mean | max | sigma | unit | netlist |
 |---|---|---|---|---|---|---|---|
-| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 89.96 | 104.1 | 120.4 | 10.40 | dB | extracted |
-| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 85.09 | 97.75 | 117.6 | 8.878 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at tt | 85.63 | 95.08 | 110.7 | 7.437 | dB | extracted |
+| CMRR at 50 Hz, at the calibrated code | 10 draws at ss_cold and ss_hot and ff_hot and ff_hot_1v1 | 82.60 | 93.52 | 118.8 | 8.933 | dB | extracted |
 
 ## Curves
 
@@ -206,13 +263,13 @@ whole macro. The calibration logic is placed by the digital flow and is not in t
 
 | block | area (um^2) | from |
 |---|---|---|
-| gg_bias | 4,833 | LVS, R3 |
+| gg_bias | 6,022 | LVS, R3 |
 | gg_dda | 85,623 | LVS, R4 |
 | gg_fbstring | 18,499 | LVS, R5 |
 | gg_dac | 78,754 | LVS, R6 |
 | gg_comp | 3,081 | LVS, R7 |
-| the five blocks | 190,791 | their sum |
-| gg_analog, the analog macro | 332,260 | LVS, R2 |
+| the five blocks | 191,980 | their sum |
+| gg_analog, the analog macro | 334,667 | LVS, R2 |
 
 The macro's LEF obstructs nwell, li1 and metal 1 to 4 over its drawn extent and leaves metal 5 to the chip.
 Its release GDS (`make fill`) adds fill blockage on metal 1 to 5 (GDS 62/24, 105/52, 107/24, 112/4 and
@@ -243,11 +300,11 @@ From the model's sweep (R8).
 
 | run | what | finished (UTC) | verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-24 07:25 | PASS |
-| R2 | `signoff run signoff/gg_analog.toml` | 2026-12-24 07:11 | PASS |
-| R3 | `signoff run signoff/gg_bias.toml` | 2026-12-24 07:08 | PASS |
-| R4 | `signoff run signoff/gg_dda.toml` | 2026-12-24 07:11 | PASS |
-| R5 | `signoff run signoff/gg_fbstring.toml` | 2026-12-24 07:08 | PASS |
-| R6 | `signoff run signoff/gg_dac.toml` | 2026-12-24 07:09 | PASS |
-| R7 | `signoff run signoff/gg_comp.toml` | 2026-12-24 07:09 | PASS |
+| R1 | `signoff run signoff/gimgauge.toml` | 2026-12-24 19:10 | OPEN |
+| R2 | `signoff run signoff/gg_analog.toml` | 2026-12-24 18:53 | PASS |
+| R3 | `signoff run signoff/gg_bias.toml` | 2026-12-24 18:53 | PASS |
+| R4 | `signoff run signoff/gg_dda.toml` | 2026-12-24 18:58 | PASS |
+| R5 | `signoff run signoff/gg_fbstring.toml` | 2026-12-24 18:59 | PASS |
+| R6 | `signoff run signoff/gg_dac.toml` | 2026-12-24 18:55 | PASS |
+| R7 | `signoff run signoff/gg_comp.toml` | 2026-12-24 18:54 | PASS |
 | R8 | make cal-sweep of 2026-12-23 12:11 UTC, model | | |

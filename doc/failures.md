@@ -385,7 +385,12 @@ core is as it was.
   the rise is the load of that run. The DAC's, the comparator's and the ac benches now go straight to gmin
   stepping (`.option noopiter`): at tt one `dac` run 106 s to 66 s, one `comp` draw 32.7 s to 22.9 s, one
   `ac` run 19.4 s to 14.9 s, the printed figures the same to the last digit (ngspice alone on signoff's decks,
-  2026-12-24 17:00 to 17:10 UTC). `cmrr` gained nothing from it and keeps its default.
+  2026-12-24 17:00 to 17:10 UTC). `cmrr` gained nothing from it and keeps its default. That run took 153.7
+  CPU-minutes (17:17 UTC, commit 4152903): the load of the machine moved the other benches as much. With the
+  block configurations run one after another beside the macro's and the tone bench's two periods read from
+  1.2 ms (ending at 3.2 ms, THD and gain at tt the same to the digits printed) it took 150.6 (17:53 UTC,
+  commit c738535); with the cal deck ending at 1.1 ms (the cal, model and macro benches; nominal at ss_cold
+  code 59, 22.722 uA and -0.1227 mV, as the enable bench reads them over its own window) it took 146.1 (18:44 UTC, commit a891b44).
 - **Signoff's spec check stopped on the supply-rejection rows.** Their out_of_reach listed the three attempts
   as sentences, where signoff reads each entry as the path of a record; the first was taken for a file name
   and the check ended in an error before it judged any row, so the planted faults could not run either. Each

@@ -269,7 +269,7 @@ From the clean-clone `.ci/run` of 2026-12-24 07:03:
 
 ## Sixth review: supply current at every corner, power-down and supply rejection
 
-From the clean-clone `.ci/run` of 2026-12-24 17:17 UTC (commit 4152903), its `signoff run signoff/gimgauge.toml`, every block
+From the clean-clone `.ci/run` of 2026-12-24 18:44 UTC (commit a891b44), its `signoff run signoff/gimgauge.toml`, every block
 from its drawn layout's extraction, nominal at the calibrated code unless a row says draws. The margin is
 the least distance to the limit over the five corners, as a share of the limit.
 
@@ -294,3 +294,33 @@ At tt the macro draws 28.3 uA, which leaves 11.7 uA of the 40 for the filter tha
 current is the mean from 50 to 90 us after EN falls, never an operating point; its two halves agree within
 0.1 % at ff_hot and within 0.15 nA at tt, where it is 1.2 nA. The supply rejection's analysis and its three attempts are in the rows' out_of_reach and in
 `signoff/pending`; full-scale CMRR's three attempts in the Design failures.
+
+### Bench run times after the power-down
+
+The clean-clone `.ci/run` of 2026-12-24 18:44 UTC (commit a891b44), empty HOME, 8 cores: 25 min 50 s of wall
+time and 146.1 CPU-minutes (8,633 s user, 134 s system, from `/usr/bin/time`), every configuration SIGNOFF
+PASS but gimgauge, OPEN on the two supply-rejection rows in `signoff/pending`. The runs of 17:17 (commit
+4152903) and 17:53 (commit c738535) took 153.7 and 150.6 CPU-minutes before the last cuts (Design failures,
+Sign-off's run after the power-down). Each bench figure is the time between a run's deck and the end of its
+log in the `signoff run signoff/gimgauge.toml`, with seven runs at once beside the block configurations.
+
+| configuration | bench | runs | longest run | all runs |
+|---|---|---|---|---|
+| gimgauge | comp | 30 | 52 s | 1220 s |
+| gimgauge | cmrr | 57 | 23 s | 931 s |
+| gimgauge | tone | 5 | 180 s | 871 s |
+| gimgauge | cal | 10 | 83 s | 758 s |
+| gimgauge | dac_draws | 10 | 40 s | 378 s |
+| gimgauge | enable | 5 | 78 s | 363 s |
+| gimgauge | dac | 5 | 76 s | 362 s |
+| gimgauge | ac | 26 | 19 s | 326 s |
+| gimgauge | startup | 5 | 76 s | 324 s |
+| gimgauge | supply | 5 | 70 s | 320 s |
+| gimgauge | taps | 5 | 23 s | 99 s |
+| gimgauge | psrr | 5 | 23 s | 99 s |
+| gimgauge | noise | 5 | 20 s | 86 s |
+| gimgauge | drift | 5 | 17 s | 74 s |
+| gimgauge | standby | 2 | 15 s | 28 s |
+
+The model bench (block runs, the model's and the transistors' calibration at five corners), the logic bench,
+the flow and the three planted faults are command runs with no deck of their own and are not in the table.
