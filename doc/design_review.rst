@@ -410,3 +410,8 @@ below are from the clean-clone ``.ci/run`` of 2026-12-24 18:44 UTC (commit a891b
        last digit); the three attempts are records of their own under doc/attempts.
      - the clean-clone ``.ci/run`` of 2026-12-24 18:44 UTC: 146.1 CPU-minutes in 25 min 50 s (153.7 and 150.6 in the runs of 17:17 and 17:53); every bench's time in
        the Review figures
+   * - Lesser: CAL_ERR was called an out-of-range crossing, though code 0 is never tried; a sampler switched
+       onto OUT during the search can flip a decision.
+     - lesser
+     - Stated in the README and datasheet.
+     - ``rtl/gg_cal.sv`` read; no bench switches the load.

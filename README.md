@@ -30,7 +30,9 @@ blocks are drawn, and the analog macro is a 747.5 x 447.7 um block with its LEF.
 
 The closed-loop output is `OUT = (gm_s/gm_f) (V(INP) - V(INN) + V(REF) - Vos) / beta`. The two input pairs are
 identical devices on identical tails, so the gain is the feedback string's ratio. REF and MID are both taps of
-VDD, so the trimmed output sits at VDD/2 for the supply present during calibration.
+VDD, so the trimmed output sits at VDD/2 for the supply present during calibration. OUT's load is the next
+chip's 20 pF sampling capacitor, which must not switch onto OUT until `done` rises: a sample during the
+search can flip a decision.
 
 ## Blocks
 
@@ -50,8 +52,9 @@ those extractions.
 | real-number model of the macro | `model/gg_macro.sv` | vdd inp inn (real) gt[2:0] clk rst_n en, out idd (real) done cal_err |
 
 The calibration runs on reset: eight clock cycles of settling, then two cycles a bit from bit 6 down to bit 0,
-and `done` rises 24 cycles after `rst_n`. `cal_err` is set when the search ends at code 0 or 127 with the
-crossing outside the range. The gain-trim pins are static; tap 4 (GT = 100) is the nominal gain of 30.
+and `done` rises 24 cycles after `rst_n`. `cal_err` is high when the search ended at code 127 with the
+crossing above the DAC's range, or at code 0, where the crossing may also lie between codes 0 and 1. The
+gain-trim pins are static; tap 4 (GT = 100) is the nominal gain of 30.
 
 EN is a static pin, high for on. EN low is standby: the bias is pulled off (VBP to VDD) with its start-up's
 leakers cut and its start-up node held low, the DAC's string is opened at its VDD end so that REF and MID rest

@@ -21,7 +21,7 @@ for an energy-harvested wireless strain sensor and draws under 40 uA at 1.2 V an
 | CLK | input | 32.768 kHz calibration clock |
 | RST_N | input | active-low reset; its release starts a calibration |
 | DONE | output | high once the calibration has ended, until the next reset |
-| CAL_ERR | output | high when the search ended at code 0 or 127, with the crossing outside the DAC's range |
+| CAL_ERR | output | high when the search ended at code 127 with the crossing above the DAC's range, or at code 0, where the crossing may also lie between codes 0 and 1 |
 
 D0 to D6 (the offset code from the logic to the DAC), CMP_CLK (the comparator's clock from the logic) and
 CMP_Q (the comparator's decision back to the logic) are internal nets of the macro.
@@ -34,7 +34,7 @@ CMP_Q (the comparator's decision back to the logic) are internal nets of the mac
 | temperature | 0 to 70 C |
 | bridge | four active 1 kOhm arms, 0.3 V excitation, gauge factor 2, +-15,000 microstrain (18 mV peak-to-peak at the input), arm mismatch up to +-0.15 % |
 | clock | 32.768 kHz |
-| load on OUT | 20 pF |
+| load on OUT | 20 pF, not switched before DONE rises |
 
 The bridge's excitation is not the macro's supply, so the supply current below excludes it.
 
@@ -47,7 +47,8 @@ comparator decides 1.5 periods later, and the bit is kept if OUT is still below 
 24 cycles after the release (0.73 ms) and holds; CAL_ERR rises with it when the search ended at an end code.
 REF and the mid-supply tap are both taps of VDD, so the output stays centred on VDD/2 at the supply present
 during calibration, and moves little when the supply moves afterwards (see below). A new calibration needs a
-new reset or a power-up by EN.
+new reset or a power-up by EN. The next chip must not switch its sampler onto OUT until DONE rises,
+because a sample during the search can flip a decision and leave the offset outside the specification's limit.
 
 ## Modes
 

@@ -30,8 +30,8 @@ Each calibration is held to these checks, and each miss prints a line and adds o
 - in reset (three cycles, released 0.7 cycle after a rising edge): code 64, `done` and `cal_err` low, no
   `cmp_clk` pulse;
 - `done` rises on the 24th rising edge after the release, not before or after;
-- the final code equals the reference search's, and `cal_err` is set exactly when the reference ends at an
-  end code with the crossing outside the range;
+- the final code equals the reference search's, and `cal_err` is set exactly when the reference ends at
+  code 0 or 127;
 - seven `cmp_clk` pulses before `done`, each rising after the falling edge of its bit's second cycle and
   falling by the next rising edge;
 - no `cmp_clk` pulse after `done`, and `done` and the code hold until the next reset;
