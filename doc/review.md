@@ -324,3 +324,8 @@ log in the `signoff run signoff/gimgauge.toml`, with seven runs at once beside t
 
 The model bench (block runs, the model's and the transistors' calibration at five corners), the logic bench,
 the flow and the three planted faults are command runs with no deck of their own and are not in the table.
+
+The clean-clone `.ci/run` of 2026-12-25 02:04 UTC (commit d49ae28, which changed documents alone), empty HOME,
+8 cores: 23 min 04 s of wall time and 130.0 CPU-minutes (7,679 s user, 120 s system, from `/usr/bin/time`),
+every configuration SIGNOFF PASS but gimgauge, OPEN on the rows in `signoff/pending`. Its benches were not
+timed one by one; the table above is the run of 2026-12-24 18:44.
