@@ -328,4 +328,7 @@ the flow and the three planted faults are command runs with no deck of their own
 The clean-clone `.ci/run` of 2026-12-25 02:04 UTC (commit d49ae28, which changed documents alone), empty HOME,
 8 cores: 23 min 04 s of wall time and 130.0 CPU-minutes (7,679 s user, 120 s system, from `/usr/bin/time`),
 every configuration SIGNOFF PASS but gimgauge, OPEN on the rows in `signoff/pending`. Its benches were not
-timed one by one; the table above is the run of 2026-12-24 18:44.
+timed one by one; the table above is the run of 2026-12-24 18:44. The clean-clone run of 02:38 UTC (commit
+be28f0d, which added the record above and the pending row's figure) took 26 min 24 s and 143.5 CPU-minutes
+(8,480 s user, 130 s system) with the same verdicts; no bench changed between the two runs, and what made the
+second 13.5 CPU-minutes longer was not measured.
